@@ -1,0 +1,56 @@
+# Numbers in um unless named otherwise. Layout and LEF code reads them from
+# here, so a value changes in one place only.
+
+namespace eval kilmaj::template {
+
+    # ROW AND SITE
+    variable row_height 3.33
+    variable site_name kilmaj
+    variable site_width 0.48
+    variable site_class CORE
+    variable site_symmetry Y
+
+    # TRACKS
+    variable met1_pitch 0.37
+    variable met1_offset 0.185
+    variable li1_pitch 0.48
+    variable li1_offset 0.24
+    variable met2_pitch 0.48
+    variable met2_offset 0.24
+    variable met3_pitch 0.74
+    variable met4_pitch 0.96
+    variable met5_pitch 3.33
+
+    # RAILS
+    # VGND runs along y = 0 and VPWR along y = row_height, on met1 and li1
+    variable rail_width 0.48
+    variable rail_layers {metal1 locali}
+
+    # WELLS AND IMPLANTS
+    variable nwell_bottom 1.57
+    variable nwell_overhang 0.19 ;# beyond the top edge
+    variable implant_edge 1.57
+
+    # SIDE KEEP-OUT
+    # Half of each layer's spacing rule, so that any two cells abut cleanly
+    variable keepout {diff 0.135 tap 0.135 poly 0.105 li1 0.085 met1 0.07}
+
+    # DEVICES
+    variable gate_length 0.15
+    variable min_width 0.42
+    variable devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+    variable shifter_devices {sky130_fd_pr__nfet_01v8_lvt}
+
+    # LOW SUPPLY
+    variable vddl_layer metal2
+    variable vddl_track 1.665
+
+    # TAPS
+    variable tap_cell tap_1
+    variable tap_pitch 26.4
+    variable tap_reach 13.2
+
+    # MAGIC
+    # magscale 1 2 on sky130A gives 0.005 um internal units
+    variable mag_unit 0.005
+}
