@@ -199,8 +199,12 @@ proc kilmaj::check_devices {path {allowed ""}} {
     set length [nm $template::gate_length]
     set floor [nm $template::min_width]
     set count 0
+    set subckts 0
     foreach line [split [string map {"\n+" " "} $text] \n] {
         set line [string trim $line]
+        if {[string match -nocase .subckt* $line]} {
+            incr subckts
+        }
         if {$line eq "" || [string index $line 0] in {* .}} continue
         if {![string match -nocase {[XM]*} $line]} {
             error "kilmaj: unexpected line in $path: $line"
@@ -209,7 +213,7 @@ proc kilmaj::check_devices {path {allowed ""}} {
         set model ""
         set params [dict create]
         foreach word [lrange $words 1 end] {
-            if {[regexp {^([a-z]+)=(.+)$} $word -> key value]} {
+            if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} {
                 dict set params $key $value
             } elseif {[dict size $params] == 0} {
                 set model $word
@@ -236,8 +240,8 @@ proc kilmaj::check_devices {path {allowed ""}} {
         }
         incr count
     }
-    if {$count == 0} {
-        error "kilmaj: no devices in $path"
+    if {$subckts == 0} {
+        error "kilmaj: no subcircuit in $path"
     }
     return $count
 }
@@ -250,34 +254,58 @@ proc kilmaj::need_magic {what} {
     }
 }
 
-proc kilmaj::units {um} {
+proc kilmaj::to_internal {um} {
     return [expr {round($um / $template::mag_unit)}]
 }
 
 # The cell sits between two tap_1 in an N row, and again in an FS row on
 # top, so its wells meet taps and its rails meet a mirrored neighbour.
 # Magic's full rules flag nwell.4, LU.2 and LU.3 on any tapless cell alone.
-proc kilmaj::drc_wrapped {cell} {
-    variable root
-    set tap $template::tap_cell
-    set wrapper kilmaj_drc_$cell
-    set tap_width [units $template::site_width]
-    set height [units $template::row_height]
+proc kilmaj::drc_count {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc listall count total]
+    set why [drc listall why]
+    if {![string is integer -strict $count]} {
+        error "kilmaj: DRC count unreadable ('$count')"
+    }
+    return [list $count $why]
+}
 
+# The cell sits between two tap_1 in an N row, and again in an FS row on
+# top, so its wells meet taps and its rails meet a mirrored neighbour.
+# Magic's full rules flag nwell.4, LU.2 and LU.3 on any tapless cell alone.
+proc kilmaj::cell_drc {cell {mode wrapped}} {
+    variable root
+    need_magic cell_drc
+    set tap $template::tap_cell
+    set tap_width [to_internal $template::site_width]
+    set height [to_internal $template::row_height]
+
+    addpath [file join $root mag]
     load [file join $root mag $cell] -silent
+    if {$mode eq "alone"} {
+        return [drc_count]
+    } elseif {$mode ne "wrapped"} {
+        error "kilmaj::cell_drc: mode is wrapped or alone, not $mode"
+    }
     set cell_width [lindex [property FIXED_BBOX] 2]
     if {![string is integer -strict $cell_width]} {
         error "kilmaj: $cell has no FIXED_BBOX"
     }
 
-    cellname delete $wrapper
+    set wrapper kilmaj_drc_$cell
     load $wrapper -silent
+    set saved_snap [snap list]
+    set saved_units [units list]
     snap internal
     box 0 0 0 0
     foreach {flip y} [list {} 0 v [expr {2 * $height}]] {
         set x 0
         foreach name [list $tap $cell $tap] {
-            eval getcell $name child 0 0 parent $x $y $flip
+            getcell $name child 0 0 parent $x $y {*}$flip
             if {$name eq $tap} {
                 incr x $tap_width
             } else {
@@ -285,15 +313,9 @@ proc kilmaj::drc_wrapped {cell} {
             }
         }
     }
-
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc listall count total]
-    set why [drc listall why]
-    snap lambda
-    return [list $count $why]
+    snap $saved_snap
+    units {*}$saved_units
+    return [drc_count]
 }
 
 proc kilmaj::build {cell {out ""}} {
@@ -308,10 +330,7 @@ proc kilmaj::build {cell {out ""}} {
     addpath [file join $root mag]
 
     # DRC between taps
-    lassign [drc_wrapped $cell] count why
-    if {![string is integer -strict $count]} {
-        error "kilmaj::build $cell: DRC count unreadable ('$count')"
-    }
+    lassign [cell_drc $cell wrapped] count why
     foreach {rule boxes} $why {
         puts "kilmaj::build $cell: $rule ([llength $boxes])"
     }
@@ -366,6 +385,28 @@ proc kilmaj::netgen_verdict {log} {
     return $final
 }
 
+proc kilmaj::subckt {path cell} {
+    set f [open $path]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    set ports ""
+    set devices 0
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lsort [lrange $words 2 end]]
+        } elseif {$inside && $first eq ".ends"} {
+            return [list $ports $devices]
+        } elseif {$inside && [string match {[xmrcdq]*} $first]} {
+            incr devices
+        }
+    }
+    error "kilmaj: no subcircuit $cell in $path"
+}
+
 proc kilmaj::lvs {cell} {
     variable root
     variable scratch
@@ -374,12 +415,25 @@ proc kilmaj::lvs {cell} {
         error "kilmaj::lvs $cell: no $layout, run kilmaj::build $cell first"
     }
     set schematic [source_file cdl $cell cdl]
+
+    # netgen declines a cell with no devices, such as the tap, so such a
+    # cell is matched on its port list alone.
+    lassign [subckt $layout $cell] layout_ports layout_devices
+    lassign [subckt $schematic $cell] schematic_ports schematic_devices
+    if {$layout_devices == 0 && $schematic_devices == 0} {
+        if {$layout_ports ne $schematic_ports} {
+            error "kilmaj::lvs $cell: ports differ, layout {$layout_ports}, schematic {$schematic_ports}"
+        }
+        puts "kilmaj::lvs $cell: no devices, ports match ($layout_ports)"
+        return "ports match"
+    }
+
     set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
     set report [file join $scratch lvs $cell.out]
     file delete $report
-    set status [catch {
+    catch {
         exec netgen -batch lvs "$layout $cell" "$schematic $cell" $setup $report 2>@1
-    } output]
+    } output
     if {![file readable $report]} {
         error "kilmaj::lvs $cell: netgen wrote no report\n$output"
     }
@@ -398,8 +452,11 @@ proc kilmaj::lvs {cell} {
 
 # Runs one command and leaves Magic or tclsh with its verdict as exit code.
 proc kilmaj::batch {args} {
-    if {[catch {uplevel #0 $args} message]} {
+    if {[catch {uplevel #0 $args} message options]} {
         puts stderr $message
+        if {[info exists ::env(KILMAJ_DEBUG)]} {
+            puts stderr [dict get $options -errorinfo]
+        }
         exit 1
     }
     exit 0

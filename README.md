@@ -1,0 +1,56 @@
+# kilmaj
+
+kilmaj is a SKY130 standard-cell library for a triple-redundant, majority-voted
+ripple-carry datapath that runs on a lowered supply (VDDL), with level shifters
+and isolation cells at its boundary. The layouts are drawn in Magic (`mag/`),
+the schematics are written apart from them (`cdl/`), and every other view is
+made by Magic, netgen and ngspice runs driven from Tcl (`tcl/kilmaj.tcl`).
+
+The cells sit on their own 3.33 um row with a 0.48 um site (`kilmaj`). Every
+number of that template is in `tech/template.tcl`.
+
+| cell | function | sites | status |
+|---|---|---|---|
+| min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF |
+| tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
+
+Everything that is not built or not met yet is listed in `signoff/pending`.
+
+## Set-up and use
+
+The machine needs the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`),
+Magic, netgen, ngspice, KLayout, tclsh with tcltest, GNU make and patch, and
+the `signoff` command.
+
+```
+make            # rebuilds the site LEF and every cell's LEF in lef/
+make test       # rebuilds into build/, signs off, runs the tcltest suite
+```
+
+The designer's steps, as typed in Magic:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/kilmaj.tcl
+% kilmaj::build min3_1      ;# DRC between taps, extraction, GDS, lef/min3_1.lef
+% kilmaj::lvs min3_1        ;# netgen against cdl/min3_1.cdl
+```
+
+`kilmaj::build CELL OUT` writes the LEF under `OUT/lef` instead of `lef/`.
+GDS, extracted netlists and reports always go to `build/`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, configured in
+`signoff/kilmaj.toml`. `make signoff` runs `signoff run signoff/kilmaj.toml`,
+and only its last line decides. A library is signed off only when that line
+reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the
+pending list.
+
+`signoff/kilmaj.limits.toml` is the specification's part of the
+configuration. It is locked, and the project keeps an equal copy.
+
+## Tests
+
+`make test` is the test command. CI runs it through `.ci/run`, which installs
+what is missing and checks that every tool answers first. It prints
+`signoff/pending` and ends with a line `N passed, M failed`.
