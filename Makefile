@@ -23,12 +23,12 @@ views: site $(CELLS:%=cell-%)
 site:
 	$(TCLSH) tcl/kilmaj.tcl site_lef $(OUT)
 
-cell-%:
+$(CELLS:%=cell-%): cell-%:
 	echo "kilmaj::batch kilmaj::build $* $(OUT)" | $(MAGIC)
 
 lvs: $(CELLS:%=lvs-%)
 
-lvs-%:
+$(CELLS:%=lvs-%): lvs-%:
 	$(TCLSH) tcl/kilmaj.tcl lvs $*
 
 signoff:
