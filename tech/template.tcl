@@ -30,6 +30,9 @@ namespace eval kilmaj::template {
     variable nwell_bottom 1.57
     variable nwell_overhang 0.19 ;# beyond the top edge
     variable implant_edge 1.57
+    # The tap's own implants stop one nsdm/psdm spacing short of the edge,
+    # so that no corner of like implant meets another where a tap abuts.
+    variable tap_implant_gap 0.38
 
     # SIDE KEEP-OUT
     # Half of each layer's spacing rule, so that any two cells abut cleanly

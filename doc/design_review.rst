@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any layout was drawn, and it was reviewed again
+later from the plan and the specification alone. Each finding below came
+with a failing case. Where the part it concerns is built, the fix is in the
+project and the last column names the test or run that covers it. Where the
+part is not built yet, the rule is recorded here and in ``signoff/pending``,
+and the step of the order of work that will cover it is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A 0.10 um met1 strip in min3_1 passes ``kilmaj::build``, because in
+       batch ``drc check`` only queues the area and ``drc count total``
+       returns an empty string.
+     - high
+     - ``drc catchup`` after ``drc check``, and the build fails unless
+       ``drc listall count total`` is the integer 0.
+     - ``build-planted-spacing`` in tests/build.test applies
+       tests/faults/min3_1_met1_spacing.patch to a copy, and the build must
+       fail with met1.2.
+   * - 2
+     - Magic's full rules report nwell.4, LU.2 and LU.3 on any tapless cell,
+       so a build that checks the cell alone can never pass.
+     - high
+     - The DRC runs on the cell between two tap_1, in an N row and an FS row
+       of a scratch wrapper (``kilmaj::cell_drc``).
+     - ``build-alone-latchup`` (the cell alone shows LU.2, LU.3 and nwell.4,
+       the wrapper shows none) and ``build-clean``.
+   * - 3
+     - CI rebuilt the LEF and Liberty in place, so ``[[rebuilt]]`` compared
+       each view with itself and a stale view would ship.
+     - high
+     - ``kilmaj::build`` takes an output root. CI writes ``build/lef``, and
+       ``[[rebuilt]]`` compares ``lef/*.lef`` with it.
+     - The ``[[fault]]`` min3_1_lef_pin stretches pin B in the committed LEF
+       and must fail rebuilt (signoff faults check).
+   * - 4
+     - With parasitic capacitors in the netlist netgen counts extra devices,
+       and it prints "match uniquely" before a pin failure.
+     - medium
+     - A separate LVS netlist (``ext2spice lvs``, build/lvs), and only the
+       ``Final result`` line counts. A cell with no devices, which netgen
+       declines, is matched on its port list.
+     - tests/lvs.test: min3_1 matches, a schematic with Y renamed to Z fails,
+       a log whose last line is a mismatch fails, tap ports are compared.
+   * - 5
+     - ``tapcell -distance`` is a checkerboard distance, so 26.4 um leaves
+       interior cells 26 um from a tap and LU.2 and LU.3 fail in the block.
+     - high
+     - Pass 13.2 um with tap_1 as end cap, and run the latch-up rules on the
+       placed block before routing.
+     - Not built yet. The routed block and its placed-block latch-up run
+       (step 7).
+   * - 6
+     - The kit's shifter is characterised with VPWRIN at the main supply and
+       is not specified at 0.9 V.
+     - medium
+     - kitref biases VPWRIN to vdd. lsup_1 is compared at VDDL equal to VPWR,
+       and the table says that the kit has no figure at 0.9 V.
+     - Not built yet. doc/compare.rst and kitref (steps 3 and 6).
+   * - 7
+     - Voters wired maj(c_b, c_b, c_a) keep chain b's own carry, and the
+       voted sums are still right with A = 0xF, B = 0, CI = 1.
+     - high
+     - The bench samples every chain's voted carry-in at bits 1 to 3 with
+       vectors whose carries are 0, and a planted voter bypass must fail
+       adder4_voted_carries.
+     - Not built yet. Spec rows adder4_voted_sum and adder4_voted_carries
+       and the voter-bypass fault (step 7).
+   * - 8
+     - A shifter with a stated minimum of 0.915 V passes both lsup rows yet
+       takes 61 ns to rise at VDDL = 0.9 V.
+     - high
+     - lsup_1 is characterised and biased at VDDL = 0.9 V, the stated
+       minimum must be at most 0.8 V, and the block bench toggles every
+       output.
+     - Not built yet. Spec rows lsup_stated_min_margin and the adder rows
+       (steps 6 and 7).
+   * - 9
+     - With A and SLEEP_B swapped in both views of isolo_1, the fall delay
+       moves 9 ps to 40 ps, and whether the arcs check sees it depends on
+       the grid point it samples.
+     - medium
+     - The fault names arcs. A miss is listed, and an own test of the two
+       fall delays at the lightest load stands beside it. The design is not
+       changed.
+     - Not built yet. The fault entry (step 5).
+   * - 10
+     - Before inv_1 exists, a min3_1 sum voter leaves S inverted, and leaving
+       min3_1 out breaks the rule that the block uses every row cell.
+     - medium
+     - A min3_1 with its inputs tied stands in as the inverter until inv_1
+       is drawn.
+     - Not built yet. The routed check and block bench (steps 7 and 8).
+   * - 11
+     - 7 x 7 tables over every side state and edge give 5880 runs, and the
+       CI budget added up to 64.7 minutes.
+     - high
+     - Both edges in one transient, the slowest side state swept alone, a
+       bounded time step, kit characterisation out of CI, and ``make bench``
+       before the budget is trusted.
+     - doc/budget.rst holds the measured CI time. ``make bench`` comes with
+       the characteriser (step 2).
+   * - 12
+     - ``initialize_floorplan`` deletes every row within a domain's gap, so
+       the two domains cannot share a VGND edge.
+     - medium
+     - A 6.66 um gap with two empty rows, or rows and region made in the
+       database, chosen and recorded with the block.
+     - Not built yet. The placed block and its DRC (step 7).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The datapath cells run from VDDL = 0.9 V, but their only tables are
+       at 1.8 V (tt) and 1.6 V (ss). The case holds. In
+       tests/cases/min3_1_low_supply.sp on the extracted min3_1 with 5 fF,
+       the A to Y delay at 0.9 V is 8 to 10 times the 1.8 V figure at tt
+       and 5 to 13 times the 1.6 V figure at ss. At 0.9 V the ss cell is
+       slower at 25 C (2057 ps rise) than at 100 C (745 ps).
+     - high
+     - Every low-domain cell is also characterised and released at
+       VPWR = 0.9 V for tt, ss at 100 C and ss at 25 C, and these tables
+       are re-simulated and used for low-domain timing.
+     - Not built yet. Listed as ``unbuilt:char:low_domain``, with the
+       characteriser (step 2).
+   * - 2
+     - With only a chain's carry-in forced, the chains disagree at bit 0
+       alone, so a voter above bit 0 wired maj(s_b, s_b, s_a) passes both
+       adder rows. Shown by reasoning on the plan's bench; the bench is not
+       built.
+     - high
+     - The bench forces each chain's COUT and SUM at every bit, to 0 and to
+       1, with vectors whose true value is the opposite, and a voter fault
+       is planted above bit 0.
+     - Not built yet. ``unbuilt:bench:adder4_fault`` and
+       ``unbuilt:fault:adder4_upper_voter`` (step 7).
+   * - 3
+     - The four listed vectors give S = 0000 or 1111, so swapping S[1] and
+       S[2] in the netlist passes both rows, and LVS too, because the block
+       schematic comes from the same Verilog. Shown by reasoning; the bench
+       is not built.
+     - high
+     - Vectors that give each input, sum and carry bit its own pattern,
+       including A = B = 1 at single bits, and all 512 sums of the netlist
+       checked against arithmetic in logic simulation.
+     - Not built yet. ``unbuilt:bench:adder4_fault`` and
+       ``unbuilt:fault:adder4_swapped_sums`` (step 7).
