@@ -3,7 +3,6 @@ package require Tcl 8.6
 namespace eval kilmaj {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable scratch [file join $root build]
-    namespace export build lvs site_lef
 }
 
 source [file join $kilmaj::root tech template.tcl]
@@ -296,7 +295,11 @@ proc kilmaj::cell_drc {cell {mode wrapped}} {
         error "kilmaj: $cell has no FIXED_BBOX"
     }
 
+    # A wrapper left by an earlier build would get a second set of instances
     set wrapper kilmaj_drc_$cell
+    if {$wrapper in [cellname list allcells]} {
+        cellname delete $wrapper
+    }
     load $wrapper -silent
     set saved_snap [snap list]
     set saved_units [units list]

@@ -19,6 +19,14 @@ test build-clean {kilmaj::build passes the committed min3_1 between taps} -setup
     list $status [regexp {DRC count 0} $output] [file exists [file join $root build lef min3_1.lef]]
 } -result {0 1 1}
 
+test build-repeat {a second build in the same Magic session gives the same verdict} -setup {
+    set root [project_copy repeat]
+} -body {
+    set out [file join $root build]
+    lassign [magic_run $root "kilmaj::build min3_1 $out\nkilmaj::build tap_1 $out\nkilmaj::build min3_1 $out"] status output
+    list $status [regexp -all {kilmaj::build min3_1: DRC count 0} $output]
+} -result {0 2}
+
 # TAPLESS CELL
 
 test build-alone-latchup {min3_1 alone shows the well and latch-up rules that the taps satisfy} -setup {
