@@ -257,9 +257,6 @@ proc kilmaj::to_internal {um} {
     return [expr {round($um / $template::mag_unit)}]
 }
 
-# The cell sits between two tap_1 in an N row, and again in an FS row on
-# top, so its wells meet taps and its rails meet a mirrored neighbour.
-# Magic's full rules flag nwell.4, LU.2 and LU.3 on any tapless cell alone.
 proc kilmaj::drc_count {} {
     select top cell
     drc style drc(full)
@@ -325,12 +322,11 @@ proc kilmaj::build {cell {out ""}} {
     variable root
     variable scratch
     need_magic build
-    set source [source_file mag $cell mag]
+    source_file mag $cell mag
     source_file cdl $cell cdl
     foreach dir {gds ext lvs} {
         file mkdir [file join $scratch $dir]
     }
-    addpath [file join $root mag]
 
     # DRC between taps
     lassign [cell_drc $cell wrapped] count why
