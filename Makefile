@@ -6,7 +6,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) tcl/kilmaj.tcl
 TCLSH = tclsh
 
 CELLS = tap_1 min3_1
+LOGIC_CELLS = min3_1
+CORNERS = tt ss ss_n40C_1v60
 CONFIG = signoff/kilmaj.toml
+JOBS ?= $(shell nproc)
+
+# One characterisation job per cell and corner, named CELL--CORNER
+CHAR_JOBS = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),char-$(cell)--$(corner)))
 
 # Empty OUT writes the committed views; CI sets OUT=build.
 OUT ?=
@@ -14,11 +20,15 @@ OUT ?=
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs signoff test unit clean $(CELLS:%=cell-%) $(CELLS:%=lvs-%)
+.PHONY: all views site lvs lib verilog bench signoff test unit clean \
+	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(LOGIC_CELLS:%=extract-%) \
+	$(LOGIC_CELLS:%=specify-%) $(CHAR_JOBS)
 
 all: views
 
+# Liberty and Verilog follow the layout, so they are rebuilt after it
 views: site $(CELLS:%=cell-%)
+	$(MAKE) --no-print-directory -j$(JOBS) verilog
 
 site:
 	$(TCLSH) tcl/kilmaj.tcl site_lef $(OUT)
@@ -30,6 +40,26 @@ lvs: $(CELLS:%=lvs-%)
 
 $(CELLS:%=lvs-%): lvs-%:
 	$(TCLSH) tcl/kilmaj.tcl lvs $*
+
+# CHARACTERISATION
+
+$(LOGIC_CELLS:%=extract-%): extract-%:
+	signoff extract $(CONFIG) $*
+
+.SECONDEXPANSION:
+$(CHAR_JOBS): char-%: extract-$$(word 1,$$(subst --, ,$$*))
+	$(TCLSH) tcl/kilmaj.tcl char $(subst --, ,$*) $(OUT)
+
+lib: $(CHAR_JOBS)
+
+$(LOGIC_CELLS:%=specify-%): specify-%: char-%--tt
+	$(TCLSH) tcl/kilmaj.tcl specify $* tt $(OUT)
+
+verilog: $(LOGIC_CELLS:%=specify-%)
+
+# Characterisation time per corner, each corner alone on two cores
+bench: $(LOGIC_CELLS:%=extract-%)
+	$(TCLSH) tcl/kilmaj.tcl bench "$(LOGIC_CELLS)" "$(CORNERS)"
 
 signoff:
 	signoff run $(CONFIG)
@@ -46,6 +76,8 @@ test:
 	    grep '^kilmaj' build/test/build-$$cell.txt; \
 	    $(call record,lvs-$$cell,$(TCLSH) tcl/kilmaj.tcl lvs $$cell); \
 	done
+	@$(call record,char,$(MAKE) --no-print-directory -j$(JOBS) lib verilog OUT=build > build/test/char.txt 2>&1)
+	@grep '^kilmaj' build/test/char.txt || tail -n 20 build/test/char.txt
 	@$(call record,signoff,signoff run $(CONFIG))
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true
 	@echo "--- signoff/pending"

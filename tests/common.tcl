@@ -20,7 +20,7 @@ proc project_copy {name {extra {}}} {
     set root [file join $project build test work $name]
     file delete -force $root
     file mkdir $root
-    foreach dir {tech tcl mag cdl lef verilog} {
+    foreach dir {tech tcl char mag cdl lef verilog} {
         file copy [file join $project $dir] [file join $root $dir]
     }
     foreach path $extra {
@@ -42,4 +42,43 @@ proc magic_run {root script} {
             [file join $root tcl kilmaj.tcl] << "$script\nquit -noprompt\n" 2>@1
     } output]
     return [list $status $output]
+}
+
+# SPICE CASES
+
+# Runs a deck of tests/cases in its own folder beside a setup.spice that
+# loads the kit's models through PDK_ROOT, the extracted cells and PARAMS.
+proc run_case {deck section cells {params {}}} {
+    global project cases
+    set name [file rootname [file tail $deck]]
+    set run [file join $project build test spice $name]
+    file delete -force $run
+    file mkdir $run
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set setup ".lib \"$models\" $section\n"
+    foreach cell $cells {
+        set netlist [file join $project build extracted $cell.spice]
+        if {![file readable $netlist]} {
+            error "run_case: no $netlist"
+        }
+        append setup ".include \"$netlist\"\n"
+    }
+    dict for {key value} $params {
+        append setup ".param $key=$value\n"
+    }
+    set f [open [file join $run setup.spice] w]
+    puts -nonewline $f $setup
+    close $f
+    set f [open [file join $run .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    file copy -force [file join $cases $deck] $run
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    cd $here
+    if {$status || [regexp -nocase {\merror\M} $output]} {
+        error "run_case $deck: ngspice failed\n$output"
+    }
+    return $output
 }

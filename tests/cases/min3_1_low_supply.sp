@@ -1,7 +1,7 @@
 min3_1 A-to-Y delay at low supply
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/extracted/min3_1.spice
+* models and the extracted cell, written by run_case in tests/common.tcl
+.include setup.spice
 
 .param supply=1.8
 

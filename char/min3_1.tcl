@@ -1,0 +1,4 @@
+kilmaj::describe min3_1 {
+    inputs {A B C}
+    outputs {Y {!((A&B) | (A&C) | (B&C))}}
+}

@@ -1,0 +1,330 @@
+# SITE LEF
+
+proc kilmaj::site_lef {{out ""}} {
+    namespace upvar template site_name name site_width width \
+        row_height height site_class class site_symmetry symmetry
+    set text "[generated_header kilmaj::site_lef tech/template.tcl]\n"
+    append text "VERSION 5.7 ;\n"
+    append text "BUSBITCHARS \"\[\]\" ;\n"
+    append text "DIVIDERCHAR \"/\" ;\n\n"
+    append text "SITE $name\n"
+    append text "  CLASS $class ;\n"
+    append text "  SYMMETRY $symmetry ;\n"
+    append text [format "  SIZE %.3f BY %.3f ;\n" $width $height]
+    append text "END $name\n\n"
+    append text "END LIBRARY\n"
+    set path [file join [out_dir lef $out] ${name}_site.lef]
+    write_atomic $path $text
+    return $path
+}
+
+# TRACKS
+
+# Offsets and pitches are turned into integer nanometres before any
+# comparison, because 0.185 + k * 0.37 is not exact in floating point.
+proc kilmaj::nm {um} {
+    return [expr {round($um * 1000.0)}]
+}
+
+proc kilmaj::tracks {layer extent} {
+    namespace upvar template ${layer}_pitch pitch ${layer}_offset offset
+    set list {}
+    for {set t [nm $offset]} {$t <= [nm $extent]} {incr t [nm $pitch]} {
+        lappend list $t
+    }
+    return $list
+}
+
+proc kilmaj::on_track {layer coord} {
+    namespace upvar template ${layer}_pitch pitch ${layer}_offset offset
+    set rest [expr {([nm $coord] - [nm $offset]) % [nm $pitch]}]
+    return [expr {$rest == 0}]
+}
+
+# A pin rectangle is usable when it holds a whole mcon (0.17 um square)
+# centred on the crossing of an li1 track and a met1 track.
+proc kilmaj::pin_crossings {rect} {
+    lassign [lmap v $rect {nm $v}] x1 y1 x2 y2
+    set half 85
+    set hits {}
+    foreach x [tracks li1 [expr {$x2 / 1000.0}]] {
+        if {$x - $half < $x1 || $x + $half > $x2} continue
+        foreach y [tracks met1 [expr {$y2 / 1000.0}]] {
+            if {$y - $half < $y1 || $y + $half > $y2} continue
+            lappend hits [list [expr {$x / 1000.0}] [expr {$y / 1000.0}]]
+        }
+    }
+    return $hits
+}
+
+# LEF PINS
+
+proc kilmaj::lef_pins {path} {
+    if {![file readable $path]} {
+        error "kilmaj: no LEF at $path"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+
+    set pins [dict create]
+    set pin ""
+    set layer ""
+    set use SIGNAL
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            PIN {
+                set pin [lindex $words 1]
+                set use SIGNAL
+                dict set pins $pin {use SIGNAL rects {}}
+            }
+            USE {
+                if {$pin ne ""} {
+                    dict set pins $pin use [string trimright [lindex $words 1] ";"]
+                }
+            }
+            LAYER {
+                set layer [lindex $words 1]
+            }
+            RECT {
+                if {$pin eq ""} continue
+                if {[llength $words] != 6 || [lindex $words 5] ne ";"} {
+                    error "kilmaj: unreadable RECT in $path: [string trim $line]"
+                }
+                set rect [lrange $words 1 4]
+                foreach v $rect {
+                    if {![string is double -strict $v]} {
+                        error "kilmaj: unreadable RECT in $path: [string trim $line]"
+                    }
+                }
+                set rects [dict get $pins $pin rects]
+                lappend rects [list $layer $rect]
+                dict set pins $pin rects $rects
+            }
+            END {
+                if {[lindex $words 1] eq $pin} {
+                    set pin ""
+                }
+            }
+        }
+    }
+    return $pins
+}
+
+# Every signal pin must offer the router a track crossing on li1.
+proc kilmaj::check_pin_tracks {path} {
+    set bad {}
+    set pins [lef_pins $path]
+    if {[dict size $pins] == 0} {
+        error "kilmaj: $path has no pins"
+    }
+    dict for {pin info} $pins {
+        if {[dict get $info use] ne "SIGNAL"} continue
+        set found 0
+        foreach item [dict get $info rects] {
+            lassign $item layer rect
+            if {$layer eq "li1" && [llength [pin_crossings $rect]] > 0} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            lappend bad $pin
+        }
+    }
+    if {[llength $bad] > 0} {
+        error "kilmaj: pins off every li1/met1 track crossing in $path: [join $bad {, }]"
+    }
+    return 1
+}
+
+# SCHEMATIC DEVICES
+
+proc kilmaj::check_devices {path {allowed ""}} {
+    if {![file readable $path]} {
+        error "kilmaj: no schematic at $path"
+    }
+    if {$allowed eq ""} {
+        set allowed $template::devices
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+
+    set length [nm $template::gate_length]
+    set floor [nm $template::min_width]
+    set count 0
+    set subckts 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [string trim $line]
+        if {[string match -nocase .subckt* $line]} {
+            incr subckts
+        }
+        if {$line eq "" || [string index $line 0] in {* .}} continue
+        if {![string match -nocase {[XM]*} $line]} {
+            error "kilmaj: unexpected line in $path: $line"
+        }
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set model ""
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} {
+                dict set params $key $value
+            } elseif {[dict size $params] == 0} {
+                set model $word
+            } else {
+                error "kilmaj: unreadable device in $path: $line"
+            }
+        }
+        if {[llength $words] < 6 || $model ni [string tolower $allowed]} {
+            error "kilmaj: unknown or short device in $path: $line"
+        }
+        foreach key {w l} {
+            if {![dict exists $params $key]
+                    || ![string is double -strict [dict get $params $key]]} {
+                error "kilmaj: device without a numeric $key in $path: $line"
+            }
+        }
+        set w [nm [dict get $params w]]
+        set l [nm [dict get $params l]]
+        if {$l != $length} {
+            error "kilmaj: L = [dict get $params l] um, not $template::gate_length, in $path: $line"
+        }
+        if {$w < $floor} {
+            error "kilmaj: W = [dict get $params w] um is below $template::min_width in $path: $line"
+        }
+        incr count
+    }
+    if {$subckts == 0} {
+        error "kilmaj: no subcircuit in $path"
+    }
+    return $count
+}
+
+# MAGIC STEPS
+
+proc kilmaj::need_magic {what} {
+    if {[info commands ::magic::drc] eq "" && [info commands ::drc] eq ""} {
+        error "kilmaj::$what runs inside Magic (magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/kilmaj.tcl)"
+    }
+}
+
+proc kilmaj::to_internal {um} {
+    return [expr {round($um / $template::mag_unit)}]
+}
+
+proc kilmaj::drc_count {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc listall count total]
+    set why [drc listall why]
+    if {![string is integer -strict $count]} {
+        error "kilmaj: DRC count unreadable ('$count')"
+    }
+    return [list $count $why]
+}
+
+# The cell sits between two tap_1 in an N row, and again in an FS row on
+# top, so its wells meet taps and its rails meet a mirrored neighbour.
+# Magic's full rules flag nwell.4, LU.2 and LU.3 on any tapless cell alone.
+proc kilmaj::cell_drc {cell {mode wrapped}} {
+    variable root
+    need_magic cell_drc
+    set tap $template::tap_cell
+    set tap_width [to_internal $template::site_width]
+    set height [to_internal $template::row_height]
+
+    addpath [file join $root mag]
+    load [file join $root mag $cell] -silent
+    if {$mode eq "alone"} {
+        return [drc_count]
+    } elseif {$mode ne "wrapped"} {
+        error "kilmaj::cell_drc: mode is wrapped or alone, not $mode"
+    }
+    set cell_width [lindex [property FIXED_BBOX] 2]
+    if {![string is integer -strict $cell_width]} {
+        error "kilmaj: $cell has no FIXED_BBOX"
+    }
+
+    # A wrapper left by an earlier build would get a second set of instances
+    set wrapper kilmaj_drc_$cell
+    if {$wrapper in [cellname list allcells]} {
+        cellname delete $wrapper
+    }
+    load $wrapper -silent
+    set saved_snap [snap list]
+    set saved_units [units list]
+    snap internal
+    box 0 0 0 0
+    foreach {flip y} [list {} 0 v [expr {2 * $height}]] {
+        set x 0
+        foreach name [list $tap $cell $tap] {
+            getcell $name child 0 0 parent $x $y {*}$flip
+            if {$name eq $tap} {
+                incr x $tap_width
+            } else {
+                incr x $cell_width
+            }
+        }
+    }
+    snap $saved_snap
+    units {*}$saved_units
+    return [drc_count]
+}
+
+proc kilmaj::build {cell {out ""}} {
+    variable root
+    variable scratch
+    need_magic build
+    source_file mag $cell mag
+    source_file cdl $cell cdl
+    foreach dir {gds ext lvs} {
+        file mkdir [file join $scratch $dir]
+    }
+
+    # DRC between taps
+    lassign [cell_drc $cell wrapped] count why
+    foreach {rule boxes} $why {
+        puts "kilmaj::build $cell: $rule ([llength $boxes])"
+    }
+    puts "kilmaj::build $cell: DRC count $count"
+    if {$count != 0} {
+        error "kilmaj::build $cell: $count DRC errors"
+    }
+
+    # EXTRACTION
+    load $cell -silent
+    select top cell
+    set ext [file join $scratch ext]
+    extract path $ext
+    extract all
+    ext2spice hierarchy off
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice -p $ext -o [file join $ext $cell.spice]
+    ext2spice lvs
+    ext2spice -p $ext -o [file join $scratch lvs $cell.spice]
+
+    # GDS
+    gds write [file join $scratch gds $cell.gds]
+
+    # LEF
+    set lef [file join [out_dir lef $out] $cell.lef]
+    file mkdir [file dirname $lef]
+    set raw [file join $scratch ext $cell.lef]
+    lef write $raw
+    set f [open $raw]
+    set body [read $f]
+    close $f
+
+    # OpenROAD reports this statement as obsolete for every cell it reads
+    regsub -all -line {^\s*NOWIREEXTENSIONATPIN\s+\S+\s*;\s*\n} $body {} body
+    write_atomic $lef "[generated_header kilmaj::build mag/$cell.mag]\n$body"
+    check_pin_tracks $lef
+    puts "kilmaj::build $cell: wrote $lef"
+    return $lef
+}

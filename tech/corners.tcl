@@ -1,0 +1,24 @@
+# Process, supply and temperature of every locked corner of both
+# configurations. vddl is the datapath supply seen by lsup_1.
+
+namespace eval kilmaj::corners {
+
+    # SIGNOFF/KILMAJ.TOML
+    variable tt           {process tt vdd 1.8 temp 25 vddl 0.9}
+    variable ss           {process ss vdd 1.6 temp 100 vddl 0.81}
+    variable ss_n40C_1v60 {process ss vdd 1.6 temp -40 vddl 0.81}
+
+    # SIGNOFF/KILMAJ_VDDL.TOML
+    variable tt_025C_0v90 {process tt vdd 0.9 temp 25}
+    variable ss_n40C_0v81 {process ss vdd 0.81 temp -40}
+
+    variable names {tt ss ss_n40C_1v60 tt_025C_0v90 ss_n40C_0v81}
+
+    # TABLE INDEX
+    # The kit's index for a drive of 1, in ns and pF
+    variable transition_index {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable load_index {0.0005 0.00130167 0.00338867 0.00882184 0.0229662 0.0597886 0.15565}
+
+    # The low-domain corners take their own index, which is not chosen yet
+    variable index_corners {tt ss ss_n40C_1v60}
+}

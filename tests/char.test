@@ -1,0 +1,262 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# Runs kilmaj::char in a project copy; returns {status output}.
+proc char_in_copy {root args} {
+    set status [catch {
+        exec [info nameofexecutable] [file join $root tcl kilmaj.tcl] char {*}$args 2>@1
+    } output]
+    return [list $status $output]
+}
+
+proc lib_values {path names} {
+    set library [kilmaj::read_liberty $path]
+    set cell [lindex [kilmaj::lib_groups $library cell] 0]
+    set values {}
+    foreach pin [kilmaj::lib_groups $cell pin] {
+        foreach name $names {
+            set value [kilmaj::lib_attr $pin $name]
+            if {$value ne ""} {
+                dict set values [lindex $pin 1 0] $name [lindex $value 0]
+            }
+        }
+    }
+    return $values
+}
+
+# THRESHOLDS
+
+test char-thresholds {delay and slew of a known falling and rising edge} -setup {
+    set run [file join $project build test known_edges]
+    file delete -force $run
+    file mkdir $run
+    file copy [file join $cases known_edges.sp] $run
+    set session [kilmaj::spice_open $run]
+} -body {
+    set commands [list "source known_edges.sp" "tran 1p 2n"]
+    lappend commands {*}[kilmaj::edge_measures 1 in rise out fall 1.8 0]
+    lappend commands {*}[kilmaj::edge_measures 2 in fall out rise 1.8 0.9e-9]
+    foreach name {d1 s1 d2 s2} {
+        lappend commands "echo \"@@value $name \$&$name\""
+    }
+    set values [kilmaj::echoed [kilmaj::spice_do session $commands] {d1 s1 d2 s2}]
+    lmap name {d1 s1 d2 s2} {format %.1f [expr {[dict get $values $name] * 1e12}]}
+} -cleanup {
+    kilmaj::spice_close session
+} -result {200.0 60.0 300.0 60.0}
+
+test char-measure-missing {a measure that printed no number fails} -body {
+    kilmaj::echoed [list "@@value d1 1e-10" "@@value s1 "] {d1 s1}
+} -returnCodes error -result {measure s1 failed}
+
+# SIDE STATES
+
+test char-slowest-second {the slower state is picked when it comes second} -body {
+    kilmaj::slowest {!B&C 1.20e-10 B&!C 1.24e-10}
+} -result {B&!C}
+
+test char-slowest-first {the slower state is picked when it comes first} -body {
+    kilmaj::slowest {!B&C 1.24e-10 B&!C 1.20e-10}
+} -result {!B&C}
+
+test char-slowest-empty {no states to compare fails} -body {
+    kilmaj::slowest {}
+} -returnCodes error -result {kilmaj: no side states to compare}
+
+test char-sensitising {A moves Y of min3_1 only when B and C differ} -body {
+    kilmaj::sensitising {!((A&B) | (A&C) | (B&C))} {A B C} A
+} -result {{{B 0 C 1} {B 1 C 0}} negative_unate}
+
+# STEP AND SETTLE BOUNDS
+
+test char-step-above {delays 0.51 ps apart fail the step check, in both orders} -body {
+    list [kilmaj::step_ok 100.00e-12 100.51e-12] [kilmaj::step_ok 100.51e-12 100.00e-12]
+} -result {0 0}
+
+test char-step-below {delays 0.49 ps apart pass the step check, in both orders} -body {
+    list [kilmaj::step_ok 100.00e-12 100.49e-12] [kilmaj::step_ok 100.49e-12 100.00e-12]
+} -result {1 1}
+
+test char-settle {an output 1.01% from its rail has not settled, 0.99% has} -body {
+    list [kilmaj::settled [expr {1.8 - 0.0101 * 1.8}] 1.8 1.8] \
+        [kilmaj::settled [expr {1.8 - 0.0099 * 1.8}] 1.8 1.8] \
+        [kilmaj::settled [expr {0.0101 * 1.8}] 0 1.8] \
+        [kilmaj::settled [expr {0.0099 * 1.8}] 0 1.8]
+} -result {0 1 0 1}
+
+# BAD INPUT
+
+test char-missing-netlist {a missing netlist stops the run with the command to make it} -setup {
+    set root [project_copy char_missing]
+} -body {
+    lassign [char_in_copy $root min3_1 tt [file join $root build]] status output
+    list $status $output [glob -nocomplain [file join $root build lib * *]]
+} -match glob -result {1 {*kilmaj::char min3_1: no netlist *build/extracted/min3_1.spice; run signoff extract signoff/kilmaj.toml min3_1 first*} {}}
+
+test char-garbled-netlist {a netlist cut short is refused} -setup {
+    set root [project_copy char_garbled]
+    file mkdir [file join $root build extracted]
+    file copy [file join $cases garbled_min3_1.spice] [file join $root build extracted min3_1.spice]
+} -body {
+    lassign [char_in_copy $root min3_1 tt [file join $root build]] status output
+    list $status $output [glob -nocomplain [file join $root build lib * *]]
+} -match glob -result {1 {*kilmaj::char min3_1: garbled netlist*} {}}
+
+test char-unknown-corner {an unknown corner is refused before any run} -body {
+    kilmaj::char min3_1 {tt nokit} [file join $project build test unknown_corner]
+} -returnCodes error -result {kilmaj: unknown corner 'nokit' (known: tt, ss, ss_n40C_1v60, tt_025C_0v90, ss_n40C_0v81)}
+
+test char-ngspice-error {an ngspice error names the cell, corner and point and writes nothing} -setup {
+    set root [project_copy char_narrow]
+    file mkdir [file join $root build extracted]
+    file copy [file join $cases narrow_min3_1.spice] [file join $root build extracted min3_1.spice]
+    set out [file join $root out]
+    file mkdir [file join $out lib kilmaj__tt]
+    set kept [file join $out lib kilmaj__tt min3_1.lib]
+    set f [open $kept w]
+    puts $f "earlier library"
+    close $f
+} -body {
+    lassign [char_in_copy $root min3_1 tt $out] status output
+    set f [open $kept]
+    set text [string trim [read $f]]
+    close $f
+    list $status [regexp {kilmaj::char min3_1 at tt, loading the models: ngspice: .*valid modelname} $output] \
+        $text [glob -nocomplain -tails -directory [file dirname $kept] *]
+} -result {1 1 {earlier library} min3_1.lib}
+
+test char-failed-measure {a measure that fails names the arc and point and writes nothing} -setup {
+    set root [project_copy char_function]
+    apply_patch $root [file join $faults min3_1_char_function.patch]
+    file mkdir [file join $root build extracted]
+    file copy [file join $project build extracted min3_1.spice] [file join $root build extracted]
+} -body {
+    lassign [char_in_copy $root min3_1 tt [file join $root build]] status output
+    list $status [regexp {kilmaj::char min3_1 at tt, step check, A to Y, slew 0.01 ns, load 0.5 fF: (measure \S+ failed|ngspice: .*failed)} $output] \
+        [glob -nocomplain [file join $root build lib * *]]
+} -result {1 1 {}}
+
+# LIBERTY WRITER
+
+test char-table-text {a known table gives the expected Liberty text} -body {
+    kilmaj::table_text 4 cell_rise delay {{0.01 0.1} {0.0005 0.005} {{0.1 0.2} {0.30000001 0.4}}}
+} -result "    cell_rise (\"kilmaj_delay_2x2\") \{
+        index_1 (\"0.01, 0.1\");
+        index_2 (\"0.0005, 0.005\");
+        values (\"0.1, 0.2\", \\
+            \"0.3, 0.4\");
+    \}
+"
+
+test char-table-empty {an empty table is refused} -body {
+    kilmaj::table_text 4 cell_rise delay {{} {} {}}
+} -returnCodes error -result {kilmaj: empty table cell_rise}
+
+test char-table-short-row {a row short of its index is refused} -body {
+    kilmaj::table_text 4 cell_rise delay {{0.01 0.1} {0.0005 0.005} {{0.1 0.2} {0.3}}}
+} -returnCodes error -result {kilmaj: table cell_rise has a row of 1 values for 2 index values}
+
+test char-committed-reads-back {the committed tt Liberty reads back with every arc of min3_1} -body {
+    lsort [lmap line [kilmaj::specify_lines [kilmaj::read_liberty [file join $project lib kilmaj__tt min3_1.lib]] min3_1] {
+        lindex $line 0
+    }]
+} -result {(A (B (C}
+
+# SPECIFY
+
+test char-specify-known {the specify lines are the centre entries of a known Liberty} -body {
+    kilmaj::specify_lines [kilmaj::read_liberty [file join $cases specify_known.lib]] pair_1
+} -result {{        (A => Y) = (0.500, 0.050);} {        (B => Y) = (1.512, 2.500);}}
+
+test char-specify-missing-arc {a Liberty without the B to Y arc fails} -body {
+    kilmaj::specify_block [kilmaj::read_liberty [file join $cases specify_missing_arc.lib]] \
+        pair_1 {A B} Y missing_arc.lib
+} -returnCodes error -result {kilmaj: pair_1 has no arc from B to Y in missing_arc.lib}
+
+test char-specify-garbled {a Liberty with an unclosed group fails} -setup {
+    set path [file join $project build test unclosed.lib]
+    file mkdir [file dirname $path]
+    set f [open [file join $cases specify_known.lib]]
+    set text [read $f]
+    close $f
+    set f [open $path w]
+    puts -nonewline $f [string range $text 0 [string last "\}" $text]-1]
+    close $f
+} -body {
+    kilmaj::read_liberty $path
+} -returnCodes error -match glob -result {kilmaj: *}
+
+# FIGURES NOT RE-SIMULATED
+
+# max_transition is the slowest output transition at max_capacitance and
+# the slowest input. A second deck, with its own sources and ngspice's
+# default step control, must agree within 5%.
+test char-max-transition {max_transition at max_capacitance agrees with a second simulation} -body {
+    set lib [file join $project lib kilmaj__tt min3_1.lib]
+    set values [lib_values $lib {max_capacitance max_transition}]
+    set load [dict get $values Y max_capacitance]
+    set transition [dict get $values Y max_transition]
+    set output [run_case min3_1_max_load.sp tt min3_1 \
+        [dict create vdd 1.8 load ${load}p ramp [expr {1.5 / 0.6}]n]]
+    set slowest 0.0
+    foreach {- value} [regexp -all -inline -line {^(?:fall|rise)\d+\s+=\s+(\S+)} $output] {
+        set slowest [expr {max($slowest, $value * 1e9)}]
+    }
+    list [expr {abs($slowest / $transition - 1) < 0.05}] [format %.2f $transition] [format %.2f $slowest]
+} -result {1 *} -match glob
+
+test char-limits-inside {every transition within the index keeps the last load} -body {
+    kilmaj::output_limits {0.001 0.01 0.1} {0.1 0.5 1.49} 1.5
+} -result {0.1 1.49}
+
+test char-limits-past {a transition just past the index moves max_capacitance in} -body {
+    kilmaj::output_limits {0.001 0.01 0.1} {0.1 0.5 1.51} 1.5
+} -result {0.0991089 1.5}
+
+test char-limits-missing {a missing transition fails} -body {
+    kilmaj::output_limits {0.001 0.01 0.1} {0.1 0.5} 1.5
+} -returnCodes error -result {kilmaj: output limits need one transition for each load}
+
+# CORNERS
+
+proc locked_corners {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set corners [dict create]
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\[\[" \x02} $block] \x02] 0]
+        regexp -line {^name = "([^"]+)"} $block -> name
+        foreach key {process vdd temp} {
+            regexp -line "^$key = \"?(\[^\"\n\]+)\"?" $block -> value
+            dict set corners $name $key $value
+        }
+        if {[regexp {vddl = ([0-9.]+)} $block -> vddl]} {
+            dict set corners $name vddl $vddl
+        }
+    }
+    return $corners
+}
+
+test char-corners-locked {tech/corners.tcl equals the corners of both locked limits files} -body {
+    set locked [dict merge \
+        [locked_corners [file join $project signoff kilmaj.limits.toml]] \
+        [locked_corners [file join $project signoff kilmaj_vddl.limits.toml]]]
+    set differ {}
+    foreach name [lsort -unique [concat [dict keys $locked] $kilmaj::corners::names]] {
+        if {![dict exists $locked $name] || $name ni $kilmaj::corners::names} {
+            lappend differ $name
+            continue
+        }
+        set ours [set kilmaj::corners::$name]
+        foreach key [dict keys [dict get $locked $name]] {
+            set value [dict get $locked $name $key]
+            if {![dict exists $ours $key] || ([string is double -strict $value]
+                    ? [dict get $ours $key] != $value : [dict get $ours $key] ne $value)} {
+                lappend differ $name/$key
+            }
+        }
+    }
+    list [dict size $locked] $differ
+} -result {5 {}}
+
+cleanupTests
