@@ -328,3 +328,67 @@ proc kilmaj::build {cell {out ""}} {
     puts "kilmaj::build $cell: wrote $lef"
     return $lef
 }
+
+# GDS LAYERS
+
+# GDS stores reals in excess-64 base-16 form
+proc kilmaj::gds_real {bytes} {
+    binary scan $bytes Wu word
+    set first [expr {$word >> 56}]
+    set rest $word
+    set sign [expr {$first & 0x80 ? -1 : 1}]
+    set exponent [expr {($first & 0x7f) - 64}]
+    set mantissa [expr {$rest & 0xffffffffffffff}]
+    return [expr {$sign * $mantissa / pow(2, 56) * pow(16, $exponent)}]
+}
+
+# Bounding boxes in um of every boundary on LAYER/DATATYPE, over all cells
+proc kilmaj::gds_boxes {path layer datatype} {
+    if {![file readable $path]} {
+        error "kilmaj: no GDS at $path"
+    }
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    set size [string length $data]
+    set position 0
+    set unit ""
+    set boxes {}
+    set inside 0
+    set ended 0
+    while {$position + 4 <= $size} {
+        binary scan $data @${position}Sucucu length type kind
+        if {$length < 4 || $position + $length > $size} {
+            error "kilmaj: garbled GDS record at byte $position of $path"
+        }
+        set body [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]]
+        switch -- $type {
+            3 { set unit [expr {[gds_real [string range $body 8 15]] * 1e6}] }
+            8 { set inside 1; set here_layer ""; set here_type "" }
+            13 { binary scan $body S here_layer }
+            14 { binary scan $body S here_type }
+            16 {
+                if {$inside && $here_layer == $layer && $here_type == $datatype} {
+                    binary scan $body I* coords
+                    set xs {}
+                    set ys {}
+                    foreach {x y} $coords {
+                        lappend xs $x
+                        lappend ys $y
+                    }
+                    lappend boxes [lmap v [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {
+                        expr {round($v * $unit * 1000) / 1000.0}
+                    }]
+                }
+            }
+            17 { set inside 0 }
+            4 { set ended 1; break }
+        }
+        incr position $length
+    }
+    if {!$ended || $unit eq ""} {
+        error "kilmaj: $path ends before its ENDLIB record"
+    }
+    return $boxes
+}

@@ -51,4 +51,52 @@ test build-alone-latchup {min3_1 alone shows the well and latch-up rules that th
         $wrapped_count $wrapped_rules
 } -result {1 1 0 {}}
 
+# IMPLANTS IN THE GDS
+
+# Magic warns that the mask-hint property is not a multiple of four values
+# when it loads either cell, so the GDS that kilmaj::build writes is read
+# back: nsdm (93/44) and psdm (94/20) must lie where the hints put them.
+test build-implants-min3_1 {min3_1's GDS has nsdm below 1.57 um and psdm above, full width} -body {
+    set gds [file join $project build gds min3_1.gds]
+    list [kilmaj::gds_boxes $gds 93 44] [kilmaj::gds_boxes $gds 94 20]
+} -result {{{0.0 0.0 2.88 1.57}} {{0.0 1.57 2.88 3.33}}}
+
+test build-implants-tap_1 {tap_1's GDS has psdm below and nsdm above, 0.38 um short of 1.57 um} -body {
+    set gds [file join $project build gds tap_1.gds]
+    list [kilmaj::gds_boxes $gds 94 20] [kilmaj::gds_boxes $gds 93 44]
+} -result {{{0.0 0.0 0.48 1.19}} {{0.0 1.95 0.48 3.33}}}
+
+test build-gds-truncated {a GDS cut short is refused} -setup {
+    set gds [file join $project build test truncated.gds]
+    file mkdir [file dirname $gds]
+    set f [open [file join $project build gds min3_1.gds] rb]
+    set data [read $f]
+    close $f
+    set f [open $gds wb]
+    puts -nonewline $f [string range $data 0 [expr {[string length $data] / 2}]]
+    close $f
+} -body {
+    kilmaj::gds_boxes $gds 93 44
+} -returnCodes error -match glob -result {kilmaj: *}
+
+# LEF IN OPENROAD
+
+test build-lef-openroad {OpenROAD reads the site and every cell LEF without a warning} -body {
+    set script [file join $project build test read_lef.tcl]
+    set f [open $script w]
+    puts $f "read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]"
+    set cells 0
+    foreach lef [lsort [glob [file join $project build lef *.lef]]] {
+        puts $f "read_lef $lef"
+        if {![string match *_site.lef $lef]} {
+            incr cells
+        }
+    }
+    puts $f exit
+    close $f
+    set status [catch {exec openroad -no_init -exit $script 2>@1} output]
+    list $status [expr {[regexp -all {created 1 library cells} $output] == $cells}] \
+        [regexp -all -line {^.*(WARNING|Warning|LEFPARS).*$} $output]
+} -result {0 1 0}
+
 cleanupTests
