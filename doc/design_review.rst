@@ -45,7 +45,9 @@ First review
      - ``kilmaj::build`` takes an output root. CI writes ``build/lef``, and
        ``[[rebuilt]]`` compares ``lef/*.lef`` with it.
      - The ``[[fault]]`` min3_1_lef_pin stretches pin B in the committed LEF
-       and must fail rebuilt (signoff faults check).
+       and must fail rebuilt (signoff faults check). ``make test`` also
+       characterises min3_1 into ``build/lib`` and ``build/verilog``, and
+       ``[[rebuilt]]`` compares the committed Liberty and Verilog with them.
    * - 4
      - With parasitic capacitors in the netlist netgen counts extra devices,
        and it prints "match uniquely" before a pin failure.
@@ -62,7 +64,7 @@ First review
      - Pass 13.2 um with tap_1 as end cap, and run the latch-up rules on the
        placed block before routing.
      - Not built yet. The routed block and its placed-block latch-up run
-       (step 7).
+       (step 8).
    * - 6
      - The kit's shifter is characterised with VPWRIN at the main supply and
        is not specified at 0.9 V.
@@ -78,16 +80,16 @@ First review
        vectors whose carries are 0, and a planted voter bypass must fail
        adder4_voted_carries.
      - Not built yet. Spec rows adder4_voted_sum and adder4_voted_carries
-       and the voter-bypass fault (step 7).
+       and the voter-bypass fault (step 8).
    * - 8
      - A shifter with a stated minimum of 0.915 V passes both lsup rows yet
        takes 61 ns to rise at VDDL = 0.9 V.
      - high
      - lsup_1 is characterised and biased at VDDL = 0.9 V, the stated
-       minimum must be at most 0.8 V, and the block bench toggles every
-       output.
+       minimum must be at most 0.8 V (tightened to 0.71 V by finding 21),
+       and the block bench toggles every output.
      - Not built yet. Spec rows lsup_stated_min_margin and the adder rows
-       (steps 6 and 7).
+       (steps 6 and 8).
    * - 9
      - With A and SLEEP_B swapped in both views of isolo_1, the fall delay
        moves 9 ps to 40 ps, and whether the arcs check sees it depends on
@@ -103,7 +105,7 @@ First review
      - medium
      - A min3_1 with its inputs tied stands in as the inverter until inv_1
        is drawn.
-     - Not built yet. The routed check and block bench (steps 7 and 8).
+     - Not built yet. The routed check and block bench (steps 8 and 9).
    * - 11
      - 7 x 7 tables over every side state and edge give 5880 runs, and the
        CI budget added up to 64.7 minutes.
@@ -111,15 +113,15 @@ First review
      - Both edges in one transient, the slowest side state swept alone, a
        bounded time step, kit characterisation out of CI, and ``make bench``
        before the budget is trusted.
-     - doc/budget.rst holds the measured CI time. ``make bench`` comes with
-       the characteriser (step 2).
+     - ``make bench`` times min3_1 at every corner and projects the first
+       release's characterisation on 2 cores (doc/budget.rst).
    * - 12
      - ``initialize_floorplan`` deletes every row within a domain's gap, so
        the two domains cannot share a VGND edge.
      - medium
      - A 6.66 um gap with two empty rows, or rows and region made in the
        database, chosen and recorded with the block.
-     - Not built yet. The placed block and its DRC (step 7).
+     - Not built yet. The placed block and its DRC (step 8).
 
 Second review
 -------------
@@ -144,8 +146,7 @@ Second review
      - Every low-domain cell is also characterised and released at
        VPWR = 0.9 V for tt, ss at 100 C and ss at 25 C, and these tables
        are re-simulated and used for low-domain timing.
-     - Not built yet. Listed as ``unbuilt:char:low_domain``, with the
-       characteriser (step 2).
+     - Not built yet. Listed as ``unbuilt:char:low_domain`` (step 7).
    * - 2
      - With only a chain's carry-in forced, the chains disagree at bit 0
        alone, so a voter above bit 0 wired maj(s_b, s_b, s_a) passes both
@@ -156,7 +157,7 @@ Second review
        1, with vectors whose true value is the opposite, and a voter fault
        is planted above bit 0.
      - Not built yet. ``unbuilt:bench:adder4_fault`` and
-       ``unbuilt:fault:adder4_upper_voter`` (step 7).
+       ``unbuilt:fault:adder4_upper_voter`` (step 8).
    * - 3
      - The four listed vectors give S = 0000 or 1111, so swapping S[1] and
        S[2] in the netlist passes both rows, and LVS too, because the block
@@ -167,4 +168,107 @@ Second review
        including A = B = 1 at single bits, and all 512 sums of the netlist
        checked against arithmetic in logic simulation.
      - Not built yet. ``unbuilt:bench:adder4_fault`` and
-       ``unbuilt:fault:adder4_swapped_sums`` (step 7).
+       ``unbuilt:fault:adder4_swapped_sums`` (step 8).
+
+Later findings
+--------------
+
+These came from measurement on the landed min3_1, a placement probe of 60
+min3_1 in OpenROAD, and a review of the changed plan. The first two
+review cases above are findings 13 and 15 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - The low-domain cells had Liberty only at 1.8 V and 1.6 V, while
+       min3_1 is 8 to 13 times slower at 0.9 V.
+     - high
+     - A second configuration, ``signoff/kilmaj_vddl.toml``, on the locked
+       corners tt_025C_0v90 and ss_n40C_0v81.
+     - Not built yet. ``unbuilt:char:low_domain`` (step 7).
+   * - 14
+     - min3_1's worst arc, a rise through the pfet stack, is slowest cold:
+       243 ps at ss, 1.6 V, -40 C against 186 ps at 100 C.
+     - high
+     - The locked corner ss_n40C_1v60 for every cell and row, and a cold
+       slow corner in the low-domain configuration.
+     - ss_n40C_1v60 is in ``tech/corners.tcl`` and ``signoff/kilmaj.toml``,
+       and min3_1 is characterised and signed off there (liberty and arcs
+       items of ``signoff run``). The low corner comes with step 7.
+   * - 15
+     - With only a chain's carry-in forced, a voter above bit 0 wired
+       maj(s_b, s_b, s_a) passes every window.
+     - high
+     - Each chain's COUT and SUM forced at every bit, and ``make prove``.
+     - Not built yet. ``unbuilt:bench:adder4_fault``,
+       ``unbuilt:prove:make_prove`` (step 8).
+   * - 16
+     - The listed vectors give S = 0000 or 1111, so S[1] and S[2] swapped
+       passes the bench and LVS.
+     - high
+     - Vectors that give every bit its own pattern, and ``make prove``.
+     - Not built yet. ``unbuilt:fault:adder4_swapped_sums`` (step 8).
+   * - 17
+     - 60 min3_1 without fill route cleanly, and Magic then finds 173
+       errors in the gaps.
+     - medium
+     - fill_1 and fill_2 carry nwell across their width, and the block
+       fills every empty site.
+     - Not built yet. ``unbuilt:cell:fill_1``, ``unbuilt:cell:fill_2``
+       (step 8).
+   * - 18
+     - min3_1's B and C offer one mcon site each, both on the met1 track at
+       y = 1.295 um.
+     - low
+     - Two or more access points per pin wherever the cell allows.
+     - Still open for min3_1 and listed as ``unbuilt:pins:min3_1_access``.
+       Every new cell is drawn to it.
+   * - 19
+     - A 1.8 V specify delay (0.12 ns for min3_1) lies below every 0.9 V
+       table, so one Verilog view fails liberty at the low corners.
+     - high
+     - ``verilog/vddl/CELL.v`` with specify from tt_025C_0v90.
+     - Not built yet (step 7). The specify generator that it will use,
+       ``kilmaj::specify``, is tested in tests/char.test.
+   * - 20
+     - A patched voter in the netlist leaves the routed GDS as it was.
+     - high
+     - Block faults rebuild the block, and the bench fails on any missing
+       net.
+     - Not built yet (step 8).
+   * - 21
+     - A stated minimum of 0.80 V passes the old 0.8 V row yet leaves
+       10 mV at 0.81 V, and the bench fed A from an ideal source.
+     - high
+     - Both ss corners run VDDL at 0.81 V, the margin row is 0.71 V, and A
+       is driven by maj3_1.
+     - The locked limits are copied. lsup_1 and its bench are not built
+       yet (step 6).
+   * - 22
+     - The low corners would reuse the 1.5 ns transition index against
+       output transitions of about 100 ns.
+     - high
+     - A transition and load index per low corner, and max_transition from
+       measurement.
+     - Not built yet (step 7). ``kilmaj::corner`` refuses a low corner
+       until it has its own index.
+   * - 23
+     - No budget line covered the block bench.
+     - medium
+     - ``make bench`` times one block run at the cold corner before the
+       block lands.
+     - Not built yet (step 8).
+   * - 24
+     - 35 windows at three corners and again per block fault come to about
+       100 minutes on 2 cores.
+     - high
+     - Three rotating forcing windows, ``make prove`` for two of the block
+       faults, one block fault on the specification row.
+     - Not built yet (step 8).

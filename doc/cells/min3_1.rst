@@ -54,12 +54,57 @@ Sizing
 Every nfet is 0.65 um and every pfet 1.0 um wide, at L = 0.15 um. These are
 the widths of the kit's inv_1. Both networks are two devices deep, so the
 cell drives about half as hard as an inverter of that size, which suits its
-use as an internal stage in maj3_1 and fa_1. The pfets cannot be wider on a
+use as an internal stage in maj3_1 and fa_1.
+The pfets cannot be wider on a
 3.33 um row without losing the band between the strips that holds the four
-poly contacts and the Y connection, so the rise is the slower edge. With a
-40 ps input and 5 fF on Y at tt, 1.8 V and 25 C, the A to Y delay is
-118.6 ps rising and 77.0 ps falling (tests/cases/min3_1_low_supply.sp on
-the netlist from ``signoff extract``).
+poly contacts and the Y connection, so the rise is the slower edge.
+
+Timing
+------
+
+Every delay below is read from the committed Liberty, written by
+``make lib`` (``kilmaj::char min3_1`` at each corner on the netlist from
+``signoff extract``). Each arc starts from a settled state and is the
+slowest of its side states. The point is a 53.1 ps input transition and a
+3.39 fF load, one of the kit's index points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A rise / fall (ps)
+     - B rise / fall (ps)
+     - C rise / fall (ps)
+   * - tt (1.8 V, 25 C)
+     - 122.3 / 71.9
+     - 126.6 / 69.8
+     - 104.8 / 63.7
+   * - ss (1.6 V, 100 C)
+     - 160.1 / 112.6
+     - 165.2 / 109.7
+     - 136.3 / 97.6
+   * - ss_n40C_1v60 (1.6 V, -40 C)
+     - 210.4 / 87.2
+     - 215.2 / 87.3
+     - 180.5 / 78.4
+
+B is the slowest input on the rise at every corner and A on the fall. C,
+which drives only the two devices next to Y, is the fastest. The rise is
+slowest cold and the fall slowest hot, as the plan's corner study found.
+
+The rise of Y depends on the charge left on the inner pfet node pm (and
+the fall on nm) when that node floated in the state before the edge. A
+delay taken a few nanoseconds after the opposite edge is up to 10% faster
+than the same delay from a settled state. ``kilmaj::char`` therefore
+compares the second edge of each two-edge transient with the same edge
+run from DC at the five screening points, and runs a side state as two
+single edges wherever they differ by more than 1% or 0.5 ps. At tt this
+applies to input A with B = 1 and C = 0, to both side states of B, and to
+C with A = 0 and B = 1 (build/char/min3_1/tt/report.txt).
+
+max_capacitance is the load at which the slowest output transition reaches
+the 1.5 ns end of the transition index: 82.0 fF at tt, 62.7 fF at ss and
+49.7 fF at ss_n40C_1v60. A heavier load is for a stronger cell.
 
 The cell is 6 sites wide, 2.88 um by 3.33 um (9.59 um2).
 
@@ -72,6 +117,11 @@ Layout notes
   the side, so the cell alone also reports diff/tap.8 besides nwell.4, LU.2
   and LU.3. In a row the neighbour's nwell covers it, and tap_1, which ends
   every row, carries its nwell 0.19 um past both sides.
-- Magic warns "Mask-hint property number of values is not divisible by
-  four" when it loads the cell, although each hint holds four values. The
-  GDS it writes carries the implants as drawn.
+- Magic prints "Mask-hint property number of values is not divisible by
+  four" when it loads either cell, and prints the same line twice for the
+  kit's own sky130_fd_sc_hd__tapvpwrvgnd_1.mag, although each of our hints
+  holds four values. The GDS that ``kilmaj::build`` writes carries nsdm from
+  y = 0 to 1.57 um and psdm from 1.57 um to 3.33 um over the full width of
+  min3_1, and the opposite in tap_1, 0.38 um short of the edge
+  (``build-implants-min3_1`` and ``build-implants-tap_1`` in
+  tests/build.test read the GDS records), so the warning costs nothing.
