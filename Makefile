@@ -28,7 +28,7 @@ all: views
 
 # Liberty and Verilog follow the layout, so they are rebuilt after it
 views: site $(CELLS:%=cell-%)
-	$(MAKE) --no-print-directory -j$(JOBS) verilog
+	$(MAKE) --no-print-directory -j$(JOBS) lib verilog
 
 site:
 	$(TCLSH) tcl/kilmaj.tcl site_lef $(OUT)

@@ -228,8 +228,9 @@ review cases above are findings 13 and 15 here.
        y = 1.295 um.
      - low
      - Two or more access points per pin wherever the cell allows.
-     - Still open for min3_1 and listed as ``unbuilt:pins:min3_1_access``.
-       Every new cell is drawn to it.
+     - min3_1's B now reaches (0.72, 1.295) and (1.20, 1.295), and C
+       (2.64, 1.295) and (2.64, 1.665). ``build-pin-access`` in
+       tests/build.test counts the crossings of every pin of the built LEF.
    * - 19
      - A 1.8 V specify delay (0.12 ns for min3_1) lies below every 0.9 V
        table, so one Verilog view fails liberty at the low corners.

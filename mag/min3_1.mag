@@ -87,8 +87,8 @@ rect 415 184 449 466
 rect 399 466 465 500
 rect 62 316 368 350
 rect 334 300 368 366
-rect 191 242 257 278
-rect 495 228 545 294
+rect 127 242 300 278
+rect 495 228 545 350
 rect 35 419 69 618
 rect 105 427 325 461
 rect 291 461 325 584
@@ -114,9 +114,9 @@ rect 0 618 576 714
 << labels >>
 flabel locali s 62 316 368 350 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 191 242 257 278 0 FreeSans 200 0 0 0 B
+flabel locali s 127 242 300 278 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 495 228 545 294 0 FreeSans 200 0 0 0 C
+flabel locali s 495 228 545 350 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 0 -48 576 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment

@@ -112,24 +112,32 @@ proc kilmaj::lef_pins {path} {
     return $pins
 }
 
-# Every signal pin must offer the router a track crossing on li1.
-proc kilmaj::check_pin_tracks {path} {
-    set bad {}
+# Track crossings that each signal pin offers the router on li1
+proc kilmaj::pin_access {path} {
     set pins [lef_pins $path]
     if {[dict size $pins] == 0} {
         error "kilmaj: $path has no pins"
     }
+    set access [dict create]
     dict for {pin info} $pins {
         if {[dict get $info use] ne "SIGNAL"} continue
-        set found 0
+        set crossings {}
         foreach item [dict get $info rects] {
             lassign $item layer rect
-            if {$layer eq "li1" && [llength [pin_crossings $rect]] > 0} {
-                set found 1
-                break
+            if {$layer eq "li1"} {
+                lappend crossings {*}[pin_crossings $rect]
             }
         }
-        if {!$found} {
+        dict set access $pin [llength [lsort -unique $crossings]]
+    }
+    return $access
+}
+
+# Every signal pin must offer the router a track crossing on li1.
+proc kilmaj::check_pin_tracks {path} {
+    set bad {}
+    dict for {pin count} [pin_access $path] {
+        if {$count == 0} {
             lappend bad $pin
         }
     }

@@ -51,6 +51,12 @@ test build-alone-latchup {min3_1 alone shows the well and latch-up rules that th
         $wrapped_count $wrapped_rules
 } -result {1 1 0 {}}
 
+# PIN ACCESS
+
+test build-pin-access {every signal pin of min3_1 offers two or more track crossings} -body {
+    kilmaj::pin_access [file join $project build lef min3_1.lef]
+} -result {A 3 B 2 C 2 Y 3}
+
 # IMPLANTS IN THE GDS
 
 # Magic warns that the mask-hint property is not a multiple of four values

@@ -216,6 +216,17 @@ test char-limits-missing {a missing transition fails} -body {
     kilmaj::output_limits {0.001 0.01 0.1} {0.1 0.5} 1.5
 } -returnCodes error -result {kilmaj: output limits need one transition for each load}
 
+# The deck finds the kit through PDK_ROOT, by the setup.spice of run_case
+test char-low-supply-case {the low-supply case runs and min3_1 is far slower at 0.9 V} -body {
+    set output [run_case min3_1_low_supply.sp tt min3_1]
+    set rises {}
+    foreach {- supply temp rise} [regexp -all -inline -line \
+            {^supply (\S+) V temp (\S+) C rise (\S+) fall \S+$} $output] {
+        dict set rises $supply/$temp $rise
+    }
+    list [dict size $rises] [expr {[dict get $rises 0.9/25] > 5 * [dict get $rises 1.8/25]}]
+} -result {4 1}
+
 # CORNERS
 
 proc locked_corners {path} {

@@ -21,7 +21,7 @@ module min3_1 (
     specify
         (A => Y) = (0.209, 0.127);
         (B => Y) = (0.212, 0.121);
-        (C => Y) = (0.191, 0.118);
+        (C => Y) = (0.192, 0.119);
     endspecify
 endmodule
 `endcelldefine

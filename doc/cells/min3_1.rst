@@ -19,11 +19,11 @@ first stage of maj3_1 and the carry stage of fa_1.
    * - B
      - input
      - li1
-     - 1.20 at y = 1.295
+     - 0.72 and 1.20 at y = 1.295
    * - C
      - input
      - li1
-     - 2.64 at y = 1.295
+     - 2.64 at y = 1.295 and 1.665
    * - Y
      - output
      - li1
@@ -76,17 +76,17 @@ slowest of its side states. The point is a 53.1 ps input transition and a
      - B rise / fall (ps)
      - C rise / fall (ps)
    * - tt (1.8 V, 25 C)
-     - 122.3 / 71.9
-     - 126.6 / 69.8
-     - 104.8 / 63.7
+     - 122.2 / 72.0
+     - 127.2 / 70.2
+     - 105.2 / 64.0
    * - ss (1.6 V, 100 C)
-     - 160.1 / 112.6
-     - 165.2 / 109.7
-     - 136.3 / 97.6
+     - 160.0 / 112.7
+     - 166.1 / 110.1
+     - 136.9 / 98.0
    * - ss_n40C_1v60 (1.6 V, -40 C)
-     - 210.4 / 87.2
-     - 215.2 / 87.3
-     - 180.5 / 78.4
+     - 210.3 / 87.3
+     - 216.4 / 87.7
+     - 181.3 / 78.7
 
 B is the slowest input on the rise at every corner and A on the fall. C,
 which drives only the two devices next to Y, is the fastest. The rise is
@@ -104,13 +104,19 @@ C with A = 0 and B = 1 (build/char/min3_1/tt/report.txt).
 
 max_capacitance is the load at which the slowest output transition reaches
 the 1.5 ns end of the transition index: 82.0 fF at tt, 62.7 fF at ss and
-49.7 fF at ss_n40C_1v60. A heavier load is for a stronger cell.
+49.7 fF at ss_n40C_1v60. ``char-max-transition`` in tests/char.test runs a
+second deck at the tt figure and finds the slowest transition within 5% of
+1.5 ns. A heavier load is for a stronger cell.
 
 The cell is 6 sites wide, 2.88 um by 3.33 um (9.59 um2).
 
 Layout notes
 ------------
 
+- B's li1 runs left along its poly bar to the li1 track at x = 0.72 um, and
+  C's runs up to the met1 track at y = 1.665 um, so each offers two access
+  points. B cannot reach x = 1.68 um, because the li1 pad over A's right
+  poly contact starts 0.17 um beyond it.
 - The implants are drawn as mask hints over the whole cell, nsdm below
   y = 1.57 um and psdm above, so that they merge with any neighbour.
 - The nwell spans the cell width exactly. The outer pdiff is 0.135 um from

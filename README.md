@@ -11,7 +11,7 @@ number of that template is in `tech/template.tcl`.
 
 | cell | function | sites | status |
 |---|---|---|---|
-| min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF |
+| min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
 
 Everything that is not built or not met yet is listed in `signoff/pending`.
@@ -19,11 +19,13 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 ## Set-up and use
 
 The machine needs the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Magic, netgen, ngspice, KLayout, tclsh with tcltest, GNU make and patch, and
-the `signoff` command.
+Magic, netgen, ngspice, KLayout, OpenROAD, tclsh with tcltest, GNU make and
+patch, and the `signoff` command.
 
 ```
-make            # rebuilds the site LEF and every cell's LEF in lef/
+make            # rebuilds the site LEF, every cell's LEF, Liberty and Verilog delays
+make lib        # characterises every logic cell at every corner into lib/
+make bench      # times the characterisation and projects the release (doc/budget.rst)
 make test       # rebuilds into build/, signs off, runs the tcltest suite
 ```
 
@@ -35,8 +37,22 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 % kilmaj::lvs min3_1        ;# netgen against cdl/min3_1.cdl
 ```
 
-`kilmaj::build CELL OUT` writes the LEF under `OUT/lef` instead of `lef/`.
-GDS, extracted netlists and reports always go to `build/`.
+Characterisation runs in Magic or in tclsh, on the netlist that
+`signoff extract signoff/kilmaj.toml min3_1` writes to `build/extracted/`:
+
+```
+% kilmaj::char min3_1 {tt ss}     ;# lib/kilmaj__tt/min3_1.lib, lib/kilmaj__ss/min3_1.lib
+% kilmaj::specify min3_1          ;# specify block of verilog/min3_1.v from the tt Liberty
+```
+
+The corners are those of `tech/corners.tcl`, which equal the locked ones.
+Each corner is one ngspice session in pipe mode, with the models loaded
+once. The cell's pins and function come from `char/CELL.tcl`.
+
+`kilmaj::build CELL OUT`, `kilmaj::char CELL CORNERS OUT` and
+`kilmaj::specify CELL tt OUT` write under `OUT/lef`, `OUT/lib` and
+`OUT/verilog` instead of the committed folders. GDS, extracted netlists,
+characterisation decks and reports always go to `build/`.
 
 ## Sign-off
 
