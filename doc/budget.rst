@@ -1,32 +1,75 @@
 CI budget
 =========
 
-The plan allows 60 minutes for the whole of CI on 2 cores. The figures below
-were measured on this machine (``nproc`` gives 8) on a clean clone of commit
-b1d916b, with tap_1 and min3_1 as the only cells. The 2-core runs were
-pinned with ``taskset -c 0,1``.
+The plan allows 60 minutes for the whole of CI on 2 cores. The figures
+below were measured on this machine (``nproc`` gives 8). The 2-core runs
+were pinned with ``taskset -c 0,1``.
+
+Characterisation
+----------------
+
+``make bench`` characterises every logic cell at every corner of
+``signoff/kilmaj.toml``, one corner after the other, and writes
+``build/bench/budget.txt``. The figures below are from
+``taskset -c 0,1 make bench`` on commit 1165774, with min3_1 as the only
+logic cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seconds
+     - transients
+     - seconds a transient
+   * - tt
+     - 49.0
+     - 503
+     - 0.085
+   * - ss
+     - 54.8
+     - 536
+     - 0.088
+   * - ss_n40C_1v60
+     - 56.3
+     - 558
+     - 0.086
+
+Each corner includes 7.2 s of model load on average. min3_1 has three arcs
+of two side states each, so a corner fills 147 table points, about 0.33 s
+a point with screening, the step check and the history check included.
+Every side state of min3_1 turned out to be the slowest at one of the five
+screening points in a delay or a slew, so all six were swept.
+
+The bench projects the first release from these figures. It counts the side
+states of every arc of the planned cells (36 in all, 18 of them in fa_1),
+takes 88.7 transients a side state as measured, and scales the time of a
+transient with the planned transistor count (0.0087 s a device). That gives
+14.5 minutes on 2 cores for three corners, which breaks the characteriser's
+8-minute line by 6.5 minutes. fa_1 alone is two thirds of it, and its
+figure rests on the linear scaling until ``make bench`` measures fa_1 itself.
+
+Three changes would close the gap, by this projection:
+
+- Measure COUT and SUM of fa_1 in the same transient, since every input
+  edge moves both. This halves fa_1's transients and brings the total to
+  about 9.7 minutes.
+- Load the models once per corner for all cells, instead of once per cell
+  and corner, which saves about 1.4 minutes.
+- Compare the second edge with the edge from DC at the centre point only,
+  instead of at all five screening points, which saves about 6% of the
+  transients.
+
+Together these come to about 7.8 minutes. None is made yet.
+
+Whole CI
+--------
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - command
      - 8 cores
      - 2 cores
-   * - sign-off
-     - ``signoff run signoff/kilmaj.toml``
-     - 8.4 s
-     - 11.3 s
-   * - whole CI
-     - ``HOME=$(mktemp -d) CI=true bash .ci/run``
-     - 17.1 s
-     - 19.3 s
-
-Both runs end SIGNOFF OPEN and ``36 passed, 0 failed``. Sign-off runs drc,
-abutment, lvs, pex, lef, original, logic, rebuilt and one planted fault.
-Liberty, arcs, the specification rows and the routed block are not run yet,
-because nothing exists for them to judge.
-
-Characterisation has not been measured, because the characteriser is not
-written yet. ``make bench`` will measure it on fa_1, and its figures will
-replace the estimate of the plan before the 8-minute line is trusted.
+   * - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone
+     - see below
+     - see below

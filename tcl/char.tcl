@@ -109,28 +109,10 @@ proc kilmaj::netlist_ports {path cell} {
     if {![file readable $path]} {
         error "kilmaj::char $cell: no netlist $path; run signoff extract signoff/kilmaj.toml $cell first"
     }
-    set f [open $path]
-    set text [string map {"\n+" " "} [read $f]]
-    close $f
-    set ports ""
-    set devices 0
-    set ended 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set ports [lrange $words 2 end]
-        } elseif {$ports ne "" && $first eq ".ends"} {
-            set ended 1
-            break
-        } elseif {$ports ne "" && [string match {[xm]*} $first]} {
-            incr devices
-        }
-    }
-    if {$ports eq "" || !$ended || $devices == 0} {
+    if {[catch {subckt $path $cell} found] || [lindex $found 1] == 0} {
         error "kilmaj::char $cell: garbled netlist $path (needs .subckt $cell, devices and .ends)"
     }
-    return $ports
+    return [lindex $found 0]
 }
 
 # NGSPICE SESSION
@@ -168,6 +150,9 @@ proc kilmaj::spice_do {sessionVar commands} {
         if {$line eq $sentinel} break
         lappend lines $line
     }
+    set log [open [dict get $session log] a]
+    puts $log [join $lines \n]
+    close $log
     set problems {}
     foreach line $lines {
         if {[regexp {^ngspice \d+ ->} $line]} continue

@@ -42,6 +42,31 @@ proc kilmaj::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
+# NETLISTS
+
+# Ports in netlist order and device count of subcircuit CELL
+proc kilmaj::subckt {path cell} {
+    set f [open $path]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    set ports ""
+    set devices 0
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$inside && $first eq ".ends"} {
+            return [list $ports $devices]
+        } elseif {$inside && [string match {[xmrcdq]*} $first]} {
+            incr devices
+        }
+    }
+    error "kilmaj: no subcircuit $cell in $path"
+}
+
 # BATCH
 
 # Runs one command and leaves Magic or tclsh with its verdict as exit code.

@@ -13,28 +13,6 @@ proc kilmaj::netgen_verdict {log} {
     return $final
 }
 
-proc kilmaj::subckt {path cell} {
-    set f [open $path]
-    set text [string map {"\n+" " "} [read $f]]
-    close $f
-    set ports ""
-    set devices 0
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set ports [lsort [lrange $words 2 end]]
-        } elseif {$inside && $first eq ".ends"} {
-            return [list $ports $devices]
-        } elseif {$inside && [string match {[xmrcdq]*} $first]} {
-            incr devices
-        }
-    }
-    error "kilmaj: no subcircuit $cell in $path"
-}
-
 proc kilmaj::lvs {cell} {
     variable root
     variable scratch
@@ -48,6 +26,8 @@ proc kilmaj::lvs {cell} {
     # cell is matched on its port list alone.
     lassign [subckt $layout $cell] layout_ports layout_devices
     lassign [subckt $schematic $cell] schematic_ports schematic_devices
+    set layout_ports [lsort $layout_ports]
+    set schematic_ports [lsort $schematic_ports]
     if {$layout_devices == 0 && $schematic_devices == 0} {
         if {$layout_ports ne $schematic_ports} {
             error "kilmaj::lvs $cell: ports differ, layout {$layout_ports}, schematic {$schematic_ports}"
