@@ -64,12 +64,21 @@ Together these come to about 7.8 minutes. None is made yet.
 Whole CI
 --------
 
+Measured on clean clones of commit 8f0d5c7 with an empty HOME.
+
 .. list-table::
    :header-rows: 1
 
    * - run
      - 8 cores
      - 2 cores
-   * - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone
-     - see below
-     - see below
+   * - ``CI=true bash .ci/run``
+     - 147 s
+     - 223 s
+
+Both runs ended SIGNOFF OPEN and ``76 passed, 0 failed``. Characterising
+min3_1 at three corners is about a minute of each. Sign-off runs lock (N/A
+in a clone without the lock beside it), drc, abutment, lvs, pex, lef,
+original, logic, liberty, arcs, rebuilt and one planted fault. The
+specification rows and the routed block are open, because their parts are
+not built yet.

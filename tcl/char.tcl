@@ -517,6 +517,11 @@ proc kilmaj::choose_step {sessionVar context pin out state} {
     for {set try 0} {$try < $method::step_tries} {incr try} {
         set coarse [edge_run session $context $pin $out $state 0 both $slew $load $hold $step]
         set fine [edge_run session $context $pin $out $state 0 both $slew $load $hold [expr {$step / 10.0}]]
+        foreach edge [concat $coarse $fine] {
+            if {![dict get $edge settled]} {
+                error "output $out has not settled within the hold of the step check"
+            }
+        }
         set ok 1
         set worst 0.0
         foreach a $coarse b $fine {
