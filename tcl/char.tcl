@@ -446,19 +446,22 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     return $result
 }
 
+proc kilmaj::all_settled {edges} {
+    foreach edge $edges {
+        if {![dict get $edge settled]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Repeats a run with a doubled hold until every edge has settled.
 proc kilmaj::settled_run {sessionVar context pin out state start mode slew load step} {
     upvar $sessionVar session
     set hold [expr {$method::hold_min + $method::hold_ohms * $load}]
     for {set try 0} {$try <= $method::settle_tries} {incr try} {
         set edges [edge_run session $context $pin $out $state $start $mode $slew $load $hold $step]
-        set ok 1
-        foreach edge $edges {
-            if {![dict get $edge settled]} {
-                set ok 0
-            }
-        }
-        if {$ok} {
+        if {[all_settled $edges]} {
             return $edges
         }
         set hold [expr {2 * $hold}]
@@ -513,14 +516,16 @@ proc kilmaj::choose_step {sessionVar context pin out state} {
     set step $method::step
     set slew [expr {[lindex [dict get $context transitions] 0] * 1e-9}]
     set load [expr {[lindex [dict get $context loads] 0] * 1e-12}]
-    set hold [expr {$method::hold_min + $method::hold_ohms * $load}]
     for {set try 0} {$try < $method::step_tries} {incr try} {
-        set coarse [edge_run session $context $pin $out $state 0 both $slew $load $hold $step]
+        set hold [expr {$method::hold_min + $method::hold_ohms * $load}]
+        for {set doubling 0} {$doubling <= $method::settle_tries} {incr doubling} {
+            set coarse [edge_run session $context $pin $out $state 0 both $slew $load $hold $step]
+            if {[all_settled $coarse]} break
+            set hold [expr {2 * $hold}]
+        }
         set fine [edge_run session $context $pin $out $state 0 both $slew $load $hold [expr {$step / 10.0}]]
-        foreach edge [concat $coarse $fine] {
-            if {![dict get $edge settled]} {
-                error "output $out has not settled within the hold of the step check"
-            }
+        if {![all_settled $coarse] || ![all_settled $fine]} {
+            error "output $out has not settled within the hold of the step check"
         }
         set ok 1
         set worst 0.0
