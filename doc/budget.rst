@@ -64,7 +64,7 @@ Together these come to about 7.8 minutes. None is made yet.
 Whole CI
 --------
 
-Measured on clean clones of commit 8f0d5c7 with an empty HOME.
+Measured on clean clones of commit 9ad1a21 with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +73,8 @@ Measured on clean clones of commit 8f0d5c7 with an empty HOME.
      - 8 cores
      - 2 cores
    * - ``CI=true bash .ci/run``
-     - 147 s
-     - 223 s
+     - 138 s
+     - 207 s
 
 Both runs ended SIGNOFF OPEN and ``76 passed, 0 failed``. Characterising
 min3_1 at three corners is about a minute of each. Sign-off runs lock (N/A
