@@ -57,7 +57,7 @@ $(LOGIC_CELLS:%=specify-%): specify-%: char-%--tt
 
 verilog: $(LOGIC_CELLS:%=specify-%)
 
-# Characterisation time per corner, each corner alone on two cores
+# Characterisation time per corner, one corner after the other
 bench: $(LOGIC_CELLS:%=extract-%)
 	$(TCLSH) tcl/kilmaj.tcl bench "$(LOGIC_CELLS)" "$(CORNERS)"
 

@@ -1,11 +1,12 @@
 # CHARACTERISATION BUDGET
 
 namespace eval kilmaj::budget {
-    # The first release's cells with arcs, their functions and planned
-    # transistor counts. tap_1 and the fill cells have no arcs, and conb_1
-    # only leakage states.
+    # The first release's cells that are characterised. tap_1 and the fill
+    # cells have no arcs, and conb_1 only leakage states.
+    variable cells {min3_1 maj3_1 fa_1 isolo_1 lsup_1 inv_1 inv_2 buf_2 conb_1}
+
+    # Functions and transistor counts of the cells not drawn yet
     variable planned {
-        min3_1 {inputs {A B C} outputs {Y {!((A&B) | (A&C) | (B&C))}} devices 10}
         maj3_1 {inputs {A B C} outputs {X {(A&B) | (A&C) | (B&C)}} devices 12}
         fa_1 {inputs {A B CIN} outputs {COUT {(A&B) | (A&CIN) | (B&CIN)} SUM {A^B^CIN}} devices 28}
         isolo_1 {inputs {A SLEEP_B} outputs {X {A&SLEEP_B}} devices 6}
@@ -17,6 +18,21 @@ namespace eval kilmaj::budget {
     }
     variable line_minutes 8   ;# the plan's line for characterisation in CI
     variable cores 2
+}
+
+# A drawn cell is described by char/CELL.tcl and counted from its
+# schematic, one not drawn yet by budget::planned.
+proc kilmaj::planned_cell {cell} {
+    variable root
+    if {[file readable [file join $root char $cell.tcl]]} {
+        set description [description $cell]
+        dict set description devices [check_devices [source_file cdl $cell cdl]]
+        return $description
+    }
+    if {![dict exists $budget::planned $cell]} {
+        error "kilmaj::bench: $cell is neither described nor planned"
+    }
+    return [dict get $budget::planned $cell]
 }
 
 # Side states summed over every arc: the unit in which a cell costs runs.
@@ -51,14 +67,14 @@ proc kilmaj::read_report {path} {
 }
 
 # Projects the whole release from measured figures: MEASURED is a list of
-# {cell corner report} with the cell in budget::planned.
+# {cell corner report} with a cell of budget::cells.
 proc kilmaj::projection {measured corners} {
     set runs_per_state {}
     set seconds_per_device {}
     set load {}
     foreach item $measured {
         lassign $item cell corner report
-        set planned [dict get $budget::planned $cell]
+        set planned [planned_cell $cell]
         set states [arc_states $planned]
         lappend runs_per_state [expr {[dict get $report runs] / double($states)}]
         lappend seconds_per_device [expr {[dict get $report seconds_per_run] / [dict get $planned devices]}]
@@ -68,7 +84,8 @@ proc kilmaj::projection {measured corners} {
     set seconds_per_device [mean $seconds_per_device]
     set load [mean $load]
     set total 0.0
-    dict for {cell planned} $budget::planned {
+    foreach cell $budget::cells {
+        set planned [planned_cell $cell]
         set states [arc_states $planned]
         set per_corner [expr {$load + $states * $runs_per_state * $seconds_per_device * [dict get $planned devices]}]
         set total [expr {$total + [llength $corners] * $per_corner}]

@@ -234,12 +234,28 @@ namespace eval kilmaj::method {
     variable hold_min 0.2e-9
     variable hold_ohms 1e5        ;# first guess of the hold is this times the load
     variable edge_start 20e-12
-    variable history_ps 0.5e-12   ;# a second edge must agree with one from DC
+    variable history_time 0.5e-12 ;# a second edge must agree with one from DC
     variable history_fraction 0.01
     variable options "method=gear reltol=1e-4 trtol=0.15"
 }
 
 # DECK
+
+proc kilmaj::models_path {} {
+    global env
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "kilmaj: no models at $models"
+    }
+    return $models
+}
+
+# These settings act on parsing only when read from .spiceinit at start-up
+proc kilmaj::write_spiceinit {dir} {
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset noaskquit"
+    close $f
+}
 
 proc kilmaj::supply_level {port conditions} {
     switch -- $port {
@@ -251,13 +267,9 @@ proc kilmaj::supply_level {port conditions} {
 }
 
 proc kilmaj::char_deck {cell conditions netlist ports description} {
-    global env
     set inputs [dict get $description inputs]
     set outputs [dict keys [dict get $description outputs]]
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        error "kilmaj::char $cell: no models at $models"
-    }
+    set models [models_path]
     set vdd [dict get $conditions vdd]
 
     set deck "* kilmaj::char $cell\n"
@@ -388,14 +400,22 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     # The last measure falls at the stop time, so run a little beyond it
     lappend commands reset "tran $step [expr {$stop * 1.001}] 0 $step"
 
-    set output_start [logic $function [dict replace $state $pin $start]]
+    # WINDOWS
+    # Each edge is judged from the end of the one before to the start of
+    # the next: {input level after the edge, edge time, from, to}
+    set windows [list [list [expr {!$start}] $t1 0 $t2]]
+    if {$mode eq "both"} {
+        lappend windows [list $start $t2 $t2 $stop]
+    }
+
     set names {}
-    set edges [expr {$mode eq "both" ? 2 : 1}]
-    for {set k 1} {$k <= $edges} {incr k} {
-        set from [expr {$k == 1 ? 0 : $t2}]
-        set to [expr {$k == 1 ? $t2 : $stop}]
-        set in_edge [expr {($k == 1) == ($start == 0) ? "rise" : "fall"}]
-        set out_edge [expr {($k == 1) == ($output_start == 0) ? "rise" : "fall"}]
+    set k 0
+    foreach window $windows {
+        lassign $window in_level edge_time from to
+        incr k
+        set out_level [logic $function [dict replace $state $pin $in_level]]
+        set in_edge [expr {$in_level ? "rise" : "fall"}]
+        set out_edge [expr {$out_level ? "rise" : "fall"}]
         lappend commands {*}[edge_measures $k $pin $in_edge $out $out_edge $vdd $from]
         foreach {source level} [dict get $context sources] {
             lappend commands "meas tran q${source}_$k integ i($source) from=$from to=$to"
@@ -418,18 +438,17 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
 
     # EDGES
     set result {}
-    for {set k 1} {$k <= $edges} {incr k} {
-        set in_level [expr {$k == 1 ? !$start : $back}]
+    set k 0
+    foreach window $windows {
+        lassign $window in_level edge_time from to
+        incr k
         set out_level [logic $function [dict replace $state $pin $in_level]]
-        set from [expr {$k == 1 ? 0 : $t2}]
-        set to [expr {$k == 1 ? $t2 : $stop}]
         set before [dict get $context leakage [full_when $context $state $pin [expr {!$in_level}]]]
         set after [dict get $context leakage [full_when $context $state $pin $in_level]]
         set energy 0.0
         foreach {source level} [dict get $context sources] {
             set energy [expr {$energy - $level * [dict get $values q${source}_$k]}]
         }
-        set edge_time [expr {$k == 1 ? $t1 : $t2}]
         set energy [expr {$energy - $before * ($edge_time - $from) - $after * ($to - $edge_time)}]
         if {$out_level} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
@@ -455,9 +474,19 @@ proc kilmaj::all_settled {edges} {
     return 1
 }
 
-# Repeats a run with a doubled hold until every edge has settled.
-proc kilmaj::settled_run {sessionVar context pin out state start mode slew load step} {
+# Input transition in s and load in F at table point I, J
+proc kilmaj::point_values {context i j} {
+    return [list [expr {[lindex [dict get $context transitions] $i] * 1e-9}] \
+        [expr {[lindex [dict get $context loads] $j] * 1e-12}]]
+}
+
+# Repeats a run with a doubled hold until every edge has settled. The hold
+# it took is left in holdVar when one is given.
+proc kilmaj::settled_run {sessionVar context pin out state start mode slew load step {holdVar ""}} {
     upvar $sessionVar session
+    if {$holdVar ne ""} {
+        upvar $holdVar hold
+    }
     set hold [expr {$method::hold_min + $method::hold_ohms * $load}]
     for {set try 0} {$try <= $method::settle_tries} {incr try} {
         set edges [edge_run session $context $pin $out $state $start $mode $slew $load $hold $step]
@@ -480,8 +509,7 @@ proc kilmaj::point_name {context i j} {
 # two single runs, so that every edge starts from a settled state.
 proc kilmaj::state_point {sessionVar context pin out state i j split} {
     upvar $sessionVar session
-    set slew [expr {[lindex [dict get $context transitions] $i] * 1e-9}]
-    set load [expr {[lindex [dict get $context loads] $j] * 1e-12}]
+    lassign [point_values $context $i $j] slew load
     set step [dict get $context step]
     if {$split} {
         set edges [concat \
@@ -501,7 +529,7 @@ proc kilmaj::history_differs {combined alone} {
     foreach key {delay slew} {
         set a [dict get $combined $key]
         set b [dict get $alone $key]
-        set bound [expr {max($method::history_ps, $method::history_fraction * abs($b))}]
+        set bound [expr {max($method::history_time, $method::history_fraction * abs($b))}]
         if {abs($a - $b) > $bound} {
             return 1
         }
@@ -514,17 +542,11 @@ proc kilmaj::history_differs {combined alone} {
 proc kilmaj::choose_step {sessionVar context pin out state} {
     upvar $sessionVar session
     set step $method::step
-    set slew [expr {[lindex [dict get $context transitions] 0] * 1e-9}]
-    set load [expr {[lindex [dict get $context loads] 0] * 1e-12}]
+    lassign [point_values $context 0 0] slew load
     for {set try 0} {$try < $method::step_tries} {incr try} {
-        set hold [expr {$method::hold_min + $method::hold_ohms * $load}]
-        for {set doubling 0} {$doubling <= $method::settle_tries} {incr doubling} {
-            set coarse [edge_run session $context $pin $out $state 0 both $slew $load $hold $step]
-            if {[all_settled $coarse]} break
-            set hold [expr {2 * $hold}]
-        }
+        set coarse [settled_run session $context $pin $out $state 0 both $slew $load $step hold]
         set fine [edge_run session $context $pin $out $state 0 both $slew $load $hold [expr {$step / 10.0}]]
-        if {![all_settled $coarse] || ![all_settled $fine]} {
+        if {![all_settled $fine]} {
             error "output $out has not settled within the hold of the step check"
         }
         set ok 1
@@ -580,8 +602,7 @@ proc kilmaj::char_arc {sessionVar contextVar pin out} {
             lassign $point i j
             where "$pin to $out, side $key, [point_name $context $i $j]"
             set byedge [state_point session $context $pin $out $state $i $j 0]
-            set slew [expr {[lindex [dict get $context transitions] $i] * 1e-9}]
-            set load [expr {[lindex [dict get $context loads] $j] * 1e-12}]
+            lassign [point_values $context $i $j] slew load
             set alone [lindex [settled_run session $context $pin $out $state 1 single $slew $load $step] 0]
             set edge [dict get $alone output]
             if {[history_differs [dict get $byedge $edge] $alone]} {
@@ -732,9 +753,7 @@ proc kilmaj::char_corner {cell corner description ports netlist} {
     set run [file join $scratch char $cell $corner]
     file delete -force $run
     file mkdir $run
-    set f [open [file join $run .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset noaskquit"
-    close $f
+    write_spiceinit $run
     set f [open [file join $run deck.sp] w]
     puts -nonewline $f [char_deck $cell $conditions $netlist $ports $description]
     close $f

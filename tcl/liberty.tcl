@@ -61,7 +61,7 @@ proc kilmaj::table_text {indent name kind table} {
 
 # Every cell's file carries the same header, so that a release can merge
 # the cell bodies of one corner under one of them.
-proc kilmaj::liberty_header {corner {supplies {}}} {
+proc kilmaj::liberty_header {corner} {
     set conditions [corner $corner]
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
@@ -102,7 +102,7 @@ proc kilmaj::liberty_header {corner {supplies {}}} {
     append text "    default_fanout_load : 1;\n"
     append text "    default_leakage_power_density : 0;\n"
     append text "    default_cell_leakage_power : 0;\n"
-    foreach {name volts} [list VPWR $vdd VGND 0 VPB $vdd VNB 0 {*}$supplies] {
+    foreach {name volts} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
         append text "    voltage_map (\"$name\", [lib_number $volts]);\n"
     }
 

@@ -14,7 +14,7 @@ proc write_report {name text} {
 
 test bench-arc-states {side states summed over the arcs of the planned cells} -body {
     lmap cell {min3_1 fa_1 isolo_1 conb_1} {
-        kilmaj::arc_states [dict get $kilmaj::budget::planned $cell]
+        kilmaj::arc_states [kilmaj::planned_cell $cell]
     }
 } -result {6 18 2 0}
 
@@ -30,6 +30,14 @@ test bench-projection-by-hand {the projection agrees with the hand calculation} 
     set projection [kilmaj::projection [list [list min3_1 tt $report]] {tt ss ss_n40C_1v60}]
     format %.2f [dict get $projection minutes]
 } -result 15.72
+
+test bench-min3_1-drawn {min3_1 is counted from its own description and schematic} -body {
+    dict get [kilmaj::planned_cell min3_1] devices
+} -result 10
+
+test bench-unknown-cell {a cell neither described nor planned fails} -body {
+    kilmaj::planned_cell nocell
+} -returnCodes error -result {kilmaj::bench: nocell is neither described nor planned}
 
 test bench-report-missing {a missing report fails} -body {
     kilmaj::read_report [file join $project build test reports none.txt]

@@ -54,8 +54,7 @@ proc run_case {deck section cells {params {}}} {
     set run [file join $project build test spice $name]
     file delete -force $run
     file mkdir $run
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set setup ".lib \"$models\" $section\n"
+    set setup ".lib \"[kilmaj::models_path]\" $section\n"
     foreach cell $cells {
         set netlist [file join $project build extracted $cell.spice]
         if {![file readable $netlist]} {
@@ -69,9 +68,7 @@ proc run_case {deck section cells {params {}}} {
     set f [open [file join $run setup.spice] w]
     puts -nonewline $f $setup
     close $f
-    set f [open [file join $run .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
+    kilmaj::write_spiceinit $run
     file copy -force [file join $cases $deck] $run
     set here [pwd]
     cd $run
