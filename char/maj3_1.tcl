@@ -1,0 +1,4 @@
+kilmaj::describe maj3_1 {
+    inputs {A B C}
+    outputs {X {(A&B) | (A&C) | (B&C)}}
+}
