@@ -408,6 +408,38 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
         lappend windows [list $start $t2 $t2 $stop]
     }
 
+    # SETTLING
+    # The output level at the end of each window comes first: an edge that
+    # has not settled yet may not have crossed a measure's level at all.
+    set names {}
+    set k 0
+    foreach window $windows {
+        lassign $window in_level edge_time from to
+        incr k
+        lappend commands "meas tran end$k find v($out) at=$to"
+        lappend names end$k
+    }
+    dict incr session runs
+    set ends [echoed [spice_do session [concat $commands [echo_values $names]]] $names]
+    set result {}
+    set k 0
+    foreach window $windows {
+        lassign $window in_level edge_time from to
+        incr k
+        set out_level [logic $function [dict replace $state $pin $in_level]]
+        set end [dict get $ends end$k]
+        lappend result [dict create \
+            input [expr {$in_level ? "rise" : "fall"}] \
+            output [expr {$out_level ? "rise" : "fall"}] end $end \
+            settled [settled $end [expr {$out_level * $vdd}] $vdd $method::settle_fraction]]
+    }
+    if {![all_settled $result]} {
+        spice_do session [list "destroy all"]
+        return $result
+    }
+
+    # MEASURES
+    set commands {}
     set names {}
     set k 0
     foreach window $windows {
@@ -421,19 +453,14 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
             lappend commands "meas tran q${source}_$k integ i($source) from=$from to=$to"
         }
         lappend commands "meas tran qin$k integ i(v$pin) from=$from to=$to"
-        lappend commands "meas tran end$k find v($out) at=$to"
-        foreach name [list d$k s$k qin$k end$k] {
+        foreach name [list d$k s$k qin$k] {
             lappend names $name
         }
         foreach {source level} [dict get $context sources] {
             lappend names q${source}_$k
         }
     }
-    foreach name $names {
-        lappend commands "echo \"@@value $name \$&$name\""
-    }
-    lappend commands "destroy all"
-    dict incr session runs
+    lappend commands {*}[echo_values $names] "destroy all"
     set values [echoed [spice_do session $commands] $names]
 
     # EDGES
@@ -460,9 +487,13 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
             slew [expr {abs([dict get $values s$k])}] \
             energy $energy \
             capacitance [expr {abs([dict get $values qin$k]) / $vdd}] \
-            settled [settled [dict get $values end$k] [expr {$out_level * $vdd}] $vdd $method::settle_fraction]]
+            end [dict get $ends end$k] settled 1]
     }
     return $result
+}
+
+proc kilmaj::echo_values {names} {
+    return [lmap name $names {string cat "echo \"@@value " $name " \$&" $name "\""}]
 }
 
 proc kilmaj::all_settled {edges} {
@@ -495,7 +526,8 @@ proc kilmaj::settled_run {sessionVar context pin out state start mode slew load 
         }
         set hold [expr {2 * $hold}]
     }
-    error "output $out has not settled within $method::settle_fraction of its rail after a hold of [format %.3g $hold] s"
+    set where [join [lmap edge $edges {format "%s edge ends at %.3g V" [dict get $edge output] [dict get $edge end]}] {, }]
+    error "output $out has not settled within $method::settle_fraction of its rail after a hold of [format %.3g [expr {$hold / 2}]] s ($where)"
 }
 
 proc kilmaj::point_name {context i j} {
