@@ -14,15 +14,22 @@ JOBS ?= $(shell nproc)
 # One characterisation job per cell and corner, named CELL--CORNER
 CHAR_JOBS = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),char-$(cell)--$(corner)))
 
+# COMPARISON WITH THE KIT: our cell and the kit cell of each pair, as in
+# tcl/compare.tcl, at the corners that the kit's Liberty has
+COMPARE_OURS = maj3_1
+COMPARE_KIT = sky130_fd_sc_hd__maj3_1
+COMPARE_CORNERS = tt ss
+STUDY_JOBS = $(foreach cell,$(COMPARE_OURS) $(COMPARE_KIT),$(foreach corner,$(COMPARE_CORNERS),study-$(cell)--$(corner)))
+
 # Empty OUT writes the committed views; CI sets OUT=build.
 OUT ?=
 
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs lib verilog bench signoff test unit clean \
+.PHONY: all views site lvs lib verilog bench compare kit-extract signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(LOGIC_CELLS:%=extract-%) \
-	$(LOGIC_CELLS:%=specify-%) $(CHAR_JOBS)
+	$(LOGIC_CELLS:%=specify-%) $(CHAR_JOBS) $(STUDY_JOBS)
 
 all: views
 
@@ -60,6 +67,20 @@ verilog: $(LOGIC_CELLS:%=specify-%)
 # Characterisation time per corner, one corner after the other
 bench: $(LOGIC_CELLS:%=extract-%)
 	$(TCLSH) tcl/kilmaj.tcl bench "$(LOGIC_CELLS)" "$(CORNERS)"
+
+# A study, not part of CI: the kit's cells are extracted and characterised,
+# never copied or placed. The verdict of the kitref run is written into
+# doc/compare.rst, so a failing run does not stop the target.
+compare: $(STUDY_JOBS)
+	signoff run signoff/kitref.toml || true
+	$(TCLSH) tcl/kilmaj.tcl compare "$(COMPARE_CORNERS)"
+
+kit-extract:
+	mkdir -p build/compare
+	signoff extract signoff/kitref.toml $(COMPARE_KIT) --to build/compare/extracted
+
+$(STUDY_JOBS): study-%: $(COMPARE_OURS:%=extract-%) kit-extract
+	$(TCLSH) tcl/kilmaj.tcl study $(subst --, ,$*)
 
 signoff:
 	signoff run $(CONFIG)

@@ -71,7 +71,9 @@ First review
      - medium
      - kitref biases VPWRIN to vdd. lsup_1 is compared at VDDL equal to VPWR,
        and the table says that the kit has no figure at 0.9 V.
-     - Not built yet. doc/compare.rst and kitref (steps 3 and 6).
+     - ``make compare``, doc/compare.rst and signoff/kitref.toml hold the
+       kit's maj3_1 (step 3). The shifter and its bias come with lsup_1
+       (step 6).
    * - 7
      - Voters wired maj(c_b, c_b, c_a) keep chain b's own carry, and the
        voted sums are still right with A = 0xF, B = 0, CI = 1.
@@ -273,3 +275,52 @@ review cases above are findings 13 and 15 here.
      - Three rotating forcing windows, ``make prove`` for two of the block
        faults, one block fault on the specification row.
      - Not built yet (step 8).
+
+Found while building maj3_1 and the comparison with the kit (step 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 25
+     - maj3_1's X fall at ss_n40C_1v60, 10 ps input, 0.5 fF, takes longer
+       than the characteriser's first hold (0.25 ns). The delay measure
+       found no crossing and the run stopped, though the hold was meant to
+       double until the edge settles.
+     - high
+     - The output level at the end of each window is read before any
+       measure; an edge that has not settled is run again with twice the
+       hold.
+     - tests/char.test char-slow-edge-held on that very edge, and the
+       maj3_1 Liberty at ss_n40C_1v60. The other five Liberty files came out
+       byte for byte the same.
+   * - 26
+     - The kit's ss_100C_1v60 Liberty has another index than its tt one
+       (0.01 ns to 5 ns, 0.5 fF to 331 fF), so the comparison's tt points
+       have no kit entry at ss.
+     - medium
+     - The study grid and the two points are taken from the kit cell's own
+       index at each corner; a point off a table's grid is an error, never
+       interpolated.
+     - tests/compare.test compare-points-from-kit and compare-off-grid.
+   * - 27
+     - A 5 x 5 grid of index positions 0, 2, 3, 4, 6 failed kitref's arcs
+       check between points: C to X rise at 891 ps, 15.9 fF, 396 ps in the
+       table against 422 ps in ngspice (-6.3%).
+     - medium
+     - Positions 0, 2, 4, 5, 6, which keep 0.65 ns where the delay bends.
+     - ``make compare``: kitref's arcs check passes 94 of 94 at tt and ss.
+   * - 28
+     - kitref's reference check at ss: median error 10.05% (limit 10%); tt
+       is 6.55%. The kit's A fall at 79.4 ps, 4.36 fF is 611 ps on
+       libs.tech/combined, 731 ps on libs.tech/ngspice and 773 ps in the
+       kit's table.
+     - medium
+     - None in the project: signoff fixes the combined models and the
+       limit is not raised. The miss is listed as
+       unmet:study:kitref_ss_median.
+     - ``make compare`` (doc/compare.rst, verdict FAIL at ss).

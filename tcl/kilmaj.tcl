@@ -84,7 +84,7 @@ proc kilmaj::batch {args} {
 # VERBS
 
 apply {{} {
-    foreach verb {build lvs liberty char bench} {
+    foreach verb {build lvs liberty char bench compare} {
         uplevel #0 [list source [file join $kilmaj::root tcl $verb.tcl]]
     }
 }}

@@ -61,8 +61,7 @@ proc kilmaj::table_text {indent name kind table} {
 
 # Every cell's file carries the same header, so that a release can merge
 # the cell bodies of one corner under one of them.
-proc kilmaj::liberty_header {corner} {
-    set conditions [corner $corner]
+proc kilmaj::liberty_header {corner conditions library} {
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
     set transitions [dict get $conditions transition_index]
@@ -70,7 +69,7 @@ proc kilmaj::liberty_header {corner} {
     set rows [llength $transitions]
     set columns [llength $loads]
 
-    set text "library (\"kilmaj__$corner\") \{\n"
+    set text "library (\"$library\") \{\n"
     append text "    technology (\"cmos\");\n"
     append text "    delay_model : \"table_lookup\";\n"
     append text "    time_unit : \"1ns\";\n"
@@ -215,12 +214,12 @@ proc kilmaj::cell_text {cell} {
     return $text
 }
 
-proc kilmaj::liberty_text {corner cells {comment ""}} {
+proc kilmaj::liberty_text {corner conditions library cells {comment ""}} {
     set text ""
     if {$comment ne ""} {
         append text "/* $comment */\n"
     }
-    append text [liberty_header $corner]
+    append text [liberty_header $corner $conditions $library]
     foreach cell $cells {
         append text [cell_text $cell]
     }
@@ -256,14 +255,19 @@ proc kilmaj::read_liberty {path} {
     set f [open $path]
     set text [read $f]
     close $f
+    return [parse_liberty $text $path library]
+}
+
+# TEXT must hold one group of KIND, which is returned
+proc kilmaj::parse_liberty {text path kind} {
     set tokens [liberty_tokens $text]
     set position 0
     set groups [liberty_statements $tokens position $path]
     if {$position != [llength $tokens]} {
         error "kilmaj: trailing text in $path"
     }
-    if {[llength $groups] != 1 || [lindex $groups 0 0] ne "library"} {
-        error "kilmaj: $path does not hold one library group"
+    if {[llength $groups] != 1 || [lindex $groups 0 0] ne $kind} {
+        error "kilmaj: $path does not hold one $kind group"
     }
     return [lindex $groups 0]
 }

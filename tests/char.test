@@ -124,16 +124,50 @@ test char-ngspice-error {an ngspice error names the cell, corner and point and w
         $text [glob -nocomplain -tails -directory [file dirname $kept] *]
 } -result {1 1 {earlier library} min3_1.lib}
 
-test char-failed-measure {a measure that fails names the arc and point and writes nothing} -setup {
+test char-wrong-function {outputs that go the other way stop the run with the point named and write nothing} -setup {
     set root [project_copy char_function]
     apply_patch $root [file join $faults min3_1_char_function.patch]
     file mkdir [file join $root build extracted]
     file copy [file join $project build extracted min3_1.spice] [file join $root build extracted]
 } -body {
     lassign [char_in_copy $root min3_1 tt [file join $root build]] status output
-    list $status [regexp {kilmaj::char min3_1 at tt, step check, A to Y, slew 0.01 ns, load 0.5 fF: (measure \S+ failed|ngspice: .*failed)} $output] \
+    list $status [regexp {kilmaj::char min3_1 at tt, step check, A to Y, slew 0.01 ns, load 0.5 fF: output Y has not settled within 0.01 of its rail after a hold of \S+ s \(rise edge ends at \S+ V, fall edge ends at \S+ V\)} $output] \
         [glob -nocomplain [file join $root build lib * *]]
 } -result {1 1 {}}
+
+# An edge slower than the first hold: maj3_1's X falls through the stack of
+# two 0.64 um pfets and the inverter, and at ss, 1.6 V, -40 C it takes longer
+# than the first hold at the lightest load.
+test char-slow-edge-held {an edge that has not settled is not measured, and a doubled hold measures it} -setup {
+    set run [file join $project build test slow_edge]
+    file delete -force $run
+    file mkdir $run
+    kilmaj::write_spiceinit $run
+    set conditions [kilmaj::corner ss_n40C_1v60]
+    set netlist [file join $project build extracted maj3_1.spice]
+    set description [kilmaj::description maj3_1]
+    set ports [kilmaj::netlist_ports $netlist maj3_1]
+    set f [open [file join $run deck.sp] w]
+    puts $f [kilmaj::char_deck maj3_1 $conditions $netlist $ports $description]
+    close $f
+    set leakage [dict create]
+    foreach state [kilmaj::input_states {A B C}] {
+        dict set leakage [kilmaj::when_text $state] 0.0
+    }
+    set context [dict create vdd 1.6 inputs {A B C} functions [dict get $description outputs] \
+        loads [dict get $conditions load_index] sources {vvpb 1.6 vvpwr 1.6} leakage $leakage]
+    set session [kilmaj::spice_open $run]
+    dict set session runs 0
+    kilmaj::spice_do session [list "source deck.sp"]
+} -body {
+    set first [expr {$kilmaj::method::hold_min + $kilmaj::method::hold_ohms * 0.5e-15}]
+    set short [kilmaj::edge_run session $context A X {B 0 C 1} 0 both 10e-12 0.5e-15 $first 50e-12]
+    set edges [kilmaj::settled_run session $context A X {B 0 C 1} 0 both 10e-12 0.5e-15 50e-12 hold]
+    list [lmap e $short {dict get $e settled}] [expr {$hold / $first}] \
+        [lmap e $edges {expr {[dict get $e delay] > 0 && [dict get $e delay] < $hold}}]
+} -cleanup {
+    kilmaj::spice_close session
+} -result {{1 0} 2.0 {1 1}}
 
 # LIBERTY WRITER
 

@@ -12,6 +12,7 @@ number of that template is in `tech/template.tcl`.
 | cell | function | sites | status |
 |---|---|---|---|
 | min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
+| maj3_1 | X = A&B \| A&C \| B&C | 8 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
 
 Everything that is not built or not met yet is listed in `signoff/pending`.
@@ -19,13 +20,14 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 ## Set-up and use
 
 The machine needs the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Magic, netgen, ngspice, KLayout, OpenROAD, tclsh with tcltest, GNU make and
-patch, and the `signoff` command.
+Magic, netgen, ngspice, KLayout, OpenROAD, tclsh with tcltest and tcllib,
+GNU make and patch, and the `signoff` command.
 
 ```
 make            # rebuilds the site LEF, every cell's LEF, Liberty and Verilog delays
 make lib        # characterises every logic cell at every corner into lib/
 make bench      # times the characterisation and projects the release (doc/budget.rst)
+make compare    # a study, not in CI: doc/compare.rst against the kit's own cells
 make test       # rebuilds into build/, signs off, runs the tcltest suite
 ```
 
@@ -64,6 +66,15 @@ pending list.
 
 `signoff/kilmaj.limits.toml` is the specification's part of the
 configuration. It is locked, and the project keeps an equal copy.
+
+## Comparison with the kit
+
+`make compare` extracts the kit's maj3_1 (`signoff extract
+signoff/kitref.toml`), characterises it and our maj3_1 on the same 5 x 5
+grid taken from the kit's index, runs `signoff run signoff/kitref.toml` (our
+characterisation of the kit cell against the kit's own tables), and writes
+`doc/compare.rst` with the kit's Liberty beside both. The kit's cells are
+simulated only. The study takes about two minutes on 4 cores.
 
 ## Tests
 
