@@ -296,8 +296,9 @@ Found while building maj3_1 and the comparison with the kit (step 3):
        measure; an edge that has not settled is run again with twice the
        hold.
      - tests/char.test char-slow-edge-held on that very edge, and the
-       maj3_1 Liberty at ss_n40C_1v60. The other five Liberty files came out
-       byte for byte the same.
+       maj3_1 Liberty at ss_n40C_1v60. Run again with the change, min3_1 at
+       tt and maj3_1 at ss came out byte for byte the same; CI's rebuilt
+       check compares all six.
    * - 26
      - The kit's ss_100C_1v60 Liberty has another index than its tt one
        (0.01 ns to 5 ns, 0.5 fF to 331 fF), so the comparison's tt points

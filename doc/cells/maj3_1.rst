@@ -133,7 +133,7 @@ until the edge has settled (test char-slow-edge-held).
 Against the kit
 ---------------
 
-``make compare`` writes doc/compare.rst. On its run on this commit, maj3_1
+``make compare`` writes doc/compare.rst. In the run committed with it, maj3_1
 is 1.28 times the kit's maj3_1 in area (a 3.33 um row against 2.72 um),
 0.71 times its delay at tt and 0.56 times at ss (geometric mean over the
 three inputs, both edges and two points of the kit's grid), with 0.99 times
