@@ -30,7 +30,10 @@ Method
   edges everywhere, so that every arc starts from a settled state.
 - The hold after each edge starts at 0.2 ns plus 100 kOhm times the load
   and doubles, up to eight times, until the output is within 1% of its
-  rail at the end of both windows. A point that never settles fails.
+  rail at the end of both windows. The output level at the end of each
+  window is read before any delay or slew is measured, so an edge that is
+  still moving is run again rather than measured. A point that never
+  settles fails, with the level where each edge ended.
 - The solver runs gear integration at ``reltol=1e-4`` and ``trtol=0.15``
   with a largest step of 50 ps. At the fastest point of each cell the
   delays are compared with a run at a tenth of that step and must agree

@@ -402,11 +402,15 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
 
     # WINDOWS
     # Each edge is judged from the end of the one before to the start of
-    # the next: {input level after the edge, edge time, from, to}
+    # the next: {input level after the edge, edge time, from, to, output
+    # level after the edge}
     set windows [list [list [expr {!$start}] $t1 0 $t2]]
     if {$mode eq "both"} {
         lappend windows [list $start $t2 $t2 $stop]
     }
+    set windows [lmap window $windows {
+        linsert $window end [logic $function [dict replace $state $pin [lindex $window 0]]]
+    }]
 
     # SETTLING
     # The output level at the end of each window comes first: an edge that
@@ -414,7 +418,7 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set names {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to
+        set to [lindex $window 3]
         incr k
         lappend commands "meas tran end$k find v($out) at=$to"
         lappend names end$k
@@ -424,9 +428,8 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set result {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to
+        lassign $window in_level edge_time from to out_level
         incr k
-        set out_level [logic $function [dict replace $state $pin $in_level]]
         set end [dict get $ends end$k]
         lappend result [dict create \
             input [expr {$in_level ? "rise" : "fall"}] \
@@ -443,9 +446,8 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set names {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to
+        lassign $window in_level edge_time from to out_level
         incr k
-        set out_level [logic $function [dict replace $state $pin $in_level]]
         set in_edge [expr {$in_level ? "rise" : "fall"}]
         set out_edge [expr {$out_level ? "rise" : "fall"}]
         lappend commands {*}[edge_measures $k $pin $in_edge $out $out_edge $vdd $from]
@@ -467,9 +469,8 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set result {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to
+        lassign $window in_level edge_time from to out_level
         incr k
-        set out_level [logic $function [dict replace $state $pin $in_level]]
         set before [dict get $context leakage [full_when $context $state $pin [expr {!$in_level}]]]
         set after [dict get $context leakage [full_when $context $state $pin $in_level]]
         set energy 0.0

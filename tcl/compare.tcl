@@ -37,12 +37,7 @@ proc kilmaj::kit_lib {corner} {
 # The group of one cell, cut out of a whole library file so that the rest
 # of the kit's Liberty need not be parsed.
 proc kilmaj::liberty_cell {path cell} {
-    if {![file readable $path]} {
-        error "kilmaj: no Liberty at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [read_text $path "Liberty"]
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
         error "kilmaj: no cell $cell in $path"
@@ -87,12 +82,7 @@ proc kilmaj::kit_description {cell} {
 }
 
 proc kilmaj::lef_size {path cell} {
-    if {![file readable $path]} {
-        error "kilmaj: no LEF at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [read_text $path "LEF"]
     set start [string first "\nMACRO $cell\n" $text]
     if {$start < 0} {
         error "kilmaj: no macro $cell in $path"
@@ -296,12 +286,7 @@ proc kilmaj::compare_points {kitcell corner} {
 # Verdict and the kit median errors of a signoff run's report.json
 proc kilmaj::kitref_verdict {path} {
     package require json
-    if {![file readable $path]} {
-        error "kilmaj: no signoff report at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [read_text $path "signoff report"]
     if {[catch {json::json2dict $text} report]} {
         error "kilmaj: unreadable signoff report $path"
     }

@@ -249,13 +249,7 @@ proc kilmaj::liberty_tokens {text} {
 }
 
 proc kilmaj::read_liberty {path} {
-    if {![file readable $path]} {
-        error "kilmaj: no Liberty at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return [parse_liberty $text $path library]
+    return [parse_liberty [read_text $path Liberty] $path library]
 }
 
 # TEXT must hold one group of KIND, which is returned
