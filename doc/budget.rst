@@ -11,55 +11,78 @@ Characterisation
 ``make bench`` characterises every logic cell at every corner of
 ``signoff/kilmaj.toml``, one corner after the other, and writes
 ``build/bench/budget.txt``. The figures below are from
-``taskset -c 0,1 make bench`` on commit 1165774, with min3_1 as the only
-logic cell.
+``taskset -c 0,1 make bench`` on commit 8a8edca, with min3_1 and maj3_1
+drawn.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - cell
+     - corner
      - seconds
      - transients
      - seconds a transient
-   * - tt
-     - 49.0
+   * - min3_1
+     - tt
+     - 65.1
      - 503
-     - 0.085
-   * - ss
-     - 54.8
-     - 536
-     - 0.088
-   * - ss_n40C_1v60
-     - 56.3
-     - 558
-     - 0.086
+     - 0.111
+   * - min3_1
+     - ss
+     - 66.7
+     - 537
+     - 0.105
+   * - min3_1
+     - ss_n40C_1v60
+     - 67.5
+     - 559
+     - 0.103
+   * - maj3_1
+     - tt
+     - 71.1
+     - 502
+     - 0.123
+   * - maj3_1
+     - ss
+     - 72.9
+     - 557
+     - 0.112
+   * - maj3_1
+     - ss_n40C_1v60
+     - 68.7
+     - 539
+     - 0.110
 
-Each corner includes 7.2 s of model load on average. min3_1 has three arcs
-of two side states each, so a corner fills 147 table points, about 0.33 s
-a point with screening, the step check and the history check included.
-Every side state of min3_1 turned out to be the slowest at one of the five
-screening points in a delay or a slew, so all six were swept.
+Each run includes 9.6 s of model load on average. The transient counts of
+min3_1 are those of the run on commit 1165774 (503, 536 and 558), but its
+seconds are a third higher (49.0, 54.8 and 56.3 then), as is the model
+load (7.2 s then): this session's machine is slower. The settle check that
+came with maj3_1 reads each run's end levels in a call of its own; run side
+by side on this machine, pinned to one core each, min3_1 at tt took 63.5 s
+with the code of commit d2aede5 and 60.1 s with this one, for the same 503
+transients.
 
 The bench projects the first release from these figures. It counts the side
-states of every arc of the planned cells (36 in all, 18 of them in fa_1),
-takes 88.7 transients a side state as measured, and scales the time of a
-transient with the planned transistor count (0.0087 s a device). That gives
-14.5 minutes on 2 cores for three corners, which breaks the characteriser's
-8-minute line by 6.5 minutes. fa_1 alone is two thirds of it, and its
+states of every arc of the cells (36 in all, 18 of them in fa_1), takes
+88.8 transients a side state as measured, and scales the time of a
+transient with the transistor count (0.0101 s a device). That gives
+17.2 minutes on 2 cores for three corners, 9.2 minutes over the
+characteriser's 8-minute line. fa_1 alone is two thirds of it, and its
 figure rests on the linear scaling until ``make bench`` measures fa_1 itself.
 
-Three changes would close the gap, by this projection:
+Three changes would close most of the gap, as worked out on the run of
+commit 1165774 (14.5 minutes then):
 
 - Measure COUT and SUM of fa_1 in the same transient, since every input
-  edge moves both. This halves fa_1's transients and brings the total to
+  edge moves both. This halves fa_1's transients and brought the total to
   about 9.7 minutes.
 - Load the models once per corner for all cells, instead of once per cell
-  and corner, which saves about 1.4 minutes.
+  and corner, which saved about 1.4 minutes.
 - Compare the second edge with the edge from DC at the centre point only,
-  instead of at all five screening points, which saves about 6% of the
+  instead of at all five screening points, which saved about 6% of the
   transients.
 
-Together these come to about 7.8 minutes. None is made yet.
+Together these came to about 7.8 minutes. None is made yet.
 
 Whole CI
 --------

@@ -7,7 +7,6 @@ namespace eval kilmaj::budget {
 
     # Functions and transistor counts of the cells not drawn yet
     variable planned {
-        maj3_1 {inputs {A B C} outputs {X {(A&B) | (A&C) | (B&C)}} devices 12}
         fa_1 {inputs {A B CIN} outputs {COUT {(A&B) | (A&CIN) | (B&CIN)} SUM {A^B^CIN}} devices 28}
         isolo_1 {inputs {A SLEEP_B} outputs {X {A&SLEEP_B}} devices 6}
         lsup_1 {inputs {A} outputs {X {A}} devices 8}

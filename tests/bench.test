@@ -31,9 +31,9 @@ test bench-projection-by-hand {the projection agrees with the hand calculation} 
     format %.2f [dict get $projection minutes]
 } -result 15.72
 
-test bench-min3_1-drawn {min3_1 is counted from its own description and schematic} -body {
-    dict get [kilmaj::planned_cell min3_1] devices
-} -result 10
+test bench-drawn-cells {min3_1 and maj3_1 are counted from their own descriptions and schematics} -body {
+    lmap cell {min3_1 maj3_1} {dict get [kilmaj::planned_cell $cell] devices}
+} -result {10 12}
 
 test bench-unknown-cell {a cell neither described nor planned fails} -body {
     kilmaj::planned_cell nocell
