@@ -87,21 +87,32 @@ Together these came to about 7.8 minutes. None is made yet.
 Whole CI
 --------
 
-Measured on clean clones of commit 9ad1a21 with an empty HOME.
+Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
+2-core runs pinned with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
+   * - commit
+     - cells characterised
      - 8 cores
      - 2 cores
-   * - ``CI=true bash .ci/run``
+     - tally
+   * - 9ad1a21
+     - min3_1
      - 138 s
      - 207 s
+     - 76 passed, 0 failed
+   * - 7279e97 (8 cores), 702c7e1 (2 cores)
+     - min3_1, maj3_1
+     - 191 s
+     - 359 s
+     - 101 passed, 0 failed
 
-Both runs ended SIGNOFF OPEN and ``76 passed, 0 failed``. Characterising
-min3_1 at three corners is about a minute of each. Sign-off runs lock (N/A
-in a clone without the lock beside it), drc, abutment, lvs, pex, lef,
-original, logic, liberty, arcs, rebuilt and one planted fault. The
-specification rows and the routed block are open, because their parts are
-not built yet.
+Every run ended SIGNOFF OPEN. Characterising min3_1 and maj3_1 at three
+corners is six jobs of about 70 s on this machine, so about 3.5 minutes of
+the 2-core run. Sign-off runs lock (N/A in a clone without the lock beside
+it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
+and one planted fault. The specification rows and the routed block are
+open, because their parts are not built yet. ``make compare`` is not part
+of CI.

@@ -74,7 +74,8 @@ signoff/kitref.toml`), characterises it and our maj3_1 on the same 5 x 5
 grid taken from the kit's index, runs `signoff run signoff/kitref.toml` (our
 characterisation of the kit cell against the kit's own tables), and writes
 `doc/compare.rst` with the kit's Liberty beside both. The kit's cells are
-simulated only. The study takes about two minutes on 4 cores.
+simulated only. `make -j4 compare` took 71 s from an empty `build/compare`
+on commit 702c7e1 and wrote doc/compare.rst unchanged.
 
 ## Tests
 
