@@ -60,12 +60,7 @@ proc kilmaj::pin_crossings {rect} {
 # LEF PINS
 
 proc kilmaj::lef_pins {path} {
-    if {![file readable $path]} {
-        error "kilmaj: no LEF at $path"
-    }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [split [read_text $path LEF] \n]
 
     set pins [dict create]
     set pin ""
@@ -150,15 +145,10 @@ proc kilmaj::check_pin_tracks {path} {
 # SCHEMATIC DEVICES
 
 proc kilmaj::check_devices {path {allowed ""}} {
-    if {![file readable $path]} {
-        error "kilmaj: no schematic at $path"
-    }
+    set text [read_text $path schematic]
     if {$allowed eq ""} {
         set allowed $template::devices
     }
-    set f [open $path]
-    set text [read $f]
-    close $f
 
     set length [nm $template::gate_length]
     set floor [nm $template::min_width]

@@ -763,19 +763,27 @@ proc kilmaj::output_limits {loads envelope limit} {
 
 # AREA
 
+proc kilmaj::lef_size {path cell} {
+    set text [read_text $path "LEF"]
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        error "kilmaj: no macro $cell in $path"
+    }
+    if {![regexp -start $start {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "kilmaj: no SIZE for $cell in $path"
+    }
+    return [list $width $height]
+}
+
+proc kilmaj::lef_size_area {path cell} {
+    lassign [lef_size $path $cell] width height
+    return [expr {round($width * $height * 1e6) / 1e6}]
+}
+
 proc kilmaj::lef_area {cell} {
     variable root
-    set path [file join $root lef $cell.lef]
-    if {![file readable $path]} {
-        error "kilmaj::char $cell: no lef/$cell.lef for the area"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
-        error "kilmaj::char $cell: no SIZE in lef/$cell.lef"
-    }
-    return [expr {round($width * $height * 1e6) / 1e6}]
+    return [lef_size_area [file join $root lef $cell.lef] $cell]
 }
 
 # CORNER RUN

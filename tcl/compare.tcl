@@ -81,32 +81,22 @@ proc kilmaj::kit_description {cell} {
     return [dict create inputs $inputs outputs $outputs]
 }
 
-proc kilmaj::lef_size {path cell} {
-    set text [read_text $path "LEF"]
-    set start [string first "\nMACRO $cell\n" $text]
-    if {$start < 0} {
-        error "kilmaj: no macro $cell in $path"
-    }
-    if {![regexp -start $start {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "kilmaj: no SIZE for $cell in $path"
-    }
-    return [list $width $height]
-}
-
 proc kilmaj::kit_area {cell} {
     global env
     set path [file join $env(PDK_ROOT) sky130A libs.ref $kit::library lef $kit::library.lef]
-    lassign [lef_size $path $cell] width height
-    return [expr {round($width * $height * 1e6) / 1e6}]
+    return [lef_size_area $path $cell]
 }
 
 # The 7-point index of a kit cell's delay tables at CORNER
 proc kilmaj::kit_index {cell corner} {
     set group [liberty_cell [kit_lib $corner] $cell]
-    set timing [lindex [lib_groups [lindex [lsearch -all -inline -index 1 [lib_groups $group pin] \
-        [lindex [dict get [kit_description $cell] outputs] 0]] 0] timing] 0]
-    set table [lindex [lib_groups $timing cell_rise] 0]
+    set table ""
+    foreach pin [lib_groups $group pin] {
+        if {[lindex [lib_attr $pin direction] 0] eq "output"} {
+            set table [lindex [lib_groups [lindex [lib_groups $pin timing] 0] cell_rise] 0]
+            break
+        }
+    }
     if {$table eq ""} {
         error "kilmaj: $cell has no cell_rise table at $corner"
     }
