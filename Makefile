@@ -63,16 +63,19 @@ $(EXTRACT_CELLS:%=extract-%): extract-%:
 $(CHAR_JOBS): char-%: extract-$$(word 1,$$(subst --, ,$$*))
 	$(TCLSH) tcl/kilmaj.tcl char $(subst --, ,$*) $(OUT)
 
-lib: $(CHAR_JOBS)
+# Every cell and corner in JOBS workers, fa_1 first; a worker keeps its
+# ngspice session for the next corner of the same cell and process
+lib: $(LOGIC_CELLS:%=extract-%)
+	$(TCLSH) tcl/kilmaj.tcl char_pool "$(LOGIC_CELLS)" "$(CORNERS)" $(JOBS) $(OUT)
 
-$(LOGIC_CELLS:%=specify-%): specify-%: char-%--tt
+$(LOGIC_CELLS:%=specify-%): specify-%: lib
 	$(TCLSH) tcl/kilmaj.tcl specify $* tt $(OUT)
 
 verilog: $(LOGIC_CELLS:%=specify-%)
 
-# Characterisation time per corner, one corner after the other
+# Characterisation time of make lib, in JOBS workers as CI runs it
 bench: $(LOGIC_CELLS:%=extract-%)
-	$(TCLSH) tcl/kilmaj.tcl bench "$(LOGIC_CELLS)" "$(CORNERS)"
+	$(TCLSH) tcl/kilmaj.tcl bench "$(LOGIC_CELLS)" "$(CORNERS)" $(JOBS)
 
 # A study, not part of CI: the kit's cells are extracted and characterised,
 # never copied or placed. The verdict of the kitref run is written into
@@ -108,7 +111,9 @@ test:
 	    grep '^kilmaj' build/test/build-$$cell.txt; \
 	    $(call record,lvs-$$cell,$(TCLSH) tcl/kilmaj.tcl lvs $$cell); \
 	done
-	@$(call record,char,$(MAKE) --no-print-directory -j$(JOBS) lib verilog OUT=build > build/test/char.txt 2>&1)
+	@start=$$(date +%s); \
+	    $(call record,char,$(MAKE) --no-print-directory -j$(JOBS) lib verilog OUT=build > build/test/char.txt 2>&1); \
+	    echo "char: $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 	@grep '^kilmaj' build/test/char.txt || tail -n 20 build/test/char.txt
 	@$(call record,signoff,signoff run $(CONFIG))
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true

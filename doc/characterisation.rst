@@ -3,12 +3,22 @@ Characterisation
 
 ``kilmaj::char CELL CORNERS`` characterises the netlist that
 ``signoff extract`` writes to ``build/extracted/CELL.spice``, because other
-extractions differ by more than the re-simulation allows. Each corner is
-one ngspice session in pipe mode. The models are loaded once from the
-combined library with the corner's process section, and every point is an
-``alterparam``, a ``reset`` and one transient. The cell's pins and function
-come from ``char/CELL.tcl``, the corners and the table index from
-``tech/corners.tcl``.
+extractions differ by more than the re-simulation allows. A session is one
+ngspice process in pipe mode that loads the cell with the models of one
+process section of the combined library, once. It serves every corner of
+that process (ss and ss_n40C_1v60 share one), which it sets with
+``option temp`` and ``alter`` on the supplies. Every point is a set of
+``alter`` commands on the input sources and loads and one transient. The
+cell's pins and function come from ``char/CELL.tcl``, the corners and the
+table index from ``tech/corners.tcl``.
+
+A session serves one cell only. Loading a second deck into a running
+ngspice 45 takes longer each time (6.9 s, 16.2 s and 27.8 s for three loads
+of min3_1 and fa_1 in one process, ``remcirc`` between them), and a cell
+that sits idle in the deck still costs its devices' evaluation (min3_1's
+transient took 220 ms beside an idle fa_1 and maj3_1, 37 ms alone).
+``alterparam`` is not used, because each one needs a ``reset``, which parses
+the circuit again (35 ms to 80 ms a run).
 
 Method
 ------
@@ -27,24 +37,36 @@ Method
   way in others (A to SUM of fa_1) gives one ``non_unate`` arc. Its rise
   tables take the slowest rising output of every swept state, whether the
   input rose or fell, and its fall tables likewise.
-- While one output is measured, every other output carries the lightest
-  load of the index.
+- One transient measures every output that the input edge moves, and every
+  output carries the load of the table point. The side states run for an
+  input are those that move any output; each output's tables take the
+  states chosen for it.
 - One transient takes both edges of an input. The first edge starts from
   the DC operating point. At the five screening points the second edge is
   compared with the same edge run alone from DC, and a side state whose
   delay or slew differs by more than 1% or 0.5 ps is run as two single
   edges everywhere, so that every arc starts from a settled state.
-- The hold after each edge starts at 0.2 ns plus 100 kOhm times the load
-  and doubles, up to eight times, until every output is within 1% of its
-  rail at the end of both windows. The output level at the end of each
-  window is read before any delay or slew is measured, so an edge that is
-  still moving is run again rather than measured. A point that never
-  settles fails, with the level where each edge ended.
-- The solver runs gear integration at ``reltol=1e-4`` and ``trtol=0.15``
-  with a largest step of 50 ps. At the fastest point of the first arc of
-  each output the delays are compared with a run at a tenth of that step
-  and must agree within 0.5 ps, or the step is halved, up to five times.
-  The finest step that any output needs serves the whole cell.
+- The hold after each edge starts at twice the slowest settling (delay
+  plus three 20% to 80% slews) that the step check saw at the fastest
+  point, or 0.2 ns if that is more, plus 100 kOhm times the load. It
+  doubles, up to eight times, until every output is within 1% of its rail
+  at the end of both windows. The output level at the end of each window
+  is read before any delay or slew is measured, so an edge that is still
+  moving is run again rather than measured. A point that never settles
+  fails, with the level where each output ended.
+- The solver runs gear integration at ``trtol=0.15`` with a largest step of
+  50 ps. The step check picks ``reltol``: it tries 1e-3, 5e-4, 2e-4 and
+  1e-4 in turn at the fastest point of the first arc of each output, and
+  takes the first whose delays and slews agree within 0.5 ps with a run at
+  ``reltol=1e-4`` and a tenth of the step. A setting looser than 1e-4 must
+  also agree within 0.5 ps with 1e-4 at the slowest input, on the first
+  side state of every input, because the check's own point cannot show
+  the error of a slow ramp (2e-4 moved a slowest-input slew of min3_1 by
+  2.8 ps). If none passes, the step is halved, up to five times. The
+  finest setting that any output needs serves the whole cell. A largest
+  step over 50 ps is not tried: at 200 ps the delays passed, but min3_1's
+  energy at 60 fF came out 1.8% low. At tt, ss and ss_n40C_1v60 every
+  drawn cell keeps 1e-4.
 - Leakage is the power drawn from every source, supplies and inputs, at
   the DC operating point of each input state, at ngspice's default gmin.
   ``cell_leakage_power`` is their mean.
@@ -54,8 +76,8 @@ Method
   fa_1) is shared evenly between them, because STA adds the internal
   energy of every output that toggles.
 - Pin capacitance is the charge that the input source delivers over its
-  window divided by the swing, averaged over the screening runs of that
-  input for each edge.
+  window divided by the swing, averaged over every point of every side
+  state run for that input, once for each input edge.
 - max_capacitance is the load at which the slowest output transition
   reaches the end of the transition index (linear between index points),
   and max_transition is then that end. A cell that never reaches it keeps
@@ -67,10 +89,21 @@ function that mixes the two without parentheses is refused.
 
 A corner that fails stops the run with the cell, corner, arc, side state
 and point named, and leaves its Liberty untouched. Each corner's Liberty
-is written aside and renamed once the corner has finished.
-``build/char/CELL/CORNER/`` holds the deck, the session log and a report
-with the chosen step, the step check of each output, the swept and split
-side states and the run count.
+is written aside and renamed once the corner has finished. A session that
+dies between corners fails the next corner with its name. The session's
+folder (``build/char/CELL/PROCESS/``) holds the deck and the session log,
+and a report per corner (``CORNER.txt``) with the chosen setting, the step
+check of each output, the swept and split side states, and the count and
+seconds of transients by phase (step check, screening, history check,
+sweep, and runs again with a doubled hold).
+
+``make lib`` runs every cell and corner in ``kilmaj::char_pool``, one
+worker process per core (``JOBS``), fa_1's corners first. A worker keeps
+its session while its next job is on the same cell and process, and works
+in a folder of its own (``build/char/wN/``). Every job runs even when
+another fails, and the failures are named together at the end.
+``build/char/pool.txt`` records each job's worker and seconds, and the wall
+time.
 
 Views
 -----

@@ -133,85 +133,6 @@ proc kilmaj::netlist_ports {path cell {config signoff/kilmaj.toml}} {
     return [lindex $found 0]
 }
 
-# NGSPICE SESSION
-
-# In pipe mode ngspice echoes each command after its prompt, so the
-# sentinel is matched only as a line of its own.
-proc kilmaj::spice_open {dir} {
-    set here [pwd]
-    cd $dir
-    set status [catch {open |[list ngspice -p 2>@1] r+} chan]
-    cd $here
-    if {$status} {
-        error "kilmaj: cannot start ngspice: $chan"
-    }
-    fconfigure $chan -buffering line -translation lf
-    return [dict create chan $chan count 0 log [file join $dir session.log]]
-}
-
-proc kilmaj::spice_do {sessionVar commands} {
-    upvar $sessionVar session
-    set chan [dict get $session chan]
-    dict incr session count
-    set sentinel "@@done [dict get $session count]"
-    foreach command $commands {
-        puts $chan $command
-    }
-    puts $chan "echo $sentinel"
-    flush $chan
-    set lines {}
-    while {1} {
-        if {[gets $chan line] < 0} {
-            catch {close $chan}
-            error "ngspice ended before '$sentinel'\n[join [lrange $lines end-20 end] \n]"
-        }
-        if {$line eq $sentinel} break
-        lappend lines $line
-    }
-    set log [open [dict get $session log] a]
-    puts $log [join $lines \n]
-    close $log
-    set problems {}
-    foreach line $lines {
-        if {[regexp {^ngspice \d+ ->} $line]} continue
-        if {[regexp -nocase {error|could not find|too small|aborted|singular|no such vector|failed} $line]} {
-            lappend problems [string trim $line]
-        }
-    }
-    if {[llength $problems] > 0} {
-        error "ngspice: [join [lrange $problems 0 4] {; }]"
-    }
-    return $lines
-}
-
-proc kilmaj::spice_close {sessionVar} {
-    upvar $sessionVar session
-    set chan [dict get $session chan]
-    catch {
-        puts $chan quit
-        flush $chan
-        read $chan
-    }
-    catch {close $chan}
-}
-
-# Values echoed as "@@value NAME NUMBER"; each asked-for name must be there.
-proc kilmaj::echoed {lines names} {
-    set values [dict create]
-    foreach line $lines {
-        if {[regexp {^@@value (\S+) (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]
-                || ![string is double -strict [dict get $values $name]]} {
-            error "measure $name failed"
-        }
-    }
-    return $values
-}
-
 # CHECKS
 
 proc kilmaj::step_ok {coarse fine {tolerance 0.5e-12}} {
@@ -241,20 +162,36 @@ proc kilmaj::slowest {states} {
     return $best
 }
 
+
 # SETTINGS
 
 namespace eval kilmaj::method {
-    variable step 50e-12          ;# largest time step, checked against a tenth of it
-    variable step_tries 5         ;# halvings before the step check gives up
+    # Solver settings the step check tries, loosest first. Each is judged
+    # against a run at reltol 1e-4 and a tenth of the step (at most 5 ps),
+    # and the loosest that keeps every delay and slew within
+    # step_tolerance serves the corner. When none does, the last one's
+    # step is halved. A largest step over 50 ps is not offered: at 200 ps
+    # min3_1's energy at 60 fF came out 1.8% low, which the check, at the
+    # lightest load, cannot see.
+    variable settings {
+        {reltol 1e-3 step 50e-12}
+        {reltol 5e-4 step 50e-12}
+        {reltol 2e-4 step 50e-12}
+        {reltol 1e-4 step 50e-12}
+    }
+    variable reference_reltol 1e-4
+    variable reference_step 5e-12 ;# the finest reference, a tenth of 50 ps
+    variable step_tries 5         ;# halvings after the last setting
     variable step_tolerance 0.5e-12
     variable settle_fraction 0.01
     variable settle_tries 8       ;# doublings of the hold before a point fails
     variable hold_min 0.2e-9
     variable hold_ohms 1e5        ;# first guess of the hold is this times the load
+    variable hold_per_settle 2    ;# holds at least twice the step check's settling
     variable edge_start 20e-12
     variable history_time 0.5e-12 ;# a second edge must agree with one from DC
     variable history_fraction 0.01
-    variable options "method=gear reltol=1e-4 trtol=0.15"
+    variable options "method=gear trtol=0.15"
 }
 
 # DECK
@@ -268,13 +205,6 @@ proc kilmaj::models_path {} {
     return $models
 }
 
-# These settings act on parsing only when read from .spiceinit at start-up
-proc kilmaj::write_spiceinit {dir} {
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset noaskquit"
-    close $f
-}
-
 proc kilmaj::supply_level {port conditions} {
     switch -- $port {
         VPWR - VPB { return [dict get $conditions vdd] }
@@ -284,25 +214,20 @@ proc kilmaj::supply_level {port conditions} {
     return ""
 }
 
+# Sources and loads are set by alter before each run, so the circuit is
+# parsed once: alterparam needs a reset, which parses it again (35 ms to
+# 80 ms a run). The corner's temperature and supplies are set the same way,
+# so one session serves every corner of the deck's process.
 proc kilmaj::char_deck {cell conditions netlist ports description} {
     set inputs [dict get $description inputs]
     set outputs [dict keys [dict get $description outputs]]
     set models [models_path]
-    set vdd [dict get $conditions vdd]
 
     set deck "* kilmaj::char $cell\n"
     append deck ".lib \"$models\" [dict get $conditions process]\n"
     append deck ".include \"$netlist\"\n"
     append deck ".temp [dict get $conditions temp]\n"
-    append deck ".option $method::options\n"
-    append deck ".param vdd=$vdd ramp=16.7p t1=$method::edge_start hold=1n\n"
-    foreach out $outputs {
-        append deck ".param cload_[string tolower $out]=1f\n"
-    }
-    foreach pin $inputs {
-        set p [string tolower $pin]
-        append deck ".param v0_$p=0 v1_$p=0 v2_$p=0\n"
-    }
+    append deck ".option $method::options reltol=$method::reference_reltol\n"
 
     append deck "\n* DEVICE\n"
     append deck "Xdut [join $ports] $cell\n"
@@ -320,18 +245,45 @@ proc kilmaj::char_deck {cell conditions netlist ports description} {
         }
     }
 
-    # Each input holds v0, ramps to v1 at t1 and back to v2 after the hold
     append deck "\n* INPUTS AND LOADS\n"
     foreach pin $inputs {
-        set p [string tolower $pin]
-        append deck "V$pin $pin 0 pwl(0 {v0_$p} {t1} {v0_$p} {t1+ramp} {v1_$p}"
-        append deck " {t1+ramp+hold} {v1_$p} {t1+2*ramp+hold} {v2_$p})\n"
+        append deck "V$pin $pin 0 pwl(0 0 1p 0 2p 0 3p 0 4p 0)\n"
     }
     foreach out $outputs {
-        append deck "Cload_$out $out 0 {cload_[string tolower $out]}\n"
+        append deck "Cload_$out $out 0 1f\n"
     }
     append deck ".end\n"
     return $deck
+}
+
+# Commands that set a loaded deck to the corner of CONDITIONS
+proc kilmaj::corner_commands {conditions ports} {
+    set commands [list "option temp=[dict get $conditions temp]"]
+    foreach port $ports {
+        set level [supply_level $port $conditions]
+        if {$level ne ""} {
+            lappend commands "alter v[string tolower $port] = $level"
+        }
+    }
+    return $commands
+}
+
+# Each input holds its first level, ramps to the second at t1 and to the
+# third after the hold; LEVELS are logic values.
+proc kilmaj::input_commands {context levels ramp hold} {
+    set vdd [dict get $context vdd]
+    set t1 $method::edge_start
+    set times [list 0 $t1 [expr {$t1 + $ramp}] [expr {$t1 + $ramp + $hold}] [expr {$t1 + 2 * $ramp + $hold}]]
+    set commands {}
+    dict for {pin values} $levels {
+        lassign [lmap value $values {expr {$value * $vdd}}] v0 v1 v2
+        set points {}
+        foreach time $times level [list $v0 $v0 $v1 $v1 $v2] {
+            lappend points $time $level
+        }
+        lappend commands "alter @v[string tolower $pin]\[pwl\] = \[ [join $points] \]"
+    }
+    return $commands
 }
 
 # LEAKAGE
@@ -340,13 +292,12 @@ proc kilmaj::char_deck {cell conditions netlist ports description} {
 proc kilmaj::leakage_run {sessionVar context state} {
     upvar $sessionVar session
     set vdd [dict get $context vdd]
-    set commands {}
+    set levels [dict create]
     dict for {pin value} $state {
-        foreach level {v0 v1 v2} {
-            lappend commands "alterparam ${level}_[string tolower $pin]=[expr {$value * $vdd}]"
-        }
+        dict set levels $pin [list $value $value $value]
     }
-    lappend commands reset op
+    set commands [input_commands $context $levels 1e-12 1e-9]
+    lappend commands op
     set terms {}
     foreach {source level} [dict get $context sources] {
         lappend terms "$level*$source#branch"
@@ -387,9 +338,12 @@ proc kilmaj::edge_measures {k pin in_edge out out_edge vdd from} {
 }
 
 # One transient: PIN leaves START at t1 and, in mode both, comes back after
-# the hold. Other inputs sit at STATE. Returns delay, slew, energy, input
-# charge and the settled output of each edge.
-proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hold step} {
+# the hold. Other inputs sit at STATE and every output carries LOAD (or
+# its own, when LOAD is a dict by output). Each
+# edge is one window, with its input edge, input charge, the settling of
+# every output, and the delay, slew and share of the energy of every
+# output that it switches.
+proc kilmaj::edge_run {sessionVar context pin state start mode slew load hold setting} {
     upvar $sessionVar session
     set vdd [dict get $context vdd]
     set functions [dict get $context functions]
@@ -398,33 +352,31 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set t2 [expr {$t1 + $ramp + $hold}]
     set stop [expr {$mode eq "both" ? $t2 + $ramp + $hold : $t2}]
     set back [expr {$mode eq "both" ? $start : !$start}]
+    set step [dict get $setting step]
 
-    set commands [list "alterparam ramp=$ramp" "alterparam hold=$hold"]
-    set loads [dict create]
-    foreach output [dict keys $functions] {
-        set c [expr {$output eq $out ? $load : [lindex [dict get $context loads] 0] * 1e-12}]
-        dict set loads $output $c
-        lappend commands "alterparam cload_[string tolower $output]=$c"
-    }
+    set levels [dict create]
     foreach input [dict get $context inputs] {
         if {$input eq $pin} {
-            set levels [list $start [expr {!$start}] $back]
+            dict set levels $input [list $start [expr {!$start}] $back]
         } else {
             set v [dict get $state $input]
-            set levels [list $v $v $v]
-        }
-        foreach name {v0 v1 v2} level $levels {
-            lappend commands "alterparam ${name}_[string tolower $input]=[expr {$level * $vdd}]"
+            dict set levels $input [list $v $v $v]
         }
     }
+    set commands [input_commands $context $levels $ramp $hold]
+    set loads [dict create]
+    foreach output [dict keys $functions] {
+        dict set loads $output [expr {[string is double -strict $load] ? $load : [dict get $load $output]}]
+        lappend commands "alter cload_[string tolower $output] = [dict get $loads $output]"
+    }
+    spice_options session [dict create reltol [dict get $setting reltol]]
     # The last measure falls at the stop time, so run a little beyond it
-    lappend commands reset "tran $step [expr {$stop * 1.001}] 0 $step"
+    lappend commands "tran $step [expr {$stop * 1.001}] 0 $step"
 
     # WINDOWS
     # Each edge is judged from the end of the one before to the start of
-    # the next: {input level after the edge, edge time, from, to, measured
-    # output's level after the edge, every output's level before it, and
-    # after it}
+    # the next: {input level after the edge, edge time, from, to, every
+    # output's level before the edge, and after it}
     set windows [list [list [expr {!$start}] $t1 0 $t2]]
     if {$mode eq "both"} {
         lappend windows [list $start $t2 $t2 $stop]
@@ -437,7 +389,7 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
             dict set was $output [logic $function [dict replace $state $pin [expr {!$in_level}]]]
             dict set now $output [logic $function [dict replace $state $pin $in_level]]
         }
-        linsert $window end [dict get $now $out] $was $now
+        linsert $window end $was $now
     }]
 
     # SETTLING
@@ -454,12 +406,11 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
             lappend names end${k}_[string tolower $output]
         }
     }
-    dict incr session runs
-    set ends [echoed [spice_do session [concat $commands [echo_values $names]]] $names]
+    set ends [echoed [spice_run session [concat $commands [echo_values $names]]] $names]
     set result {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to out_level was now
+        lassign $window in_level edge_time from to was now
         incr k
         set unsettled {}
         dict for {output level} $now {
@@ -468,10 +419,7 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
                 lappend unsettled $output $end
             }
         }
-        lappend result [dict create \
-            input [expr {$in_level ? "rise" : "fall"}] \
-            output [expr {$out_level ? "rise" : "fall"}] \
-            end [dict get $ends end${k}_[string tolower $out]] \
+        lappend result [dict create input [expr {$in_level ? "rise" : "fall"}] \
             settled [expr {[llength $unsettled] == 0}] unsettled $unsettled]
     }
     if {![all_settled $result]} {
@@ -484,21 +432,22 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set names {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to out_level
+        lassign $window in_level edge_time from to was now
         incr k
         set in_edge [expr {$in_level ? "rise" : "fall"}]
-        set out_edge [expr {$out_level ? "rise" : "fall"}]
-        lappend commands {*}[edge_measures $k $pin $in_edge $out $out_edge $vdd $from]
+        dict for {output level} $now {
+            if {[dict get $was $output] == $level} continue
+            set o [string tolower $output]
+            set out_edge [expr {$level ? "rise" : "fall"}]
+            lappend commands {*}[edge_measures ${k}_$o $pin $in_edge $output $out_edge $vdd $from]
+            lappend names d${k}_$o s${k}_$o
+        }
         foreach {source level} [dict get $context sources] {
             lappend commands "meas tran q${source}_$k integ i($source) from=$from to=$to"
-        }
-        lappend commands "meas tran qin$k integ i(v$pin) from=$from to=$to"
-        foreach name [list d$k s$k qin$k] {
-            lappend names $name
-        }
-        foreach {source level} [dict get $context sources] {
             lappend names q${source}_$k
         }
+        lappend commands "meas tran qin$k integ i(v$pin) from=$from to=$to"
+        lappend names qin$k
     }
     lappend commands {*}[echo_values $names] "destroy all"
     set values [echoed [spice_do session $commands] $names]
@@ -507,7 +456,7 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
     set result {}
     set k 0
     foreach window $windows {
-        lassign $window in_level edge_time from to out_level was now
+        lassign $window in_level edge_time from to was now
         incr k
         set before [dict get $context leakage [full_when $context $state $pin [expr {!$in_level}]]]
         set after [dict get $context leakage [full_when $context $state $pin $in_level]]
@@ -525,14 +474,21 @@ proc kilmaj::edge_run {sessionVar context pin out state start mode slew load hol
                 }
             }
         }
-        lappend result [dict create \
-            input [expr {$in_level ? "rise" : "fall"}] \
-            output [expr {$out_level ? "rise" : "fall"}] \
-            delay [dict get $values d$k] \
-            slew [expr {abs([dict get $values s$k])}] \
-            energy [internal_energy $supplied $before $after $from $edge_time $to $rising $switching $vdd] \
-            capacitance [expr {abs([dict get $values qin$k]) / $vdd}] \
-            end [dict get $ends end${k}_[string tolower $out]] settled 1 unsettled {}]
+        set energy [internal_energy $supplied $before $after $from $edge_time $to $rising $switching $vdd]
+        set input [expr {$in_level ? "rise" : "fall"}]
+        set capacitance [expr {abs([dict get $values qin$k]) / $vdd}]
+        set outputs [dict create]
+        dict for {output level} $now {
+            if {[dict get $was $output] == $level} continue
+            set o [string tolower $output]
+            dict set outputs $output [dict create input $input \
+                output [expr {$level ? "rise" : "fall"}] \
+                delay [dict get $values d${k}_$o] \
+                slew [expr {abs([dict get $values s${k}_$o])}] \
+                energy $energy capacitance $capacitance]
+        }
+        lappend result [dict create input $input settled 1 unsettled {} \
+            capacitance $capacitance outputs $outputs]
     }
     return $result
 }
@@ -558,13 +514,9 @@ proc kilmaj::internal_energy {supplied before after from edge to rising switchin
     return [expr {$energy / $switching}]
 }
 
-proc kilmaj::echo_values {names} {
-    return [lmap name $names {string cat "echo \"@@value " $name " \$&" $name "\""}]
-}
-
-proc kilmaj::all_settled {edges} {
-    foreach edge $edges {
-        if {![dict get $edge settled]} {
+proc kilmaj::all_settled {windows} {
+    foreach window $windows {
+        if {![dict get $window settled]} {
             return 0
         }
     }
@@ -577,36 +529,48 @@ proc kilmaj::point_values {context i j} {
         [expr {[lindex [dict get $context loads] $j] * 1e-12}]]
 }
 
-# Repeats a run with a doubled hold until every edge has settled. The hold
-# it took is left in holdVar when one is given.
-proc kilmaj::settled_run {sessionVar context pin out state start mode slew load step {holdVar ""}} {
+# The first hold of a run: the cell's own settling, as the step check
+# measured it, or hold_min, and hold_ohms for every farad of the heaviest
+# load
+proc kilmaj::first_hold {context load} {
+    if {![string is double -strict $load]} {
+        set load [tcl::mathfunc::max {*}[dict values $load]]
+    }
+    set floor $method::hold_min
+    if {[dict exists $context hold_floor]} {
+        set floor [expr {max($floor, [dict get $context hold_floor])}]
+    }
+    return [expr {$floor + $method::hold_ohms * $load}]
+}
+
+# Repeats a run with a doubled hold until every output has settled. The
+# hold it took is left in holdVar when one is given.
+proc kilmaj::settled_run {sessionVar context pin state start mode slew load setting {holdVar ""}} {
     upvar $sessionVar session
     if {$holdVar ne ""} {
         upvar $holdVar hold
     }
-    set hold [expr {$method::hold_min + $method::hold_ohms * $load}]
+    set hold [first_hold $context $load]
+    set phase [dict get $session phase]
     for {set try 0} {$try <= $method::settle_tries} {incr try} {
-        set edges [edge_run session $context $pin $out $state $start $mode $slew $load $hold $step]
-        if {[all_settled $edges]} {
-            return $edges
+        set windows [edge_run session $context $pin $state $start $mode $slew $load $hold $setting]
+        if {[all_settled $windows]} {
+            spice_phase session $phase
+            return $windows
         }
         set hold [expr {2 * $hold}]
+        spice_phase session hold
     }
-    set where [join [lmap edge $edges {format "%s edge ends at %.3g V" [dict get $edge output] [dict get $edge end]}] {, }]
+    spice_phase session $phase
     set names {}
-    set others {}
-    foreach edge $edges {
-        foreach {output level} [dict get $edge unsettled] {
+    set where {}
+    foreach window $windows {
+        foreach {output level} [dict get $window unsettled] {
             lappend names $output
-            if {$output ne $out} {
-                lappend others [format "%s at %.3g V after the %s edge" $output $level [dict get $edge output]]
-            }
+            lappend where [format "%s at %.3g V after %s %ss" $output $level $pin [dict get $window input]]
         }
     }
-    if {[llength $others]} {
-        append where "; [join $others {, }]"
-    }
-    error "output [join [lsort -unique $names] { and }] has not settled within $method::settle_fraction of its rail after a hold of [format %.3g [expr {$hold / 2}]] s ($where)"
+    error "output [join [lsort -unique $names] { and }] has not settled within $method::settle_fraction of its rail after a hold of [format %.3g [expr {$hold / 2}]] s ([join $where {, }])"
 }
 
 proc kilmaj::point_name {context i j} {
@@ -615,25 +579,33 @@ proc kilmaj::point_name {context i j} {
     return "slew $slew ns, load [format %.4g [expr {$load * 1000}]] fF"
 }
 
-# Edges of one side state at one point, keyed by output edge. A state
-# whose second edge differs from the same edge run from DC is split into
-# two single runs, so that every edge starts from a settled state.
-proc kilmaj::state_point {sessionVar context pin out state i j split} {
+# Outputs of WINDOWS keyed by output, then output edge
+proc kilmaj::by_output {windows} {
+    set byoutput [dict create]
+    foreach window $windows {
+        dict for {output info} [dict get $window outputs] {
+            dict set byoutput $output [dict get $info output] $info
+        }
+    }
+    return $byoutput
+}
+
+# Edges of one side state at one point, keyed by output and output edge.
+# A state whose second edge differs from the same edge run from DC is
+# split into two single runs, so that every edge starts from a settled
+# state.
+proc kilmaj::state_point {sessionVar context pin state i j split} {
     upvar $sessionVar session
     lassign [point_values $context $i $j] slew load
-    set step [dict get $context step]
+    set setting [dict get $context setting]
     if {$split} {
-        set edges [concat \
-            [settled_run session $context $pin $out $state 0 single $slew $load $step] \
-            [settled_run session $context $pin $out $state 1 single $slew $load $step]]
+        set windows [concat \
+            [settled_run session $context $pin $state 0 single $slew $load $setting] \
+            [settled_run session $context $pin $state 1 single $slew $load $setting]]
     } else {
-        set edges [settled_run session $context $pin $out $state 0 both $slew $load $step]
+        set windows [settled_run session $context $pin $state 0 both $slew $load $setting]
     }
-    set byedge [dict create]
-    foreach edge $edges {
-        dict set byedge [dict get $edge output] $edge
-    }
-    return $byedge
+    return [by_output $windows]
 }
 
 proc kilmaj::history_differs {combined alone} {
@@ -650,50 +622,113 @@ proc kilmaj::history_differs {combined alone} {
 
 # STEP CHECK
 
-proc kilmaj::choose_step {sessionVar context pin out state} {
-    upvar $sessionVar session
-    set step $method::step
-    lassign [point_values $context 0 0] slew load
-    for {set try 0} {$try < $method::step_tries} {incr try} {
-        set coarse [settled_run session $context $pin $out $state 0 both $slew $load $step hold]
-        set fine [edge_run session $context $pin $out $state 0 both $slew $load $hold [expr {$step / 10.0}]]
-        if {![all_settled $fine]} {
-            error "output $out has not settled within the hold of the step check"
-        }
-        set ok 1
-        set worst 0.0
-        foreach a $coarse b $fine {
-            set difference [expr {abs([dict get $a delay] - [dict get $b delay])}]
-            set worst [expr {max($worst, $difference)}]
-            if {![step_ok [dict get $a delay] [dict get $b delay] $method::step_tolerance]} {
-                set ok 0
-            }
-        }
-        if {$ok} {
-            return [list $step $worst]
-        }
-        set step [expr {$step / 2.0}]
+# Every setting that the step check may take, loosest first: the method's
+# settings, then the last one's step halved step_tries times.
+proc kilmaj::step_settings {} {
+    set settings $method::settings
+    set last [lindex $settings end]
+    for {set try 1} {$try <= $method::step_tries} {incr try} {
+        dict set last step [expr {[dict get $last step] / 2.0}]
+        lappend settings $last
     }
-    error "no step passes the step check; the last, [format %.3g [expr {2 * $step}]] s, gave [format %.3g $worst] s"
+    return $settings
 }
 
-# The output whose step check asks for the finest step: CHECKS is
-# {output step ...}.
-proc kilmaj::finest_step {checks} {
+# The finer run that SETTING is judged against
+proc kilmaj::reference_setting {setting} {
+    return [dict create reltol $method::reference_reltol \
+        step [expr {min([dict get $setting step], 10 * $method::reference_step) / 10.0}]]
+}
+
+# Largest difference between two runs' figures, which must pair up
+proc kilmaj::figures_apart {coarse fine} {
+    if {[llength $coarse] != [llength $fine] || [llength $fine] == 0} {
+        error "kilmaj: the step check measured [llength $coarse] figures against [llength $fine]"
+    }
+    set worst 0.0
+    foreach a $coarse b $fine {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+# The loosest of SETTINGS whose delays and slews at the fast point agree
+# with its reference run within TOLERANCE. A setting with a looser reltol
+# than the method's last setting must also agree with that setting at the
+# slow point, where its own step, not the check, sets the error (reltol
+# 2e-4 moved min3_1's slowest-input slew by 2.8 ps there), on the first
+# side state of every input that moves the output. RUN is a
+# command prefix that takes a setting and a point (fast or slow) and
+# returns the figures of one run, always in the same order. Returns
+# {position worst tried}, tried being {setting worst ...} of every setting
+# that was judged.
+proc kilmaj::choose_setting {settings run tolerance} {
+    set runs [dict create]
+    set baseline [lindex $method::settings end]
+    set tried {}
+    set position 0
+    foreach setting $settings {
+        set checks [list fast [reference_setting $setting]]
+        if {[dict get $setting reltol] > [dict get $baseline reltol]} {
+            lappend checks slow $baseline
+        }
+        set worst 0.0
+        set ok 1
+        foreach {point against} $checks {
+            foreach item [list $against $setting] {
+                if {![dict exists $runs $point $item]} {
+                    dict set runs $point $item [uplevel 1 [list {*}$run $item $point]]
+                }
+            }
+            set apart [figures_apart [dict get $runs $point $setting] [dict get $runs $point $against]]
+            set worst [expr {max($worst, $apart)}]
+            if {$apart > $tolerance} {
+                set ok 0
+                break
+            }
+        }
+        lappend tried $setting $worst
+        if {$ok} {
+            return [list $position $worst $tried]
+        }
+        incr position
+    }
+    error "no setting passes the step check; the last, [setting_text [lindex $settings end]], gave [format %.3g $worst] s"
+}
+
+proc kilmaj::setting_text {setting} {
+    return "reltol [dict get $setting reltol], step [dict get $setting step] s"
+}
+
+# The output whose step check asks for the finest setting: CHECKS is
+# {output position ...}, positions counted in step_settings.
+proc kilmaj::finest_setting {checks} {
     if {[llength $checks] == 0 || [llength $checks] % 2} {
         error "kilmaj: no step checks to compare"
     }
     set finest ""
-    foreach {name step} $checks {
-        if {![string is double -strict $step] || $step <= 0} {
-            error "kilmaj: the step check of $name gave no step"
+    foreach {name position} $checks {
+        if {![string is integer -strict $position] || $position < 0} {
+            error "kilmaj: the step check of $name gave no setting"
         }
-        if {$finest eq "" || $step < $finest_step} {
+        if {$finest eq "" || $position > $finest_position} {
             set finest $name
-            set finest_step $step
+            set finest_position $position
         }
     }
     return $finest
+}
+
+# The slowest settling of any output in WINDOWS: its delay and three of
+# its 20% to 80% slews, which reach within 1% of an exponential rail.
+proc kilmaj::settle_time {windows} {
+    set longest 0.0
+    foreach window $windows {
+        dict for {output info} [dict get $window outputs] {
+            set longest [expr {max($longest, [dict get $info delay] + 3 * [dict get $info slew])}]
+        }
+    }
+    return $longest
 }
 
 # ARCS
@@ -752,88 +787,149 @@ proc kilmaj::arc_tables {results sweep transitions loads} {
     return $tables
 }
 
-# Every sensitising side state is run at the screen points; each state that
-# is slowest there in a delay or a slew is then swept over the whole grid.
-proc kilmaj::char_arc {sessionVar contextVar pin out} {
+# Side states that PIN sensitises for any output, in the order of the
+# input states, each with the outputs that it moves. Returns {states
+# {output {states sense} ...}}.
+proc kilmaj::pin_states {context pin} {
+    set inputs [dict get $context inputs]
+    set arcs [dict create]
+    set moved [dict create]
+    dict for {out function} [dict get $context functions] {
+        lassign [sensitising $function $inputs $pin] states sense
+        if {[llength $states] == 0} continue
+        dict set arcs $out [list $states $sense]
+        foreach state $states {
+            dict lappend moved [when_text $state] $out
+        }
+    }
+    set states {}
+    foreach state [input_states [lsearch -all -inline -exact -not $inputs $pin]] {
+        if {[dict exists $moved [when_text $state]]} {
+            lappend states $state
+        }
+    }
+    return [list $states $arcs]
+}
+
+# Every arc of PIN. One transient measures every output that the edge
+# moves. Every sensitising side state is run at the screen points; each
+# state that is slowest there in a delay or a slew of an output is then
+# swept over the whole grid, and that output's tables take the states
+# chosen for it. Returns {arcs {output arc ...} charges {rise {} fall {}}}.
+proc kilmaj::char_pin {sessionVar contextVar pin} {
     upvar $sessionVar session
     upvar $contextVar context
-    set function [dict get $context functions $out]
-    lassign [sensitising $function [dict get $context inputs] $pin] states sense
+    lassign [pin_states $context $pin] states arcs
     if {[llength $states] == 0} {
-        return ""
+        return [dict create arcs {} charges {rise {} fall {}}]
     }
-    set step [dict get $context step]
+    set setting [dict get $context setting]
     set results [dict create]
     set splits [dict create]
+    set charges [dict create]
 
     # SCREEN
+    spice_phase session screen
     foreach state $states {
         set key [when_text $state]
         set split 0
         set points [dict create]
         foreach point [screen_points $context] {
             lassign $point i j
-            where "$pin to $out, side $key, [point_name $context $i $j]"
-            set byedge [state_point session $context $pin $out $state $i $j 0]
+            where "$pin, side $key, [point_name $context $i $j]"
+            set byoutput [state_point session $context $pin $state $i $j 0]
             lassign [point_values $context $i $j] slew load
-            set alone [lindex [settled_run session $context $pin $out $state 1 single $slew $load $step] 0]
-            set edge [dict get $alone output]
-            if {[history_differs [dict get $byedge $edge] $alone]} {
-                set split 1
+            spice_phase session history
+            set alone [settled_run session $context $pin $state 1 single $slew $load $setting]
+            spice_phase session screen
+            dict for {output info} [dict get [lindex $alone 0] outputs] {
+                set edge [dict get $info output]
+                if {[history_differs [dict get $byoutput $output $edge] $info]} {
+                    set split 1
+                }
+                dict set byoutput $output $edge $info
             }
-            dict set byedge $edge $alone
-            dict set points $i,$j $byedge
+            dict set points $i,$j $byoutput
         }
         dict set splits $key $split
         dict set results $key $points
     }
 
-    set sweep {}
-    foreach point [screen_points $context] {
-        lassign $point i j
-        foreach edge {rise fall} {
-            foreach figure {delay slew} {
-                set candidates {}
-                dict for {key points} $results {
-                    lappend candidates $key [dict get $points $i,$j $edge $figure]
+    # CHOICE
+    set sweeps [dict create]
+    dict for {out arc} $arcs {
+        set keys [lmap state [lindex $arc 0] {when_text $state}]
+        set sweep {}
+        foreach point [screen_points $context] {
+            lassign $point i j
+            foreach edge {rise fall} {
+                foreach figure {delay slew} {
+                    set candidates {}
+                    foreach key $keys {
+                        lappend candidates $key [dict get $results $key $i,$j $out $edge $figure]
+                    }
+                    lappend sweep [slowest $candidates]
                 }
-                lappend sweep [slowest $candidates]
             }
         }
+        dict set sweeps $out [lsort -unique $sweep]
     }
-    set sweep [lsort -unique $sweep]
+    set swept [lsort -unique [concat {*}[dict values $sweeps]]]
 
     # SWEEP
+    spice_phase session sweep
     foreach state $states {
         set key [when_text $state]
-        if {$key ni $sweep} continue
+        if {$key ni $swept} continue
         for {set i 0} {$i < [llength [dict get $context transitions]]} {incr i} {
             for {set j 0} {$j < [llength [dict get $context loads]]} {incr j} {
                 if {[dict exists $results $key $i,$j]} continue
-                where "$pin to $out, side $key, [point_name $context $i $j]"
+                where "$pin, side $key, [point_name $context $i $j]"
                 dict set results $key $i,$j \
-                    [state_point session $context $pin $out $state $i $j [dict get $splits $key]]
+                    [state_point session $context $pin $state $i $j [dict get $splits $key]]
+            }
+        }
+    }
+
+    # Pin capacitance from every point of every state, once for each input
+    # edge, whichever outputs it moved
+    set charges {rise {} fall {}}
+    dict for {key points} $results {
+        dict for {point byoutput} $points {
+            set seen [dict create]
+            dict for {output byedge} $byoutput {
+                dict for {edge info} $byedge {
+                    set input [dict get $info input]
+                    if {![dict exists $seen $input]} {
+                        dict set seen $input 1
+                        dict lappend charges $input [dict get $info capacitance]
+                    }
+                }
             }
         }
     }
 
     # TABLES
-    set arc [dict merge [dict create related $pin sense $sense] \
-        [arc_tables $results $sweep [dict get $context transitions] [dict get $context loads]]]
-
-    # Pin capacitance from every run of the pin, by input edge
-    set charges {rise {} fall {}}
-    dict for {key points} $results {
-        dict for {point byedge} $points {
-            dict for {edge info} $byedge {
-                dict lappend charges [dict get $info input] [dict get $info capacitance]
+    set split [dict keys [dict filter $splits value 1]]
+    set tables [dict create]
+    dict for {out arc} $arcs {
+        set sweep [dict get $sweeps $out]
+        set own [dict create]
+        foreach key $sweep {
+            dict for {point byoutput} [dict get $results $key] {
+                dict set own $key $point [dict get $byoutput $out]
             }
         }
+        set keys [lmap state [lindex $arc 0] {when_text $state}]
+        dict set tables $out [dict merge \
+            [dict create related $pin sense [lindex $arc 1]] \
+            [arc_tables $own $sweep [dict get $context transitions] [dict get $context loads]] \
+            [dict create sweep $sweep split [lmap key $split {
+                if {$key ni $keys} continue
+                set key
+            }]]]
     }
-    dict set arc charges $charges
-    dict set arc sweep $sweep
-    dict set arc split [dict keys [dict filter $splits value 1]]
-    return $arc
+    return [dict create arcs $tables charges $charges]
 }
 
 proc kilmaj::mean {values} {
@@ -894,23 +990,63 @@ proc kilmaj::lef_area {cell} {
     return [lef_size_area [file join $root lef $cell.lef] $cell]
 }
 
+# STEP CHECK RUNS
+
+# The step check's points: the fastest and the slowest input edge, both at
+# the lightest load
+proc kilmaj::step_point {context name} {
+    if {$name eq "fast"} {
+        return [list 0 0]
+    }
+    return [list [expr {[llength [dict get $context transitions]] - 1}] 0]
+}
+
+# Delay and slew of every edge of the step check's runs at SETTING and the
+# point named. ARCS is {pin state ...}: the fast point runs the first, the
+# slow point every one. Each run's hold is found once, at its first
+# setting, and kept for the others; the fast runs' windows are kept in
+# checkVar by setting.
+proc kilmaj::step_run {sessionVar context arcs checkVar setting name} {
+    upvar $sessionVar session
+    upvar $checkVar check
+    lassign [point_values $context {*}[step_point $context $name]] slew load
+    if {$name eq "fast"} {
+        set arcs [lrange $arcs 0 1]
+    }
+    set figures {}
+    foreach {pin state} $arcs {
+        if {![dict exists $check hold $name $pin]} {
+            set windows [settled_run session $context $pin $state 0 both $slew $load $setting hold]
+            dict set check hold $name $pin $hold
+        } else {
+            set windows [edge_run session $context $pin $state 0 both $slew $load \
+                [dict get $check hold $name $pin] $setting]
+            if {![all_settled $windows]} {
+                error "an output has not settled within the hold of the step check"
+            }
+        }
+        if {$name eq "fast"} {
+            dict set check windows $setting $windows
+        }
+        foreach window $windows {
+            dict for {output info} [dict get $window outputs] {
+                lappend figures [dict get $info delay] [dict get $info slew]
+            }
+        }
+    }
+    return $figures
+}
+
 # CORNER RUN
 
-proc kilmaj::char_corner {cell corner conditions description ports netlist area {run ""}} {
-    variable scratch
-    if {$run eq ""} {
-        set run [file join $scratch char $cell $corner]
-    }
-    file delete -force $run
-    file mkdir $run
-    write_spiceinit $run
-    set f [open [file join $run deck.sp] w]
-    puts -nonewline $f [char_deck $cell $conditions $netlist $ports $description]
-    close $f
-
+# The run context of JOB's corner in SESSION: the session set to the
+# corner, and the leakage of every input state
+proc kilmaj::corner_context {sessionVar job} {
+    upvar $sessionVar session
+    set conditions [dict get $job conditions]
+    set ports [dict get $job ports]
+    set description [dict get $job description]
     set inputs [dict get $description inputs]
-    set functions [dict get $description outputs]
-    set vdd [dict get $conditions vdd]
     set sources {}
     foreach port $ports {
         set level [supply_level $port $conditions]
@@ -918,71 +1054,104 @@ proc kilmaj::char_corner {cell corner conditions description ports netlist area 
             lappend sources v[string tolower $port] $level
         }
     }
-    set context [dict create vdd $vdd inputs $inputs functions $functions \
+    set context [dict create vdd [dict get $conditions vdd] inputs $inputs \
+        functions [dict get $description outputs] \
         transitions [dict get $conditions transition_index] \
         loads [dict get $conditions load_index] sources $sources leakage {}]
-
-    set started [clock milliseconds]
-    where "loading the models"
-    set session [spice_open $run]
-    dict set session runs 0
-    spice_do session [list "source deck.sp"]
-    set loaded [clock milliseconds]
+    where "setting the session to the corner"
+    spice_do session [corner_commands $conditions $ports]
 
     # LEAKAGE
-    set leakage {}
     foreach state [input_states $inputs] {
         set when [when_text $state]
         where "leakage, $when"
-        set watts [leakage_run session $context $state]
-        dict set context leakage $when $watts
+        dict set context leakage $when [leakage_run session $context $state]
+    }
+    return $context
+}
+
+# One corner of one cell in SESSION, whose deck holds the cell and the
+# corner's process. JOB holds cell, corner, conditions (with the table
+# index), description, ports, area and report (the path of the run's
+# figures).
+proc kilmaj::char_corner {sessionVar job} {
+    upvar $sessionVar session
+    dict with job {}
+    set started [clock milliseconds]
+    set runs_before [dict get $session runs]
+    set phases_before [dict get $session phases]
+    set context [corner_context session $job]
+    set inputs [dict get $context inputs]
+    set functions [dict get $context functions]
+    set leakage {}
+    dict for {when watts} [dict get $context leakage] {
         lappend leakage $when [expr {$watts * 1e9}]
     }
 
     # STEP
-    # Each output's paths may need their own step, so each is checked on
-    # its first arc and the finest step serves the whole cell.
+    # Each output's paths may need their own setting, so each is checked
+    # on its first arc and the finest setting serves the whole cell. The
+    # slowest settling seen there sets the first hold of every run.
+    spice_phase session step
+    set settings [step_settings]
     set checks {}
-    set step_errors [dict create]
     set step_lines {}
+    set errors [dict create]
+    set settle 0.0
     dict for {out function} $functions {
-        set pin ""
+        set arcs {}
         foreach input $inputs {
             set states [lindex [sensitising $function $inputs $input] 0]
             if {[llength $states] > 0} {
-                set pin $input
-                break
+                lappend arcs $input [lindex $states 0]
             }
         }
-        if {$pin eq ""} {
+        if {[llength $arcs] == 0} {
             error "no input moves $out"
         }
+        lassign $arcs pin state
         where "step check, $pin to $out, [point_name $context 0 0]"
-        lassign [choose_step session $context $pin $out [lindex $states 0]] out_step out_error
-        lappend checks $out $out_step
-        dict set step_errors $out $out_error
-        lappend step_lines "$pin to $out, side [when_text [lindex $states 0]]: step $out_step s, error $out_error s"
+        set check [dict create]
+        lassign [choose_setting $settings \
+            [list kilmaj::step_run session $context $arcs check] $method::step_tolerance] \
+            position worst tried
+        lappend checks $out $position
+        dict set errors $out $worst
+        dict for {setting windows} [dict get $check windows] {
+            set settle [expr {max($settle, [settle_time $windows])}]
+        }
+        set text [join [lmap {setting error} $tried {format "%s gave %.3g s" [setting_text $setting] $error}] "; "]
+        lappend step_lines "$pin to $out, side [when_text $state]: [setting_text [lindex $settings $position]]; $text"
     }
-    set finest [finest_step $checks]
-    set step [dict get $checks $finest]
-    set step_error [dict get $step_errors $finest]
-    dict set context step $step
+    set finest [finest_setting $checks]
+    set setting [lindex $settings [dict get $checks $finest]]
+    dict set context setting $setting
+    dict set context hold_floor [expr {$method::hold_per_settle * $settle}]
 
     # ARCS
+    set pin_arcs [dict create]
     set cell_inputs [dict create]
+    foreach pin $inputs {
+        set result [char_pin session context $pin]
+        dict set pin_arcs $pin [dict get $result arcs]
+        set charges [dict get $result charges]
+        if {[llength [dict get $charges rise]] == 0 || [llength [dict get $charges fall]] == 0} {
+            error "input $pin moves no output"
+        }
+        set rise [expr {[mean [dict get $charges rise]] * 1e12}]
+        set fall [expr {[mean [dict get $charges fall]] * 1e12}]
+        dict set cell_inputs $pin [dict create capacitance [expr {($rise + $fall) / 2}] \
+            rise_capacitance $rise fall_capacitance $fall]
+    }
     set cell_outputs [dict create]
     set report {}
-    set charges [dict create]
     set loads [dict get $context loads]
     dict for {out function} $functions {
         set arcs {}
         set envelope [lrepeat [llength $loads] 0.0]
         foreach pin $inputs {
-            set arc [char_arc session context $pin $out]
-            if {$arc eq ""} continue
-            foreach edge {rise fall} {
-                dict lappend charges $pin,$edge {*}[dict get $arc charges $edge]
-            }
+            if {![dict exists $pin_arcs $pin $out]} continue
+            set arc [dict get $pin_arcs $pin $out]
             foreach key {rise_transition fall_transition} {
                 foreach row [lindex [dict get $arc $key] 2] {
                     set envelope [lmap a $envelope b $row {expr {max($a, $b)}}]
@@ -991,36 +1160,41 @@ proc kilmaj::char_corner {cell corner conditions description ports netlist area 
             lappend report "$pin to $out: swept [join [dict get $arc sweep] {, }]; split [expr {[llength [dict get $arc split]] ? [join [dict get $arc split] {, }] : {none}}]"
             lappend arcs $arc
         }
+        if {[llength $arcs] == 0} {
+            error "no input moves $out"
+        }
         lassign [output_limits $loads $envelope [lindex [dict get $context transitions] end]] \
             max_capacitance max_transition
         dict set cell_outputs $out [dict create function $function \
             max_capacitance $max_capacitance max_transition $max_transition arcs $arcs]
     }
-    foreach pin $inputs {
-        if {![dict exists $charges $pin,rise]} {
-            error "input $pin moves no output"
-        }
-        set rise [expr {[mean [dict get $charges $pin,rise]] * 1e12}]
-        set fall [expr {[mean [dict get $charges $pin,fall]] * 1e12}]
-        dict set cell_inputs $pin [dict create capacitance [expr {($rise + $fall) / 2}] \
-            rise_capacitance $rise fall_capacitance $fall]
-    }
-    set runs [dict get $session runs]
-    spice_close session
     set finished [clock milliseconds]
 
+    # REPORT
+    set runs [expr {[dict get $session runs] - $runs_before}]
     set seconds [expr {($finished - $started) / 1000.0}]
-    set load_seconds [expr {($loaded - $started) / 1000.0}]
-    set per_run [expr {($finished - $loaded) / 1000.0 / max($runs, 1)}]
-    set f [open [file join $run report.txt] w]
+    set f [open $report_path w]
     puts $f "cell $cell"
     puts $f "corner $corner"
-    puts $f "step_s $step"
-    puts $f "step_error_s $step_error"
+    puts $f "reltol [dict get $setting reltol]"
+    puts $f "step_s [dict get $setting step]"
+    puts $f "step_error_s [dict get $errors $finest]"
+    puts $f "hold_floor_s [format %.4g [dict get $context hold_floor]]"
     puts $f "runs $runs"
     puts $f "seconds $seconds"
-    puts $f "load_seconds $load_seconds"
-    puts $f "seconds_per_run [format %.4f $per_run]"
+    puts $f "load_seconds [dict get $job load_seconds]"
+    puts $f "seconds_per_run [format %.4f [expr {$seconds / max($runs, 1)}]]"
+    dict for {phase tally} [dict get $session phases] {
+        set count [dict get $tally runs]
+        set time [dict get $tally seconds]
+        if {[dict exists $phases_before $phase]} {
+            set count [expr {$count - [dict get $phases_before $phase runs]}]
+            set time [expr {$time - [dict get $phases_before $phase seconds]}]
+        }
+        if {$count > 0} {
+            puts $f [format "phase_%s %d runs %.1f s" $phase $count $time]
+        }
+    }
     foreach line $step_lines {
         puts $f "step_check $line"
     }
@@ -1033,33 +1207,60 @@ proc kilmaj::char_corner {cell corner conditions description ports netlist area 
         inputs $cell_inputs outputs $cell_outputs]
 }
 
-# Characterises CELL at each corner and writes a whole library per corner,
-# each written aside and renamed only once its corner has finished.
-proc kilmaj::char {cell {corners {tt ss}} {out ""}} {
-    variable scratch
-    set description [description $cell]
-    set conditions [lmap corner $corners {corner $corner}]
-    set netlist [file join $scratch extracted $cell.spice]
-    set ports [netlist_ports $netlist $cell]
-    set area [lef_area $cell]
-    foreach corner $corners c $conditions {
-        char_library [dict create cell $cell corner $corner conditions $c \
-            description $description ports $ports netlist $netlist area $area \
-            library kilmaj__$corner source build/extracted/$cell.spice \
-            path [file join [out_dir lib $out] kilmaj__$corner $cell.lib]]
+# SESSIONS
+
+# The session that JOB runs in. A session holds one deck, loaded once: the
+# cell's netlist at the process of the job's corner, in the job's folder.
+# A job that follows on the same three keeps the session and only sets its
+# corner; any other closes it and starts another. Reloading a deck in a
+# running ngspice takes longer each time (6.9 s, 16.2 s, 27.8 s for three
+# loads in one process), so a new deck always gets a new process.
+proc kilmaj::session_for {sessionVar job} {
+    upvar $sessionVar session
+    set key [list [dict get $job folder] [dict get $job netlist] [dict get $job conditions process]]
+    if {$session ne "" && [dict get $session key] eq $key} {
+        return 0
     }
+    if {$session ne ""} {
+        spice_close session
+        set session ""
+    }
+    set folder [dict get $job folder]
+    file mkdir $folder
+    file delete -force [file join $folder session.log]
+    set f [open [file join $folder deck.sp] w]
+    puts -nonewline $f [char_deck [dict get $job cell] [dict get $job conditions] \
+        [dict get $job netlist] [dict get $job ports] [dict get $job description]]
+    close $f
+    where "loading the models"
+    set opened [spice_open $folder]
+    dict set opened key $key
+    spice_load opened deck.sp
+    set session $opened
+    return 1
 }
 
-# One corner of one cell. JOB holds cell, corner, conditions (with the
-# table index), description, ports, netlist, area, library (its name),
-# source (named in the first line) and path, and may name its run folder.
-proc kilmaj::char_library {job} {
-    set run ""
+# One corner of one cell in SESSION (an empty string opens one), written to
+# the job's path as a whole library once the corner has finished. JOB holds
+# cell, corner, conditions (with the table index), description, ports,
+# netlist, area, library (its name), source (named in the first line),
+# path and folder (the session's run folder). A failure names the cell,
+# the corner and where it stopped, and closes the session.
+proc kilmaj::char_job {sessionVar job} {
+    upvar $sessionVar session
+    variable char_where
     dict with job {}
     where "starting"
-    if {[catch {char_corner $cell $corner $conditions $description $ports $netlist $area $run} \
-            result options]} {
-        variable char_where
+    if {[catch {
+        set loaded [session_for session $job]
+        dict set job load_seconds [expr {$loaded ? [dict get $session load_seconds] : 0}]
+        dict set job report_path [file join $folder $corner.txt]
+        char_corner session $job
+    } result options]} {
+        if {$session ne ""} {
+            spice_close session
+            set session ""
+        }
         return -code error -errorinfo [dict get $options -errorinfo] \
             "kilmaj::char $cell at $corner, $char_where: $result"
     }
@@ -1067,4 +1268,69 @@ proc kilmaj::char_library {job} {
         "Generated by kilmaj::char from $source; do not edit"]
     write_atomic $path $text
     puts "kilmaj::char $cell: wrote $path"
+    return [file join $folder $corner.txt]
+}
+
+# Jobs one after the other, each following job on the same session's keys
+# reusing it. Returns the path of each job's figures.
+proc kilmaj::char_jobs {jobs} {
+    set session ""
+    set reports {}
+    try {
+        foreach job $jobs {
+            lappend reports [char_job session $job]
+        }
+    } finally {
+        if {$session ne ""} {
+            spice_close session
+        }
+    }
+    return $reports
+}
+
+# The job of CELL at CORNER on its extracted netlist, run in FOLDER (by
+# default build/char/CELL/PROCESS), writing under OUT
+proc kilmaj::cell_job {cell corner out {folder ""}} {
+    variable scratch
+    set conditions [corner $corner]
+    set netlist [file join $scratch extracted $cell.spice]
+    if {$folder eq ""} {
+        set folder [file join $scratch char $cell [dict get $conditions process]]
+    }
+    return [dict create cell $cell corner $corner conditions $conditions \
+        description [description $cell] ports [netlist_ports $netlist $cell] \
+        netlist $netlist area [lef_area $cell] library kilmaj__$corner \
+        source build/extracted/$cell.spice \
+        path [file join [out_dir lib $out] kilmaj__$corner $cell.lib] folder $folder]
+}
+
+# Corners in the order given, those of one process next to each other so
+# that they share a session
+proc kilmaj::by_process {corners} {
+    set groups [dict create]
+    foreach name $corners {
+        dict lappend groups [dict get [corner $name] process] $name
+    }
+    return [concat {*}[dict values $groups]]
+}
+
+# Characterises CELL at each corner and writes a whole library per corner,
+# each written aside and renamed only once its corner has finished. The
+# corners of one process share one ngspice session.
+proc kilmaj::char {cell {corners {tt ss}} {out ""}} {
+    set jobs [lmap corner [by_process $corners] {cell_job $cell $corner $out}]
+    char_jobs $jobs
+    return
+}
+
+# One corner of one cell in a session of its own. JOB is as char_job
+# takes it, its folder given by run (default build/char/CELL/PROCESS).
+proc kilmaj::char_library {job} {
+    variable scratch
+    set folder [file join $scratch char [dict get $job cell] [dict get $job conditions process]]
+    if {[dict exists $job run] && [dict get $job run] ne ""} {
+        set folder [dict get $job run]
+    }
+    dict set job folder $folder
+    char_jobs [list $job]
 }

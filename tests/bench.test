@@ -47,4 +47,49 @@ test bench-report-garbled {a report without its run count fails} -body {
     kilmaj::read_report [write_report garbled "cell min3_1\nruns many\nseconds 50\n"]
 } -returnCodes error -match glob -result {kilmaj::bench: *garbled.txt has no runs}
 
+# POOL RECORD
+
+test bench-pool-record {a pool record gives its workers, wall time and jobs} -body {
+    lassign [kilmaj::read_pool [file join $cases pool_record.txt]] workers wall jobs
+    list $workers $wall [lmap job $jobs {lrange $job 0 3}]
+} -result {2 212.5 {{fa_1 tt 1 95.2} {fa_1 ss 2 101.7}}}
+
+test bench-pool-garbled {a job line without its report fails} -body {
+    kilmaj::read_pool [file join $cases pool_garbled.txt]
+} -returnCodes error -match glob -result {kilmaj::bench: *pool_garbled.txt has a line it cannot read: 'job fa_1 tt 1 95.2'}
+
+test bench-pool-missing {a missing pool record fails} -body {
+    kilmaj::read_pool [file join $cases none.txt]
+} -returnCodes error -match glob -result {kilmaj::bench: no pool record *none.txt}
+
+# LIBERTY AGAINST THE COMMITTED
+# moved_new.lib against moved_old.lib: cell_rise 0,0 by 1.1% and 1.1 ps,
+# rise_power 0,0 by 2% and the capacitance by 1.5% are moved; cell_rise
+# 0,1 by 1.1% but 0.44 ps, cell_fall 0,0 by 0.9% and 1.8 ps and rise_power
+# 0,1 by 0.9% are not.
+
+test bench-moved {entries past 1%, and past 0.5 ps for a time, are named, most moved first} -body {
+    lmap entry [kilmaj::lib_moved [file join $cases moved_old.lib] [file join $cases moved_new.lib]] {
+        list [lindex $entry 0] [format %.2f [expr {[lindex $entry 4] * 100}]]
+    }
+} -result {{{A Y rise_power 0,0} 2.00} {{A capacitance} 1.50} {{A Y cell_rise 0,0} 1.10}}
+
+test bench-moved-reversed {the same entries are named with the files the other way round} -body {
+    lmap entry [kilmaj::lib_moved [file join $cases moved_new.lib] [file join $cases moved_old.lib]] {
+        lindex $entry 0
+    }
+} -result {{A Y rise_power 0,0} {A capacitance} {A Y cell_rise 0,0}}
+
+test bench-moved-garbled {a table value that is not a number fails} -body {
+    kilmaj::lib_moved [file join $cases moved_old.lib] [file join $cases moved_garbled.lib]
+} -returnCodes error -match glob -result {kilmaj: *moved_garbled.lib has no number at A Y rise_transition 0,1: '0.O6'}
+
+test bench-moved-missing-table {a file without a table the other has fails} -body {
+    kilmaj::lib_moved [file join $cases moved_old.lib] [file join $cases moved_no_fall_power.lib]
+} -returnCodes error -match glob -result {kilmaj: *moved_no_fall_power.lib has no fall_power from A to Y}
+
+test bench-moved-missing-file {a missing Liberty fails} -body {
+    kilmaj::lib_moved [file join $cases moved_old.lib] [file join $cases none.lib]
+} -returnCodes error -match glob -result {kilmaj: no Liberty at *none.lib}
+
 cleanupTests

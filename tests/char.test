@@ -155,21 +155,76 @@ test char-step-below {delays 0.49 ps apart pass the step check, in both orders} 
     list [kilmaj::step_ok 100.00e-12 100.49e-12] [kilmaj::step_ok 100.49e-12 100.00e-12]
 } -result {1 1}
 
-test char-finest-step-second {the finer step is picked when its output comes second} -body {
-    kilmaj::finest_step {COUT 2.5e-11 SUM 1.25e-11}
+test char-finest-setting-second {the finer setting is picked when its output comes second} -body {
+    kilmaj::finest_setting {COUT 2 SUM 4}
 } -result SUM
 
-test char-finest-step-first {the finer step is picked when its output comes first} -body {
-    kilmaj::finest_step {COUT 1.25e-11 SUM 2.5e-11}
+test char-finest-setting-first {the finer setting is picked when its output comes first} -body {
+    kilmaj::finest_setting {COUT 4 SUM 2}
 } -result COUT
 
-test char-finest-step-empty {no step checks fail} -body {
-    kilmaj::finest_step {}
+test char-finest-setting-empty {no step checks fail} -body {
+    kilmaj::finest_setting {}
 } -returnCodes error -result {kilmaj: no step checks to compare}
 
-test char-finest-step-garbled {a step check without a step fails} -body {
-    kilmaj::finest_step {COUT 2.5e-11 SUM {}}
-} -returnCodes error -result {kilmaj: the step check of SUM gave no step}
+test char-finest-setting-garbled {a step check without a setting fails} -body {
+    kilmaj::finest_setting {COUT 2 SUM {}}
+} -returnCodes error -result {kilmaj: the step check of SUM gave no setting}
+
+# SOLVER SETTING
+# A stand-in for the runs of the step check: the loose setting's figures
+# at the point named WHERE lie OFFSET from those of every finer run, the
+# others on them.
+
+proc offset_run {offset where setting point} {
+    set figures {100e-12 20e-12 120e-12 25e-12}
+    if {[dict get $setting reltol] == 1e-3 && $point eq $where} {
+        return [lmap figure $figures {expr {$figure + ($figure == 120e-12 ? $offset : 0)}}]
+    }
+    return $figures
+}
+
+set two_settings {{reltol 1e-3 step 50e-12} {reltol 1e-4 step 50e-12}}
+
+test char-setting-keeps-finer {a looser setting 0.6 ps from the finer run is not taken} -body {
+    lassign [kilmaj::choose_setting $two_settings {offset_run 0.6e-12 fast} 0.5e-12] position worst
+    list $position [format %.2g $worst]
+} -result {1 0}
+
+test char-setting-takes-looser {a looser setting 0.4 ps from the finer run is taken} -body {
+    lassign [kilmaj::choose_setting $two_settings {offset_run 0.4e-12 fast} 0.5e-12] position worst
+    list $position [format %.2g $worst]
+} -result {0 4e-13}
+
+test char-setting-earlier-later {0.6 ps below the finer run is refused as 0.6 ps above is} -body {
+    lindex [kilmaj::choose_setting $two_settings {offset_run -0.6e-12 fast} 0.5e-12] 0
+} -result 1
+
+test char-setting-slow-refused {a looser reltol 0.6 ps from reltol 1e-4 at the slowest input is not taken} -body {
+    list [lindex [kilmaj::choose_setting $two_settings {offset_run 0.6e-12 slow} 0.5e-12] 0] \
+        [lindex [kilmaj::choose_setting $two_settings {offset_run -0.6e-12 slow} 0.5e-12] 0]
+} -result {1 1}
+
+test char-setting-slow-taken {a looser reltol 0.4 ps from reltol 1e-4 at the slowest input is taken} -body {
+    lindex [kilmaj::choose_setting $two_settings {offset_run 0.4e-12 slow} 0.5e-12] 0
+} -result 0
+
+test char-setting-none {no setting within the bound fails with the last one named} -body {
+    kilmaj::choose_setting [lrange $two_settings 0 0] {offset_run 0.6e-12 fast} 0.5e-12
+} -returnCodes error -result {no setting passes the step check; the last, reltol 1e-3, step 50e-12 s, gave 6e-13 s}
+
+test char-setting-short-run {a run that measured fewer figures than its reference fails} -body {
+    kilmaj::choose_setting $two_settings {apply {{setting point} {
+        expr {[dict get $setting reltol] == 1e-3 ? {1e-10} : {1e-10 2e-11}}
+    }}} 0.5e-12
+} -returnCodes error -result {kilmaj: the step check measured 1 figures against 2}
+
+test char-setting-reference {each setting is judged against reltol 1e-4 and a tenth of its step, at most 5 ps} -body {
+    lmap setting [kilmaj::step_settings] {
+        set reference [kilmaj::reference_setting $setting]
+        format "%s %.6g" [dict get $reference reltol] [dict get $reference step]
+    }
+} -result {{1e-4 5e-12} {1e-4 5e-12} {1e-4 5e-12} {1e-4 5e-12} {1e-4 2.5e-12} {1e-4 1.25e-12} {1e-4 6.25e-13} {1e-4 3.125e-13} {1e-4 1.5625e-13}}
 
 test char-settle {an output 1.01% from its rail has not settled, 0.99% has} -body {
     list [kilmaj::settled [expr {1.8 - 0.0101 * 1.8}] 1.8 1.8] \
@@ -226,7 +281,7 @@ test char-wrong-function {outputs that go the other way stop the run with the po
     file copy [file join $project build extracted min3_1.spice] [file join $root build extracted]
 } -body {
     lassign [char_in_copy $root min3_1 tt [file join $root build]] status output
-    list $status [regexp {kilmaj::char min3_1 at tt, step check, A to Y, slew 0.01 ns, load 0.5 fF: output Y has not settled within 0.01 of its rail after a hold of \S+ s \(rise edge ends at \S+ V, fall edge ends at \S+ V\)} $output] \
+    list $status [regexp {kilmaj::char min3_1 at tt, step check, A to Y, slew 0.01 ns, load 0.5 fF: output Y has not settled within 0.01 of its rail after a hold of \S+ s \(Y at \S+ V after A rises, Y at \S+ V after A falls\)} $output] \
         [glob -nocomplain [file join $root build lib * *]]
 } -result {1 1 {}}
 
@@ -252,14 +307,14 @@ test char-slow-edge-held {an edge that has not settled is not measured, and a do
     set context [dict create vdd 1.6 inputs {A B C} functions [dict get $description outputs] \
         loads [dict get $conditions load_index] sources {vvpb 1.6 vvpwr 1.6} leakage $leakage]
     set session [kilmaj::spice_open $run]
-    dict set session runs 0
     kilmaj::spice_do session [list "source deck.sp"]
 } -body {
+    set setting {reltol 1e-4 step 50e-12}
     set first [expr {$kilmaj::method::hold_min + $kilmaj::method::hold_ohms * 0.5e-15}]
-    set short [kilmaj::edge_run session $context A X {B 0 C 1} 0 both 10e-12 0.5e-15 $first 50e-12]
-    set edges [kilmaj::settled_run session $context A X {B 0 C 1} 0 both 10e-12 0.5e-15 50e-12 hold]
-    list [lmap e $short {dict get $e settled}] [expr {$hold / $first}] \
-        [lmap e $edges {expr {[dict get $e delay] > 0 && [dict get $e delay] < $hold}}]
+    set short [kilmaj::edge_run session $context A {B 0 C 1} 0 both 10e-12 0.5e-15 $first $setting]
+    set windows [kilmaj::settled_run session $context A {B 0 C 1} 0 both 10e-12 0.5e-15 $setting hold]
+    list [lmap w $short {dict get $w settled}] [expr {$hold / $first}] \
+        [lmap w $windows {expr {[dict get $w outputs X delay] > 0 && [dict get $w outputs X delay] < $hold}}]
 } -cleanup {
     kilmaj::spice_close session
 } -result {{1 0} 2.0 {1 1}}
@@ -281,7 +336,6 @@ proc pair_session {run netlist} {
     puts $f $deck
     close $f
     set session [kilmaj::spice_open $run]
-    dict set session runs 0
     kilmaj::spice_do session [list "source deck.sp"]
     return $session
 }
@@ -295,27 +349,72 @@ proc pair_context {} {
         loads [dict get [kilmaj::corner tt] load_index] sources {vvpwr 1.8} leakage $leakage]
 }
 
+set pair_setting {reltol 1e-4 step 50e-12}
+
 # With B = 1, A moves Y and Z together; Z sits behind 1 us and never settles.
 test char-other-output-unsettled {an edge of Y is refused while Z is still moving} -setup {
     set session [pair_session [file join $project build test other_output] \
         [file join $cases slow_pair_2.spice]]
 } -body {
-    kilmaj::settled_run session [pair_context] A Y {B 1} 0 both 10e-12 0.5e-15 50e-12
+    kilmaj::settled_run session [pair_context] A {B 1} 0 both 10e-12 0.5e-15 $pair_setting
 } -cleanup {
     kilmaj::spice_close session
-} -returnCodes error -match regexp -result {^output Z has not settled within 0\.01 of its rail after a hold of \S+ s \(fall edge ends at \S+ V, rise edge ends at \S+ V; Z at \S+ V after the fall edge, Z at \S+ V after the rise edge\)$}
+} -returnCodes error -match regexp -result {^output Z has not settled within 0\.01 of its rail after a hold of \S+ s \(Z at \S+ V after A rises, Z at \S+ V after A falls\)$}
 
-test char-other-output-settled {with Z at its own pace, the same edges settle and Y is measured} -setup {
+test char-other-output-settled {with Z at its own pace, the same edges settle and both outputs are measured} -setup {
     set session [pair_session [file join $project build test other_output_settled] \
         [file join $cases pair_2.spice]]
 } -body {
-    set edges [kilmaj::settled_run session [pair_context] A Y {B 1} 0 both 10e-12 0.5e-15 50e-12]
-    lmap edge $edges {list [dict get $edge input] [dict get $edge output] [expr {[dict get $edge delay] > 0}]}
+    set windows [kilmaj::settled_run session [pair_context] A {B 1} 0 both 10e-12 0.5e-15 $pair_setting]
+    lmap window $windows {
+        list [dict get $window input] {*}[lmap {output info} [dict get $window outputs] {
+            list $output [dict get $info output] [expr {[dict get $info delay] > 0}]
+        }]
+    }
 } -cleanup {
     kilmaj::spice_close session
-} -result {{rise fall 1} {fall rise 1}}
+} -result {{rise {Y fall 1} {Z rise 1}} {fall {Y rise 1} {Z fall 1}}}
 
-# The whole corner on pair_2, on a 3 x 3 grid, through the kit's models
+# One transient with both outputs at 60 fF against two, each with one
+# output at 60 fF and the other at the lightest load. pair_2's outputs do
+# not load each other, so the delays must agree; the other output's edge
+# still moves the time steps, so they agree within the step check's
+# bound, not exactly. Y and Z differ by tens of ps, so a swap would show.
+test char-shared-transient {Y and Z delays from one transient equal those from two} -setup {
+    set session [pair_session [file join $project build test shared_transient] \
+        [file join $cases pair_2.spice]]
+} -body {
+    set context [pair_context]
+    set heavy 59.7886e-15
+    set light 0.5e-15
+    set hold 2e-9
+    set shared [kilmaj::by_output [kilmaj::edge_run session $context A {B 1} 0 both 10e-12 $heavy $hold $pair_setting]]
+    set alone [dict create]
+    foreach {output loads} [list Y [dict create Y $heavy Z $light] Z [dict create Y $light Z $heavy]] {
+        set windows [kilmaj::edge_run session $context A {B 1} 0 both 10e-12 $loads $hold $pair_setting]
+        dict set alone $output [dict get [kilmaj::by_output $windows] $output]
+    }
+    set worst 0.0
+    set count 0
+    foreach output {Y Z} {
+        foreach edge {rise fall} {
+            foreach figure {delay slew} {
+                set a [dict get $shared $output $edge $figure]
+                set b [dict get $alone $output $edge $figure]
+                set worst [expr {max($worst, abs($a - $b))}]
+                incr count
+            }
+        }
+    }
+    list $count [expr {$worst <= $kilmaj::method::step_tolerance}] \
+        [expr {abs([dict get $shared Y fall delay] - [dict get $shared Z rise delay]) > 20e-12}]
+} -cleanup {
+    kilmaj::spice_close session
+} -result {8 1 1}
+
+# The whole corner on pair_2, on a 3 x 3 grid, through the kit's models.
+# Its ideal delays pass the step check at reltol 1e-3, which integrates
+# the input charge of Ca (1 fF) and Cb (2 fF) to within 0.1%.
 test char-two-outputs {both outputs get their arcs, limits and step check, and Y's arcs are non_unate} -setup {
     set run [file join $project build test two_outputs]
     file delete -force $run
@@ -339,7 +438,8 @@ test char-two-outputs {both outputs get their arcs, limits and step check, and Y
     foreach pin [kilmaj::lib_groups $cell pin] {
         set name [lindex $pin 1 0]
         if {[lindex [kilmaj::lib_attr $pin direction] 0] eq "input"} {
-            lappend capacitance $name [format %.3f [expr {[lindex [kilmaj::lib_attr $pin capacitance] 0] * 1000}]]
+            set femtofarads [expr {[lindex [kilmaj::lib_attr $pin capacitance] 0] * 1000}]
+            lappend capacitance $name [expr {abs($femtofarads / ($name eq "A" ? 1.0 : 2.0) - 1) < 0.005}]
             continue
         }
         lappend limits $name [expr {[lindex [kilmaj::lib_attr $pin max_capacitance] 0] > 0}]
@@ -348,13 +448,97 @@ test char-two-outputs {both outputs get their arcs, limits and step check, and Y
                 [lindex [kilmaj::lib_attr $timing timing_sense] 0]
         }
     }
-    set report [kilmaj::read_text [file join $run char pair_2 tt report.txt] report]
+    set report [kilmaj::read_text [file join $run char pair_2 tt tt.txt] report]
     list $senses $limits $capacitance [llength [kilmaj::lib_groups $cell leakage_power]] \
         [llength [regexp -all -inline -line {^step_check } $report]] \
         [llength [kilmaj::specify_lines $library pair_2]]
 } -cleanup {
     set kilmaj::scratch $saved
-} -result {{Y/A non_unate Y/B non_unate Z/A positive_unate Z/B positive_unate} {Y 1 Z 1} {A 1.000 B 2.000} 4 2 4}
+} -result {{Y/A non_unate Y/B non_unate Z/A positive_unate Z/B positive_unate} {Y 1 Z 1} {A 1 B 1} 4 2 4}
+
+# SESSIONS
+
+# A job of pair_2 at CORNER on a 2 x 2 grid, written under RUN
+proc pair_job {run corner} {
+    global cases
+    set conditions [kilmaj::corner $corner]
+    dict set conditions transition_index {0.01 1.5}
+    dict set conditions load_index {0.0005 0.15565}
+    set netlist [file join $cases pair_2.spice]
+    return [dict create cell pair_2 corner $corner conditions $conditions \
+        description {inputs {A B} outputs {Y {A ^ B} Z {A & B}}} \
+        ports [kilmaj::netlist_ports $netlist pair_2] netlist $netlist area 1 \
+        library kilmaj__$corner source tests/cases/pair_2.spice \
+        path [file join $run lib kilmaj__$corner pair_2.lib] folder [file join $run session]]
+}
+
+# A job of min3_1 at CORNER on a 3 x 3 grid, in FOLDER, written under RUN
+proc small_job {run folder corner} {
+    set job [kilmaj::cell_job min3_1 $corner $run $folder]
+    dict set job conditions transition_index {0.01 0.122474 1.5}
+    dict set job conditions load_index {0.0005 0.00882184 0.15565}
+    return $job
+}
+
+proc read_lib {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+test char-session-second-corner {the second corner of a shared session equals a session of its own} -setup {
+    set run [file join $project build test shared_session]
+    file delete -force $run
+} -body {
+    kilmaj::char_jobs [list [small_job [file join $run shared] [file join $run shared session] ss] \
+        [small_job [file join $run shared] [file join $run shared session] ss_n40C_1v60]]
+    kilmaj::char_jobs [list [small_job [file join $run own] [file join $run own session] ss_n40C_1v60]]
+    set shared [read_lib [file join $run shared lib kilmaj__ss_n40C_1v60 min3_1.lib]]
+    set own [read_lib [file join $run own lib kilmaj__ss_n40C_1v60 min3_1.lib]]
+    list [expr {$shared eq $own}] [regexp {temperature : -40;} $shared] \
+        [expr {[read_lib [file join $run shared lib kilmaj__ss min3_1.lib]] ne $shared}]
+} -result {1 1 1}
+
+# ngspice is killed once the first corner has finished
+test char-session-dies {a session that dies between corners fails with the cell and corner named} -setup {
+    set run [file join $project build test session_dies]
+    file delete -force $run
+    rename kilmaj::char_corner kilmaj::char_corner_real
+    proc kilmaj::char_corner {sessionVar job} {
+        upvar $sessionVar session
+        set result [kilmaj::char_corner_real session $job]
+        exec kill -9 [lindex [pid [dict get $session chan]] 0]
+        after 200
+        return $result
+    }
+} -body {
+    set status [catch {kilmaj::char_jobs [list [pair_job $run ss] [pair_job $run ss_n40C_1v60]]} message]
+    list $status [regexp {^kilmaj::char pair_2 at ss_n40C_1v60, setting the session to the corner: ngspice} $message] \
+        [file exists [file join $run lib kilmaj__ss pair_2.lib]] \
+        [file exists [file join $run lib kilmaj__ss_n40C_1v60 pair_2.lib]]
+} -cleanup {
+    rename kilmaj::char_corner {}
+    rename kilmaj::char_corner_real kilmaj::char_corner
+} -result {1 1 1 0}
+
+# POOL
+
+test char-pool-order {fa_1's corners go first, each cell's corners of one process together} -body {
+    kilmaj::pool_order {min3_1 fa_1 maj3_1} {tt ss ss_n40C_1v60}
+} -result {{fa_1 tt} {fa_1 ss} {fa_1 ss_n40C_1v60} {maj3_1 tt} {maj3_1 ss} {maj3_1 ss_n40C_1v60} {min3_1 tt} {min3_1 ss} {min3_1 ss_n40C_1v60}}
+
+test char-pool-processes-together {corners of one process are brought together whatever their order} -body {
+    kilmaj::pool_order {min3_1} {ss tt ss_n40C_1v60}
+} -result {{min3_1 ss} {min3_1 ss_n40C_1v60} {min3_1 tt}}
+
+test char-pool-next-held {a worker holding a session takes the next job that can use it} -body {
+    kilmaj::pool_next {{fa_1 tt} {maj3_1 ss} {maj3_1 ss_n40C_1v60}} {maj3_1 ss}
+} -result {maj3_1 ss}
+
+test char-pool-next-longest {a worker whose session no job can use takes the longest job} -body {
+    list [kilmaj::pool_next {{fa_1 tt} {maj3_1 ss}} {min3_1 tt}] [kilmaj::pool_next {{fa_1 tt} {maj3_1 ss}} {}]
+} -result {{fa_1 tt} {fa_1 tt}}
 
 # SPECIFY, TWO OUTPUTS
 

@@ -1,0 +1,53 @@
+library ("kilmaj__tt") {
+    cell ("inv_case") {
+        area : 1;
+        leakage_power () {
+            when : "!A";
+            value : 1.0;
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.00203;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                cell_rise ("kilmaj_delay_1x2") {
+                    index_1 ("0.01");
+                    index_2 ("0.0005, 0.0015");
+                    values ("0.1011, 0.04044");
+                }
+                cell_fall ("kilmaj_delay_1x2") {
+                    index_1 ("0.01");
+                    index_2 ("0.0005, 0.0015");
+                    values ("0.2018, 0.3");
+                }
+                rise_transition ("kilmaj_delay_1x2") {
+                    index_1 ("0.01");
+                    index_2 ("0.0005, 0.0015");
+                    values ("0.05, 0.06");
+                }
+                fall_transition ("kilmaj_delay_1x2") {
+                    index_1 ("0.01");
+                    index_2 ("0.0005, 0.0015");
+                    values ("0.05, 0.06");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("kilmaj_delay_1x2") {
+                    index_1 ("0.01");
+                    index_2 ("0.0005, 0.0015");
+                    values ("0.0102, 0.01009");
+                }
+                fall_power ("kilmaj_delay_1x2") {
+                    index_1 ("0.01");
+                    index_2 ("0.0005, 0.0015");
+                    values ("0.02, 0.02");
+                }
+            }
+        }
+    }
+}

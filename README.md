@@ -26,8 +26,8 @@ GNU make and patch, and the `signoff` command.
 
 ```
 make            # rebuilds the site LEF, every cell's LEF, Liberty and Verilog delays
-make lib        # characterises every logic cell at every corner into lib/
-make bench      # times the characterisation and projects the release (doc/budget.rst)
+make lib        # characterises every logic cell at every corner into lib/, JOBS workers
+make bench      # times make lib's characterisation and projects the release (doc/budget.rst)
 make compare    # a study, not in CI: doc/compare.rst against the kit's own cells
 make test       # rebuilds into build/, signs off, runs the tcltest suite
 ```
@@ -49,8 +49,10 @@ Characterisation runs in Magic or in tclsh, on the netlist that
 ```
 
 The corners are those of `tech/corners.tcl`, which equal the locked ones.
-Each corner is one ngspice session in pipe mode, with the models loaded
-once. The cell's pins and function come from `char/CELL.tcl`.
+An ngspice session in pipe mode loads the cell with one process section's
+models once and serves every corner of that process. The cell's pins and
+function come from `char/CELL.tcl`. `make lib` runs every cell and corner
+in `kilmaj::char_pool`, one worker per core, fa_1 first.
 
 `kilmaj::build CELL OUT`, `kilmaj::char CELL CORNERS OUT` and
 `kilmaj::specify CELL tt OUT` write under `OUT/lef`, `OUT/lib` and
