@@ -120,10 +120,13 @@ proc kilmaj::read_pool {path} {
 }
 
 # Characterises every cell at every corner as make lib does, in WORKERS
-# processes, and reports each job and the wall time.
+# processes, and reports each job, the wall time, and how many entries of
+# each Liberty moved from the committed one (kilmaj::lib_moved).
 proc kilmaj::bench {cells corners {workers 2}} {
     variable scratch
-    char_pool $cells $corners $workers [file join $scratch bench]
+    variable root
+    set out [file join $scratch bench]
+    char_pool $cells $corners $workers $out
     lassign [read_pool [file join $scratch char pool.txt]] count wall jobs
     set measured {}
     set lines {}
@@ -133,12 +136,14 @@ proc kilmaj::bench {cells corners {workers 2}} {
         set report [read_report $path]
         lappend measured [list $cell $corner $report]
         set core [expr {$core + $seconds}]
-        lappend lines [format "| %-8s | %-13s | %6s | %7.1f | %6.1f | %5d | %7.3f | %-6s | %-8s |" \
+        set moved [llength [lib_moved [file join $root lib kilmaj__$corner $cell.lib] \
+            [file join $out lib kilmaj__$corner $cell.lib]]]
+        lappend lines [format "| %-8s | %-13s | %6s | %7.1f | %6.1f | %5d | %7.3f | %-6s | %-8s | %5d |" \
             $cell $corner w$worker $seconds [dict get $report load_seconds] [dict get $report runs] \
-            [dict get $report seconds_per_run] [dict get $report reltol] [dict get $report step_s]]
+            [dict get $report seconds_per_run] [dict get $report reltol] [dict get $report step_s] $moved]
     }
     set projection [projection $measured $corners]
-    set text "| cell     | corner        | worker | seconds |   load |  runs | s a run | reltol | step     |\n"
+    set text "| cell     | corner        | worker | seconds |   load |  runs | s a run | reltol | step     | moved |\n"
     append text [join $lines \n]\n\n
     append text [format "wall time %.1f s on %d workers, %.1f s in jobs\n" $wall $count $core]
     append text [format "projection for the first release, %d corners, %d cores: %.1f minutes (line %d minutes)\n" \
