@@ -8,100 +8,192 @@ were pinned with ``taskset -c 0,1``.
 Characterisation
 ----------------
 
-``make bench`` characterises every logic cell at every corner of
-``signoff/kilmaj.toml``, one corner after the other, and writes
-``build/bench/budget.txt``. The figures below are from
-``taskset -c 0,1 make bench`` on commit da5f34e, with min3_1, maj3_1 and
-fa_1 drawn. For 12 of its 31 minutes a CI run pinned to the other six cores
-ran beside it.
+``make bench`` runs the characterisation of ``make lib``: every logic cell
+at every corner of ``signoff/kilmaj.toml`` in ``kilmaj::char_pool``, with as
+many workers as ``nproc`` gives (2 under ``taskset -c 0,1``), and writes
+``build/bench/budget.txt``. Each job's seconds exclude its model load, which
+has a column of its own (0.0 where the job took over its worker's session).
+The last column counts the entries that moved from the committed Liberty
+beyond 1% (and 0.5 ps for a time), by ``kilmaj::lib_moved``.
+
+The figures below are from ``taskset -c 0,1 make bench`` on commit
+50f2223. A 2-core ``.ci/run`` ran on two other cores beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
+     - worker
      - seconds
+     - load
      - transients
-     - seconds a transient
-   * - min3_1
-     - tt
-     - 58.8
-     - 503
-     - 0.101
-   * - min3_1
-     - ss
-     - 63.4
-     - 537
-     - 0.100
-   * - min3_1
-     - ss_n40C_1v60
-     - 71.9
-     - 559
-     - 0.109
-   * - maj3_1
-     - tt
-     - 72.7
-     - 502
-     - 0.124
-   * - maj3_1
-     - ss
-     - 67.0
-     - 557
-     - 0.105
-   * - maj3_1
-     - ss_n40C_1v60
-     - 81.7
-     - 539
-     - 0.134
-   * - fa_1
-     - tt
-     - 393.3
-     - 1310
-     - 0.293
+     - moved
    * - fa_1
      - ss
-     - 445.6
-     - 1434
-     - 0.304
+     - w1
+     - 105.1
+     - 5.3
+     - 794
+     - 0
    * - fa_1
      - ss_n40C_1v60
-     - 494.3
-     - 1703
-     - 0.284
+     - w1
+     - 115.3
+     - 0.0
+     - 838
+     - 0
+   * - fa_1
+     - tt
+     - w2
+     - 111.2
+     - 5.0
+     - 803
+     - 0
+   * - maj3_1
+     - tt
+     - w2
+     - 22.8
+     - 5.0
+     - 467
+     - 0
+   * - maj3_1
+     - ss
+     - w2
+     - 23.4
+     - 5.0
+     - 462
+     - 0
+   * - maj3_1
+     - ss_n40C_1v60
+     - w2
+     - 20.7
+     - 0.0
+     - 506
+     - 0
+   * - min3_1
+     - tt
+     - w2
+     - 19.0
+     - 5.8
+     - 511
+     - 0
+   * - min3_1
+     - ss
+     - w2
+     - 19.6
+     - 5.7
+     - 506
+     - 0
+   * - min3_1
+     - ss_n40C_1v60
+     - w2
+     - 14.4
+     - 0.0
+     - 506
+     - 0
 
-Each run includes 9.5 s of model load on average. fa_1 runs at the 50 ps
-step at every corner, which its step check accepts for both outputs (the
-largest error 0.21 ps, for SUM at ss_n40C_1v60). Its transients take
-0.28 s to 0.30 s, against 0.323 s that the linear scaling from min3_1 had
-given it, and it needs more of them as it gets colder, because its SUM
-settles later and more edges are run again with a longer hold. The Liberty
-files that the bench wrote equal the committed ones byte for byte after
-their first line.
+The pool took 231.2 s of wall time on the two cores, with 451.6 s in jobs.
+Every job kept ``reltol=1e-4`` and the 50 ps step. The bench projects the
+first release at 5.4 minutes on 2 cores for three corners (line 8
+minutes).
 
-The bench projects the first release from these figures. It counts the side
-states of every arc of the cells (36 in all, 18 of them in fa_1), takes
-86.7 transients a side state as measured, and scales the time of a
-transient with the transistor count (0.0095 s a device). That gives
-18.9 minutes on 2 cores for three corners, 10.9 minutes over the
-characteriser's 8-minute line. The projection gives fa_1 27.2 of the
-37.8 core-minutes, because it applies the mean figures of all nine runs to
-every cell; fa_1's own three corners took 22.2 core-minutes.
+Before and after, on this machine:
 
-Three changes would close most of the gap, as worked out on the run of
-commit 1165774 (14.5 minutes then):
+.. list-table::
+   :header-rows: 1
 
-- Measure COUT and SUM of fa_1 in the same transient, since every input
-  edge moves both. COUT takes 6 of fa_1's 18 side states, and each of them
-  is also a side state of the same input's SUM arc, so this saves about a
-  third of fa_1's transients (the earlier estimate of a half counted the
-  two outputs as equal).
-- Load the models once per corner for all cells, instead of once per cell
-  and corner, which saved about 1.4 minutes.
-- Compare the second edge with the edge from DC at the centre point only,
-  instead of at all five screening points, which saved about 6% of the
-  transients.
+   * - run
+     - commit
+     - wall time
+     - seconds in jobs
+   * - ``taskset -c 0,1 make bench`` (then one job after the other)
+     - b0e0ed8
+     - 1207.7 s
+     - 1207.7 s
+   * - ``taskset -c 0,1 make -j2 lib``
+     - b0e0ed8
+     - 715 s
+     - 1207.7 s in the bench above
+   * - ``taskset -c 0,1 make bench`` (the pool of ``make lib``)
+     - 50f2223
+     - 231.2 s
+     - 451.6 s
 
-None is made yet.
+Where the time went
+-------------------
+
+The levers were measured on single jobs of commit 50f2223, four at a time
+on four cores, each pinned to one, in ``tclsh`` with ``kilmaj::char`` and,
+where named, ``kilmaj::method::settings`` and ``hold_per_settle`` set
+before the run. make bench was run before the change and after it, not
+between levers.
+
+- ``alterparam`` and ``reset`` gave way to ``alter`` on the sources and
+  loads. The ``reset`` parsed the circuit again on every run, 35 ms to
+  80 ms, against a transient of 4 ms to 400 ms. min3_1 at tt with the old
+  settings (``reltol 1e-4`` alone, 50 ps, first hold of 0.2 ns) took 19.2 s
+  for 503 transients, against 48.1 s for 503 in the bench of b0e0ed8, with
+  every energy within 9e-6 pJ of b0e0ed8's Liberty and every delay and
+  slew equal.
+- One transient measures every output that the edge moves. fa_1 at tt went
+  from 1310 transients to 803, because each COUT side state is also a SUM
+  side state of the same input.
+- A session serves every corner of its process. Reloading a deck into a
+  running ngspice takes longer each time (6.9 s, 16.2 s, 27.8 s), and a
+  cell idle in the deck costs its devices' evaluation (min3_1's transient
+  took 220 ms beside an idle fa_1 and maj3_1, 37 ms alone), so a session
+  does not serve several cells. Taking over the ss session for
+  ss_n40C_1v60 saved one load of 5 s to 6 s in three of the nine jobs
+  above.
+- Longest first: the pool starts fa_1's three corners, and its two workers
+  had 220.4 s and 231.1 s of jobs. ``make -j2 lib`` of b0e0ed8
+  started fa_1 last and took 715 s for 1207.7 s of jobs, 111 s over half.
+- ``reltol``: fa_1 at tt took 96.7 s at 2e-4 and 108.7 s at 1e-4. 2e-4
+  passes the step check's own point, but it moved slowest-input slews
+  (min3_1's B to Y rise at 1.5 ns by 2.8 ps, 1.3%; fa_1's B to COUT at
+  1.5 ns by 0.6 ps), so a looser ``reltol`` must also agree with 1e-4 there,
+  and every drawn cell keeps 1e-4 at these corners. A largest step of
+  200 ps passed the delays too, but put min3_1's C to Y rise energy at
+  60 fF 1.8% low, so it is not offered.
+- The first hold follows the cell's own settling at the step check's
+  point. fa_1 at tt ran 114 transients again with a doubled hold on
+  b0e0ed8, and 2 now.
+
+The transients of each job by phase are in its report. For fa_1 at
+ss_n40C_1v60: 10 in the step check, 60 screening, 60 history checks,
+704 in the sweep and 4 with a doubled hold; the sweep is 85.8 s of the
+job's 115.3 s.
+
+Liberty before and after
+------------------------
+
+``kilmaj::lib_moved`` compared the Liberty of b0e0ed8 with that of
+50f2223. Of 7,056 delay and transition entries, one moved beyond 1% and
+0.5 ps: maj3_1's A to X fall at ss (0.0531 ns, 0.5 fF), 239.9 ps before and
+243.3 ps now. ``study/char_refine.tcl`` simulates an entry again at
+``reltol=1e-5`` and a 1 ps step, every edge from DC, and gave 243.4 ps, so
+the new entry is right. The largest other change of a delay or slew is
+2.1 ps (fa_1's CIN to SUM rise at ss, 0.12 ns, 1.3 fF, 0.65%).
+
+Of 3,528 energy entries, 1,226 moved beyond 1%. The largest move is
+3.4 fJ (fa_1's A to SUM fall energy at tt, 0.28 ns, 0.5 fF: 48.4 fJ before,
+51.8 fJ now, 52.6 fJ in the finer simulation). The longer first hold lets
+each window settle further, and the finer simulation agreed better with
+the new entry at every point checked: maj3_1's A to X fall at ss, 0.053 ns
+and 0.5 fF (14.1, 15.8 and 15.9 fJ for before, now and finer), maj3_1's C
+to X fall at ss_n40C_1v60, 0.12 ns and 0.5 fF (9.6, 11.3 and 11.4 fJ), and
+min3_1's A to Y fall at tt, 0.01 ns and 0.5 fF (1.57, 1.80 and 2.09 fJ). Most of the others are fall energies of a few
+femtojoules or less, and an entry takes the energy of the state with the
+slowest delay, so states whose delays differ by less than a picosecond
+can swap it.
+
+Nineteen input capacitances moved by 1.0% to 1.9% (fa_1's A and CIN at every
+corner, maj3_1's C fall capacitance at ss_n40C_1v60). A pin's capacitance is
+the mean over every point of every side state run for it. fa_1's side
+states that move both outputs were counted twice before (once for each
+output's arcs) and once now; no finer simulation decides between the two
+means.
 
 Whole CI
 --------
@@ -132,12 +224,26 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      - 667 s
      - 1184 s
      - 144 and 145 passed, 0 failed
+   * - b0e0ed8, 2 cores on this machine
+     - min3_1, maj3_1, fa_1
+     -
+     - 813 s
+     - 146 passed, 0 failed
+   * - 50f2223
+     - min3_1, maj3_1, fa_1
+     -
+     - 372 s, of which char 228 s
+     - 169 passed, 0 failed
 
-Every run ended SIGNOFF OPEN. Characterising min3_1 and maj3_1 at three
-corners is six jobs of about 70 s on this machine, so about 3.5 minutes of
-the 2-core run. fa_1 adds three jobs of 390 s to 500 s, which on 8 cores
-run side by side and set the length of the characterisation stage, and on
-2 cores add about 11 minutes. c7eeb2d differs from 4d54011 by one test. Sign-off runs lock (N/A in a clone without the lock beside
+Every run ended SIGNOFF OPEN. Up to c7eeb2d, characterising min3_1 and
+maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
+jobs of 390 s to 500 s, which on 8 cores ran side by side and set the
+length of the characterisation stage, and on 2 cores added about 11
+minutes. c7eeb2d differs from 4d54011 by one test. The 2-core runs of
+b0e0ed8 and 50f2223 were taken on clean clones with an empty HOME, with
+``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now prints the
+seconds of its characterisation step. The run of 50f2223 had
+``taskset -c 0,1 make bench`` beside it on two other cores. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
 and one planted fault. The specification rows and the routed block are
 open, because their parts are not built yet. ``make compare`` is not part

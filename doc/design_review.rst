@@ -375,3 +375,36 @@ Found while building fa_1 (step 4):
        files equal to the committed ones.
      - tests/build.test build-tap-while-locked builds tap_1 while another
        Magic holds it; it fails without the change.
+
+Third review
+------------
+
+Found by measurement on commit b0e0ed8, with min3_1, maj3_1 and fa_1
+landed. Rows 31, 32, 34 and 35 go with the issues that build their parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - A 2-core ``.ci/run`` spent most of its time characterising three
+       cells at three corners (16.8 of 19.3 minutes on the machine of the
+       review; here a 2-core ``.ci/run`` took 813 s and
+       ``taskset -c 0,1 make -j2 lib`` alone 715 s). The low-domain corners, five more cells and the block bench
+       would not fit in 60 minutes.
+     - high
+     - Points are set by ``alter`` with no ``reset``, which had parsed the
+       circuit again on every run. One transient measures every output
+       that an edge moves. A session serves every corner of its process.
+       ``make lib`` runs a worker pool, fa_1 first. The step check chooses
+       ``reltol`` and guards a looser one at the slowest input, and the
+       first hold follows the cell's own settling. No point, threshold,
+       index or bound was dropped.
+     - ``taskset -c 0,1 make bench`` and the 2-core ``.ci/run`` in
+       doc/budget.rst. tests/char.test: char-shared-transient,
+       char-session-second-corner, char-session-dies, char-setting-*,
+       char-pool-*; tests/bench.test: bench-moved-*.

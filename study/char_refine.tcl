@@ -31,10 +31,10 @@ foreach entry $entries {
     lassign $entry pin out table point
     lassign [split $point ,] i j
     set edge [expr {[string match *rise* $table] ? "rise" : "fall"}]
-    set figure [switch -glob -- $table {
-        cell_* { string cat delay }
-        *_transition { string cat slew }
-        *_power { string cat energy }
+    set figure [switch -- $table {
+        cell_rise - cell_fall { string cat delay }
+        rise_transition - fall_transition { string cat slew }
+        rise_power - fall_power { string cat energy }
         default { error "unknown table $table" }
     }]
     lassign [kilmaj::point_values $context $i $j] slew load

@@ -540,6 +540,27 @@ test char-pool-next-longest {a worker whose session no job can use takes the lon
     list [kilmaj::pool_next {{fa_1 tt} {maj3_1 ss}} {min3_1 tt}] [kilmaj::pool_next {{fa_1 tt} {maj3_1 ss}} {}]
 } -result {{fa_1 tt} {fa_1 tt}}
 
+# FINER SIMULATION
+
+# The committed cell_rise of A to Y at 0.12 ns and 8.8 fF, simulated again
+# at reltol 1e-5 and a 1 ps step, every edge from DC
+test char-refine-agrees {study/char_refine.tcl gives min3_1's tt entry within 1% of the committed table} -body {
+    set output [exec [info nameofexecutable] [file join $project study char_refine.tcl] \
+        min3_1 tt {A Y cell_rise 3,3} 2>@1]
+    regexp -line {^A Y cell_rise 3,3 (\S+)$} $output -> fine
+    set committed [lindex [dict get [kilmaj::lib_entries [file join $project lib kilmaj__tt min3_1.lib]] \
+        {A Y cell_rise 3,3}] 1]
+    expr {abs($fine / $committed - 1) < 0.01}
+} -result 1
+
+test char-refine-unknown-table {an entry with no such table fails} -body {
+    exec [info nameofexecutable] [file join $project study char_refine.tcl] min3_1 tt {A Y cell_middle 3,3}
+} -returnCodes error -match glob -result {*unknown table cell_middle*}
+
+test char-refine-no-entry {a run with no entry fails with its usage} -body {
+    exec [info nameofexecutable] [file join $project study char_refine.tcl] min3_1 tt
+} -returnCodes error -match glob -result {usage: tclsh study/char_refine.tcl*}
+
 # SPECIFY, TWO OUTPUTS
 
 test char-specify-two-outputs {both outputs of a known Liberty get their centre entries} -body {
