@@ -380,7 +380,8 @@ Third review
 ------------
 
 Found by measurement on commit b0e0ed8, with min3_1, maj3_1 and fa_1
-landed. Rows 31, 32, 34 and 35 go with the issues that build their parts.
+landed, and by a random draw of 50 layout mutations of fa_1 and maj3_1.
+Row 34 goes with the issue that merges the Liberty for the block.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +391,38 @@ landed. Rows 31, 32, 34 and 35 go with the issues that build their parts.
      - severity
      - fix
      - covered by
+   * - 31
+     - maj3_1's XN6 drawn 0.63 um wide instead of 0.65 um (DRC clean)
+       passed ``kilmaj::lvs`` on "Final result: Circuits match uniquely.",
+       while netgen's next line said "Property errors were found." and
+       ``signoff run --only lvs`` failed.
+     - medium
+     - ``kilmaj::lvs`` fails on a property error after the final result,
+       and names each device with its property in the layout and in the
+       schematic, as netgen gives them.
+     - tests/lvs.test: lvs-width-mismatch (a schematic with XN6 at 0.55 um
+       fails with "XN6 (layout device 7) w 0.65 in the layout, 0.55 in the
+       schematic"), lvs-width-committed, and lvs-judge-* on netgen's report,
+       a final line with no property line (passes) and a garbled final line
+       (fails).
+   * - 32, 35
+     - A VGND or VPWR rail contact of fa_1 moved 40 nm or 60 nm along the
+       rail, or one of maj3_1 moved 60 nm up, passed ``kilmaj::build`` and
+       ``kilmaj::lvs`` and failed only ``signoff``'s abutment (ct.1_b). The
+       wrapper mirrored the cell about VPWR against itself, and a contact
+       moved along the rail is its own image.
+     - high
+     - The wrapper also holds a second copy of the cell between two copies
+       of itself, with a tap_1 flipped about each rail at every site of its
+       width, four sites from the first group so that their nwells keep
+       nwell.2a. A contact off the site grid then partly overlaps a tap's
+       contact or a neighbour's. A build takes about 1 s a cell, as before
+       (``make cell-CELL OUT=build`` pinned to two cores).
+     - tests/build.test: build-maj3_1_rail_contact_40nm and
+       build-fa_1_rail_contact_60nm apply the patches of tests/faults to a
+       copy, and the build fails with "This layer can't abut or partially
+       overlap between subcells"; the wrapper of b0e0ed8 gave DRC count 0
+       on both. build-wrapper-placements reads the saved wrapper back.
    * - 33
      - A 2-core ``.ci/run`` spent most of its time characterising three
        cells at three corners (16.8 of 19.3 minutes on the machine of the

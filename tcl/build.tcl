@@ -225,9 +225,37 @@ proc kilmaj::drc_count {} {
     return [list $count $why]
 }
 
-# The cell sits between two tap_1 in an N row, and again in an FS row on
-# top, so its wells meet taps and its rails meet a mirrored neighbour.
-# Magic's full rules flag nwell.4, LU.2 and LU.3 on any tapless cell alone.
+# Instances of the DRC wrapper, {name x y flip}, in internal units. The
+# cell sits between two tap_1 in an N row, and again in an FS row on top,
+# so its wells meet taps and its rails meet a mirrored neighbour. Magic's
+# full rules flag nwell.4, LU.2 and LU.3 on any tapless cell alone. Beside
+# them, a second copy sits between copies of itself, with a tap_1 flipped
+# about each rail at every site of its width. A rail contact of a clean
+# cell lies on the site grid and meets there the contact of whatever lies
+# across the rail or beside it; one moved along the rail is its own image
+# in the mirror, but partly overlaps a tap's contact.
+proc kilmaj::wrapper_placements {cell cell_width tap tap_width height} {
+    set placements {}
+    foreach {flip y} [list {} 0 v [expr {2 * $height}]] {
+        lappend placements [list $tap 0 $y $flip] [list $cell $tap_width $y $flip] \
+            [list $tap [expr {$tap_width + $cell_width}] $y $flip]
+    }
+    # Four sites apart, so that the two groups' nwells keep nwell.2a
+    set x [expr {6 * $tap_width + $cell_width}]
+    lappend placements [list $tap $x 0 {}]
+    incr x $tap_width
+    foreach copy {0 1 2} {
+        lappend placements [list $cell [expr {$x + $copy * $cell_width}] 0 {}]
+    }
+    lappend placements [list $tap [expr {$x + 3 * $cell_width}] 0 {}]
+    set middle [expr {$x + $cell_width}]
+    for {set site 0} {$site * $tap_width < $cell_width} {incr site} {
+        set tap_x [expr {$middle + $site * $tap_width}]
+        lappend placements [list $tap $tap_x 0 v] [list $tap $tap_x [expr {2 * $height}] v]
+    }
+    return $placements
+}
+
 proc kilmaj::cell_drc {cell {mode wrapped}} {
     variable root
     need_magic cell_drc
@@ -257,16 +285,9 @@ proc kilmaj::cell_drc {cell {mode wrapped}} {
     set saved_units [units list]
     snap internal
     box 0 0 0 0
-    foreach {flip y} [list {} 0 v [expr {2 * $height}]] {
-        set x 0
-        foreach name [list $tap $cell $tap] {
-            getcell $name child 0 0 parent $x $y {*}$flip
-            if {$name eq $tap} {
-                incr x $tap_width
-            } else {
-                incr x $cell_width
-            }
-        }
+    foreach placement [wrapper_placements $cell $cell_width $tap $tap_width $height] {
+        lassign $placement name x y flip
+        getcell $name child 0 0 parent $x $y {*}$flip
     }
     snap $saved_snap
     units {*}$saved_units

@@ -13,6 +13,46 @@ proc kilmaj::netgen_verdict {log} {
     return $final
 }
 
+# Device properties that netgen found to differ beyond its tolerance, as
+# {schematic_device layout_device property layout_value schematic_value}.
+# Circuit 1 is the layout.
+proc kilmaj::netgen_property_errors {log} {
+    set errors {}
+    set devices ""
+    foreach line [split $log \n] {
+        if {[regexp {^\S+:(\S+) vs\. \S+:(\S+):$} [string trim $line] -> layout schematic]} {
+            set devices [list $schematic $layout]
+        } elseif {$devices ne "" && [regexp {^\s*(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $line -> property a b]} {
+            lappend errors [list {*}$devices $property $a $b]
+        } elseif {[string trim $line] eq ""} {
+            set devices ""
+        }
+    }
+    return $errors
+}
+
+# The final result, which must say that the circuits match, with no
+# "Property errors were found." after it
+proc kilmaj::netgen_judge {cell log} {
+    set final [netgen_verdict $log]
+    if {$final ne "Final result: Circuits match uniquely."} {
+        error "kilmaj::lvs $cell: $final"
+    }
+    set after [string range $log [string last "Final result:" $log] end]
+    if {[string match "*Property errors were found.*" $after]} {
+        set details [lmap error [netgen_property_errors $log] {
+            lassign $error schematic layout property a b
+            format "X%s (layout device %s) %s %s in the layout, %s in the schematic" \
+                $schematic $layout $property $a $b
+        }]
+        if {[llength $details] == 0} {
+            set details [list "netgen named no device"]
+        }
+        error "kilmaj::lvs $cell: the circuits match, but netgen found property errors: [join $details {; }]"
+    }
+    return $final
+}
+
 proc kilmaj::lvs {cell} {
     variable root
     variable scratch
@@ -48,10 +88,9 @@ proc kilmaj::lvs {cell} {
     set f [open $report]
     set log [read $f]
     close $f
-    set final [netgen_verdict $log]
-    puts "kilmaj::lvs $cell: $final"
-    if {$final ne "Final result: Circuits match uniquely."} {
-        error "kilmaj::lvs $cell: $final (see $report)"
+    if {[catch {netgen_judge $cell $log} final]} {
+        error "$final (see $report)"
     }
+    puts "kilmaj::lvs $cell: $final"
     return $final
 }

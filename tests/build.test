@@ -12,6 +12,58 @@ test build-planted-spacing {kilmaj::build refuses a min3_1 with a met1 spacing e
         [file exists [file join $root build lef min3_1.lef]]
 } -result {1 1 1 0}
 
+# RAIL CONTACTS OFF THE SITE GRID
+
+foreach {cell patch} {maj3_1 maj3_1_rail_contact_40nm fa_1 fa_1_rail_contact_60nm} {
+    test build-$patch "kilmaj::build refuses $cell with a rail contact off the site grid" -setup {
+        set root [project_copy $patch]
+        apply_patch $root [file join $faults $patch.patch]
+    } -body {
+        lassign [magic_run $root "kilmaj::batch kilmaj::build $cell [file join $root build]"] status output
+        puts "checked: [join [regexp -all -inline -line {^kilmaj::build.*$} $output] {; }]"
+        list $status [regexp {can't abut or partially overlap between subcells} $output] \
+            [file exists [file join $root build lef $cell.lef]]
+    } -match glob -output * -result {1 1 0}
+}
+
+# The wrapper that the build leaves in Magic, saved and read back: a tap_1
+# flipped about VGND and one flipped about VPWR at every site of the
+# middle copy of min3_1 (6 sites), and a copy of min3_1 on each side.
+test build-wrapper-placements {the DRC wrapper meets every rail contact of min3_1 from across and beside} -setup {
+    set root [project_copy wrapper_placements]
+    set saved [file join $root build wrapper.mag]
+    file mkdir [file dirname $saved]
+} -body {
+    lassign [magic_run $root "kilmaj::cell_drc min3_1\nsave $saved"] status output
+    set text [kilmaj::read_text $saved wrapper]
+    set uses {}
+    foreach line [split $text \n] {
+        if {[regexp {^use (\S+)} $line -> name]} continue
+        if {[regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> a b c d e f]} {
+            lappend uses [list $name $c $f [expr {$e < 0 ? "v" : ""}]]
+        }
+    }
+    set width [expr {6 * 96}]
+    set height 666
+    set middle [expr {7 * 96 + 2 * $width}]
+    set missing {}
+    for {set site 0} {$site < 6} {incr site} {
+        set x [expr {$middle + $site * 96}]
+        foreach y [list 0 [expr {2 * $height}]] {
+            if {[list tap_1 $x $y v] ni $uses} {
+                lappend missing "tap_1 at $x $y flipped"
+            }
+        }
+    }
+    foreach x [list [expr {$middle - $width}] $middle [expr {$middle + $width}]] {
+        if {[list min3_1 $x 0 {}] ni $uses} {
+            lappend missing "min3_1 at $x 0"
+        }
+    }
+    puts "checked: [llength $uses] instances, missing: $missing"
+    list $status $missing
+} -match glob -output * -result {0 {}}
+
 test build-clean {kilmaj::build passes the committed min3_1 between taps} -setup {
     set root [project_copy clean_build]
 } -body {

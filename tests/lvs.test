@@ -49,4 +49,40 @@ test lvs-verdict-missing {a netgen log without a final line fails} -body {
     kilmaj::netgen_verdict "Netlists match uniquely.\n"
 } -returnCodes error -result {kilmaj: netgen gave no final result}
 
+# PROPERTY ERRORS
+
+test lvs-width-mismatch {a schematic with maj3_1's XN6 at 0.55 um fails, naming the device and both widths} -setup {
+    set root [project_copy width_mismatch [list build/lvs/maj3_1.spice]]
+    file copy -force [file join $cases maj3_1_xn6_055.cdl] [file join $root cdl maj3_1.cdl]
+} -body {
+    set status [catch {
+        exec [info nameofexecutable] [file join $root tcl kilmaj.tcl] lvs maj3_1 2>@1
+    } output]
+    puts "checked: $output"
+    list $status [regexp {property errors: XN6 \(layout device \S+\) w 0\.65 in the layout, 0\.55 in the schematic} $output]
+} -match glob -output * -result {1 1}
+
+test lvs-width-committed {the committed maj3_1 schematic passes} -body {
+    kilmaj::lvs maj3_1
+} -result {Final result: Circuits match uniquely.} -output "kilmaj::lvs maj3_1: Final result: Circuits match uniquely.\n"
+
+test lvs-judge-property-report {netgen's report of the width mismatch fails with the device named} -body {
+    set f [open [file join $cases netgen_property_errors.out]]
+    set log [read $f]
+    close $f
+    kilmaj::netgen_judge maj3_1 $log
+} -returnCodes error -result {kilmaj::lvs maj3_1: the circuits match, but netgen found property errors: XN6 (layout device 7) w 0.65 in the layout, 0.55 in the schematic}
+
+test lvs-judge-no-property-line {a final match with no property line passes} -body {
+    kilmaj::netgen_judge min3_1 "Netlists match uniquely.\nCell pin lists are equivalent.\n\nFinal result: Circuits match uniquely.\n"
+} -result {Final result: Circuits match uniquely.}
+
+test lvs-judge-garbled-final {a garbled final line fails} -body {
+    kilmaj::netgen_judge min3_1 "Netlists match uniquely.\n\nFinal result: Circuits mtch uniquely.\n"
+} -returnCodes error -result {kilmaj::lvs min3_1: Final result: Circuits mtch uniquely.}
+
+test lvs-judge-property-unnamed {property errors without a device line still fail} -body {
+    kilmaj::netgen_judge min3_1 "Final result: Circuits match uniquely.\nProperty errors were found.\n"
+} -returnCodes error -result {kilmaj::lvs min3_1: the circuits match, but netgen found property errors: netgen named no device}
+
 cleanupTests
