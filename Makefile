@@ -11,8 +11,19 @@ CORNERS = tt ss ss_n40C_1v60
 CONFIG = signoff/kilmaj.toml
 JOBS ?= $(shell nproc)
 
+# THE LOW DOMAIN: its cells, also in CELLS, and the corners of
+# signoff/kilmaj_vddl.toml
+LOW_CELLS = min3_1 maj3_1 fa_1
+LOW_CORNERS = tt_025C_0v90 ss_n40C_0v81
+LOW_CONFIG = signoff/kilmaj_vddl.toml
+
+# Every characterisation job: groups of cells and the corners they take
+CHAR_GROUPS = {$(LOGIC_CELLS)} {$(CORNERS)} {$(LOW_CELLS)} {$(LOW_CORNERS)}
+CHAR_CELLS = $(sort $(LOGIC_CELLS) $(LOW_CELLS))
+
 # One characterisation job per cell and corner, named CELL--CORNER
-CHAR_JOBS = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),char-$(cell)--$(corner)))
+CHAR_JOBS = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),char-$(cell)--$(corner))) \
+	$(foreach cell,$(LOW_CELLS),$(foreach corner,$(LOW_CORNERS),char-$(cell)--$(corner)))
 
 # COMPARISON WITH THE KIT: our cell and the kit cell of each pair, as in
 # tcl/compare.tcl, at the corners that the kit's Liberty has
@@ -25,7 +36,7 @@ STUDY_OURS = $(foreach cell,$(COMPARE_OURS),$(foreach corner,$(COMPARE_CORNERS),
 STUDY_KIT = $(foreach cell,$(COMPARE_KIT),$(foreach corner,$(COMPARE_CORNERS),study-$(cell)--$(corner)))
 STUDY_JOBS = $(STUDY_OURS) $(STUDY_KIT)
 # Cells that signoff extract signoff/kilmaj.toml is run on
-EXTRACT_CELLS = $(sort $(LOGIC_CELLS) $(COMPARE_OURS))
+EXTRACT_CELLS = $(sort $(CHAR_CELLS) $(COMPARE_OURS))
 
 # Empty OUT writes the committed views; CI sets OUT=build.
 OUT ?=
@@ -33,9 +44,9 @@ OUT ?=
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs lib verilog bench compare kit-extract signoff test unit clean \
+.PHONY: all views site lvs lib verilog index bench compare kit-extract signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(EXTRACT_CELLS:%=extract-%) \
-	$(LOGIC_CELLS:%=specify-%) $(CHAR_JOBS) $(STUDY_JOBS)
+	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS)
 
 all: views
 
@@ -63,19 +74,29 @@ $(EXTRACT_CELLS:%=extract-%): extract-%:
 $(CHAR_JOBS): char-%: extract-$$(word 1,$$(subst --, ,$$*))
 	$(TCLSH) tcl/kilmaj.tcl char $(subst --, ,$*) $(OUT)
 
-# Every cell and corner in JOBS workers, fa_1 first; a worker keeps its
-# ngspice session for the next corner of the same cell and process
-lib: $(LOGIC_CELLS:%=extract-%)
-	$(TCLSH) tcl/kilmaj.tcl char_pool "$(LOGIC_CELLS)" "$(CORNERS)" $(JOBS) $(OUT)
+# Every cell and corner of both configurations in JOBS workers, longest
+# first; a worker keeps its ngspice session for the next corner of the
+# same cell and process
+lib: $(CHAR_CELLS:%=extract-%)
+	$(TCLSH) tcl/kilmaj.tcl char_pool "$(CHAR_GROUPS)" $(JOBS) $(OUT)
 
 $(LOGIC_CELLS:%=specify-%): specify-%: lib
 	$(TCLSH) tcl/kilmaj.tcl specify $* tt $(OUT)
 
-verilog: $(LOGIC_CELLS:%=specify-%)
+# The low domain's models take their delays from its typical corner
+$(LOW_CELLS:%=specify-vddl-%): specify-vddl-%: lib
+	$(TCLSH) tcl/kilmaj.tcl specify $* tt_025C_0v90 "$(OUT)" vddl
+
+verilog: $(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%)
+
+# The low corners' transition index, tech/index.tcl, from the slowest
+# output transition of the low-domain cells at each low corner
+index: $(LOW_CELLS:%=extract-%)
+	$(TCLSH) tcl/kilmaj.tcl index_build "$(LOW_CELLS)" "$(LOW_CORNERS)"
 
 # Characterisation time of make lib, in JOBS workers as CI runs it
-bench: $(LOGIC_CELLS:%=extract-%)
-	$(TCLSH) tcl/kilmaj.tcl bench "$(LOGIC_CELLS)" "$(CORNERS)" $(JOBS)
+bench: $(CHAR_CELLS:%=extract-%)
+	$(TCLSH) tcl/kilmaj.tcl bench "$(CHAR_GROUPS)" $(JOBS)
 
 # A study, not part of CI: the kit's cells are extracted and characterised,
 # never copied or placed. The verdict of the kitref run is written into
@@ -98,6 +119,7 @@ $(STUDY_KIT): study-%: kit-extract
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(LOW_CONFIG)
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -116,6 +138,7 @@ test:
 	    echo "char: $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 	@grep '^kilmaj' build/test/char.txt || tail -n 20 build/test/char.txt
 	@$(call record,signoff,signoff run $(CONFIG))
+	@$(call record,signoff-vddl,signoff run $(LOW_CONFIG))
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true
 	@echo "--- signoff/pending"
 	@cat signoff/pending

@@ -119,14 +119,16 @@ proc kilmaj::read_pool {path} {
     return [list $workers $wall $jobs]
 }
 
-# Characterises every cell at every corner as make lib does, in WORKERS
+# Characterises GROUPS ({cells corners ...}) as make lib does, in WORKERS
 # processes, and reports each job, the wall time, and how many entries of
-# each Liberty moved from the committed one (kilmaj::lib_moved).
-proc kilmaj::bench {cells corners {workers 2}} {
+# each Liberty moved from the committed one (kilmaj::lib_moved; a job
+# with no committed Liberty yet shows none).
+proc kilmaj::bench {groups {workers 2}} {
     variable scratch
     variable root
     set out [file join $scratch bench]
-    char_pool $cells $corners $workers $out
+    char_pool $groups $workers $out
+    set corners [lsort -unique [concat {*}[lmap {cells group_corners} $groups {set group_corners}]]]
     lassign [read_pool [file join $scratch char pool.txt]] count wall jobs
     set measured {}
     set lines {}
@@ -136,9 +138,12 @@ proc kilmaj::bench {cells corners {workers 2}} {
         set report [read_report $path]
         lappend measured [list $cell $corner $report]
         set core [expr {$core + $seconds}]
-        set moved [llength [lib_moved [file join $root lib kilmaj__$corner $cell.lib] \
-            [file join $out lib kilmaj__$corner $cell.lib]]]
-        lappend lines [format "| %-8s | %-13s | %6s | %7.1f | %6.1f | %5d | %7.3f | %-6s | %-8s | %5d |" \
+        set committed [file join $root lib kilmaj__$corner $cell.lib]
+        set moved none
+        if {[file exists $committed]} {
+            set moved [llength [lib_moved $committed [file join $out lib kilmaj__$corner $cell.lib]]]
+        }
+        lappend lines [format "| %-8s | %-13s | %6s | %7.1f | %6.1f | %5d | %7.3f | %-6s | %-8s | %5s |" \
             $cell $corner w$worker $seconds [dict get $report load_seconds] [dict get $report runs] \
             [dict get $report seconds_per_run] [dict get $report reltol] [dict get $report step_s] $moved]
     }

@@ -107,17 +107,25 @@ proc kilmaj::sensitising {function inputs pin} {
 
 # CORNERS
 
-proc kilmaj::corner {name} {
+# Process, supply and temperature of a locked corner
+proc kilmaj::corner_conditions {name} {
     if {$name ni $corners::names} {
         error "kilmaj: unknown corner '$name' (known: [join $corners::names {, }])"
     }
-    set conditions [set corners::$name]
+    return [set corners::$name]
+}
+
+# The corner's conditions with its table index
+proc kilmaj::corner {name} {
+    set conditions [corner_conditions $name]
     if {$name in $corners::index_corners} {
         dict set conditions transition_index $corners::transition_index
-        dict set conditions load_index $corners::load_index
+    } elseif {[info exists corners::built_index] && [dict exists $corners::built_index $name]} {
+        dict set conditions transition_index [dict get $corners::built_index $name]
     } else {
-        error "kilmaj: corner $name has no table index yet"
+        error "kilmaj: corner $name has no table index; make index writes tech/index.tcl"
     }
+    dict set conditions load_index $corners::load_index
     return $conditions
 }
 
@@ -166,23 +174,34 @@ proc kilmaj::slowest {states} {
 # SETTINGS
 
 namespace eval kilmaj::method {
-    # Solver settings the step check tries, loosest first. Each is judged
-    # against a run at reltol 1e-4 and a tenth of the step (at most 5 ps),
-    # and the loosest that keeps every delay and slew within
-    # step_tolerance serves the corner. When none does, the last one's
-    # step is halved. A largest step over 50 ps is not offered: at 200 ps
-    # min3_1's energy at 60 fF came out 1.8% low, which the check, at the
-    # lightest load, cannot see.
+    # Solver settings the step check tries, loosest first, each step times
+    # the cell's scale. Each is judged against a run at a tenth of its step
+    # (at most the reference step times the scale) and at reltol 1e-4 or
+    # its own, if finer; the loosest that keeps every delay and slew within
+    # step_tolerance serves the corner. When none does, the last one's step
+    # is halved. A largest step over 50 ps is not offered at scale 1: at
+    # 200 ps min3_1's energy at 60 fF came out 1.8% low, which the check,
+    # at the lightest load, cannot see. The finer reltol lets a slow cell
+    # keep a long step: min3_1 at ss_n40C_0v81 met the check at reltol 1e-6
+    # and 5 ns in 49 ms a run, and at reltol 1e-4 needed 50 ps and 839 ms.
     variable settings {
         {reltol 1e-3 step 50e-12}
         {reltol 5e-4 step 50e-12}
         {reltol 2e-4 step 50e-12}
         {reltol 1e-4 step 50e-12}
+        {reltol 1e-5 step 50e-12}
+        {reltol 1e-6 step 50e-12}
     }
     variable reference_reltol 1e-4
     variable reference_step 5e-12 ;# the finest reference, a tenth of 50 ps
     variable step_tries 5         ;# halvings after the last setting
     variable step_tolerance 0.5e-12
+    variable step_relative 0.001  ;# or this share of a long delay
+    # Steps and holds scale with the settling that a probe run measures at
+    # the fastest point, over settle_nominal, and never below 1: a cell at
+    # 0.81 V settles hundreds of times slower than at 1.8 V.
+    variable settle_nominal 2e-9
+    variable probe_hold 50e-6
     variable settle_fraction 0.01
     variable settle_tries 8       ;# doublings of the hold before a point fails
     variable hold_min 0.2e-9
@@ -530,8 +549,8 @@ proc kilmaj::point_values {context i j} {
 }
 
 # The first hold of a run: the cell's own settling, as the step check
-# measured it, or hold_min, and hold_ohms for every farad of the heaviest
-# load
+# measured it, or hold_min, and the cell's hold ohms (hold_ohms unless its
+# probe measured more) for every farad of the heaviest load
 proc kilmaj::first_hold {context load} {
     if {![string is double -strict $load]} {
         set load [tcl::mathfunc::max {*}[dict values $load]]
@@ -540,7 +559,8 @@ proc kilmaj::first_hold {context load} {
     if {[dict exists $context hold_floor]} {
         set floor [expr {max($floor, [dict get $context hold_floor])}]
     }
-    return [expr {$floor + $method::hold_ohms * $load}]
+    set ohms [expr {[dict exists $context hold_ohms] ? [dict get $context hold_ohms] : $method::hold_ohms}]
+    return [expr {$floor + $ohms * $load}]
 }
 
 # Repeats a run with a doubled hold until every output has settled. The
@@ -562,6 +582,11 @@ proc kilmaj::settled_run {sessionVar context pin state start mode slew load sett
         spice_phase session hold
     }
     spice_phase session $phase
+    error [unsettled_text $windows $pin "a hold of [format %.3g [expr {$hold / 2}]] s"]
+}
+
+# The failure of WINDOWS of PIN that did not all settle after HOLD (words)
+proc kilmaj::unsettled_text {windows pin hold} {
     set names {}
     set where {}
     foreach window $windows {
@@ -570,7 +595,7 @@ proc kilmaj::settled_run {sessionVar context pin state start mode slew load sett
             lappend where [format "%s at %.3g V after %s %ss" $output $level $pin [dict get $window input]]
         }
     }
-    error "output [join [lsort -unique $names] { and }] has not settled within $method::settle_fraction of its rail after a hold of [format %.3g [expr {$hold / 2}]] s ([join $where {, }])"
+    return "output [join [lsort -unique $names] { and }] has not settled within $method::settle_fraction of its rail after $hold ([join $where {, }])"
 }
 
 proc kilmaj::point_name {context i j} {
@@ -634,27 +659,51 @@ proc kilmaj::step_settings {} {
     return $settings
 }
 
-# The finer run that SETTING is judged against
-proc kilmaj::reference_setting {setting} {
-    return [dict create reltol $method::reference_reltol \
-        step [expr {min([dict get $setting step], 10 * $method::reference_step) / 10.0}]]
+# Every setting of step_settings with its step times SCALE
+proc kilmaj::scaled_settings {scale} {
+    return [lmap setting [step_settings] {
+        dict set setting step [expr {[dict get $setting step] * $scale}]
+    }]
 }
 
-# Largest difference between two runs' figures, which must pair up
-proc kilmaj::figures_apart {coarse fine} {
-    if {[llength $coarse] != [llength $fine] || [llength $fine] == 0} {
+# The finer run that SETTING is judged against: reltol 1e-4, or its own if
+# finer, and a tenth of its step, at most the reference step times SCALE
+proc kilmaj::reference_setting {setting {scale 1}} {
+    set reltol [dict get $setting reltol]
+    if {$reltol > $method::reference_reltol} {
+        set reltol $method::reference_reltol
+    }
+    return [dict create reltol $reltol \
+        step [expr {min([dict get $setting step], 10 * $method::reference_step * $scale) / 10.0}]]
+}
+
+# Largest difference between two runs' figures, {delay slew ...} of the
+# same edges, and whether each edge's delay and slew lie within TOLERANCE
+# or, for a long delay, within step_relative of the finer run's delay:
+# {worst ok}
+proc kilmaj::figures_apart {coarse fine tolerance} {
+    if {[llength $coarse] != [llength $fine] || [llength $fine] == 0 || [llength $fine] % 2} {
         error "kilmaj: the step check measured [llength $coarse] figures against [llength $fine]"
     }
     set worst 0.0
-    foreach a $coarse b $fine {
-        set worst [expr {max($worst, abs($a - $b))}]
+    set ok 1
+    foreach {delay slew} $coarse {fine_delay fine_slew} $fine {
+        set bound [expr {max($tolerance, $method::step_relative * abs($fine_delay))}]
+        foreach apart [list [expr {abs($delay - $fine_delay)}] [expr {abs($slew - $fine_slew)}]] {
+            set worst [expr {max($worst, $apart)}]
+            if {$apart > $bound} {
+                set ok 0
+            }
+        }
     }
-    return $worst
+    return [list $worst $ok]
 }
 
 # The loosest of SETTINGS whose delays and slews at the fast point agree
-# with its reference run within TOLERANCE. A setting with a looser reltol
-# than the method's last setting must also agree with that setting at the
+# with its reference run within TOLERANCE, or step_relative of a long
+# delay. SETTINGS are those of step_settings with their steps times
+# SCALE. A setting with a looser reltol than the first at reltol 1e-4 must
+# also agree with that setting at the
 # slow point, where its own step, not the check, sets the error (reltol
 # 2e-4 moved min3_1's slowest-input slew by 2.8 ps there), on the first
 # side state of every input that moves the output. RUN is a
@@ -662,13 +711,22 @@ proc kilmaj::figures_apart {coarse fine} {
 # returns the figures of one run, always in the same order. Returns
 # {position worst tried}, tried being {setting worst ...} of every setting
 # that was judged.
-proc kilmaj::choose_setting {settings run tolerance} {
+proc kilmaj::choose_setting {settings run tolerance {scale 1}} {
     set runs [dict create]
-    set baseline [lindex $method::settings end]
+    set baseline ""
+    foreach setting $settings {
+        if {[dict get $setting reltol] == $method::reference_reltol} {
+            set baseline $setting
+            break
+        }
+    }
+    if {$baseline eq ""} {
+        error "kilmaj: no setting at reltol $method::reference_reltol to judge a looser one by"
+    }
     set tried {}
     set position 0
     foreach setting $settings {
-        set checks [list fast [reference_setting $setting]]
+        set checks [list fast [reference_setting $setting $scale]]
         if {[dict get $setting reltol] > [dict get $baseline reltol]} {
             lappend checks slow $baseline
         }
@@ -680,9 +738,10 @@ proc kilmaj::choose_setting {settings run tolerance} {
                     dict set runs $point $item [uplevel 1 [list {*}$run $item $point]]
                 }
             }
-            set apart [figures_apart [dict get $runs $point $setting] [dict get $runs $point $against]]
+            lassign [figures_apart [dict get $runs $point $setting] [dict get $runs $point $against] \
+                $tolerance] apart within
             set worst [expr {max($worst, $apart)}]
-            if {$apart > $tolerance} {
+            if {!$within} {
                 set ok 0
                 break
             }
@@ -722,13 +781,36 @@ proc kilmaj::finest_setting {checks} {
 # The slowest settling of any output in WINDOWS: its delay and three of
 # its 20% to 80% slews, which reach within 1% of an exponential rail.
 proc kilmaj::settle_time {windows} {
-    set longest 0.0
+    return [lindex [settle_times $windows] end]
+}
+
+# The fastest and the slowest settling of any edge in WINDOWS
+proc kilmaj::settle_times {windows} {
+    set times {}
     foreach window $windows {
         dict for {output info} [dict get $window outputs] {
-            set longest [expr {max($longest, [dict get $info delay] + 3 * [dict get $info slew])}]
+            lappend times [expr {[dict get $info delay] + 3 * [dict get $info slew]}]
         }
     }
-    return $longest
+    if {[llength $times] == 0} {
+        error "kilmaj: no edge to take the settling of"
+    }
+    set times [lsort -real $times]
+    return [list [lindex $times 0] [lindex $times end]]
+}
+
+# The fastest and the slowest settling of the first arc at the fastest
+# input and load J (default the lightest), from one run with probe_hold
+# after each edge and a largest step of a thousandth of it
+proc kilmaj::settle_probe {sessionVar context pin state {j 0}} {
+    upvar $sessionVar session
+    lassign [point_values $context 0 $j] slew load
+    set setting [dict create reltol $method::reference_reltol step [expr {$method::probe_hold / 1000.0}]]
+    set windows [edge_run session $context $pin $state 0 both $slew $load $method::probe_hold $setting]
+    if {![all_settled $windows]} {
+        error [unsettled_text $windows $pin "the probe's hold of [format %.3g $method::probe_hold] s"]
+    }
+    return [settle_times $windows]
 }
 
 # ARCS
@@ -1039,6 +1121,59 @@ proc kilmaj::step_run {sessionVar context arcs checkVar setting name} {
 
 # CORNER RUN
 
+# The first side state of every input that moves each output:
+# {output {pin state ...} ...}
+proc kilmaj::first_arcs {context} {
+    set inputs [dict get $context inputs]
+    set output_arcs [dict create]
+    dict for {out function} [dict get $context functions] {
+        set arcs {}
+        foreach input $inputs {
+            set states [lindex [sensitising $function $inputs $input] 0]
+            if {[llength $states] > 0} {
+                lappend arcs $input [lindex $states 0]
+            }
+        }
+        if {[llength $arcs] == 0} {
+            error "no input moves $out"
+        }
+        dict set output_arcs $out $arcs
+    }
+    return $output_arcs
+}
+
+# The cell's scale at the corner: a probe on the first arc of each output,
+# with a long hold, gives its slowest settling at the fastest point, over
+# settle_nominal and at least 1. Steps follow it. A second probe at the
+# heaviest load gives the settling that each farad adds, and the first
+# hold takes hold_ohms or 1.25 times that for each farad, whichever is
+# more (63 Mohm for min3_1 at ss_n40C_0v81, where 100 kohm left a
+# quarter of the runs to be run again). Sets the scale, the first hold's
+# floor and its ohms in the context.
+proc kilmaj::cell_scale {sessionVar contextVar} {
+    upvar $sessionVar session
+    upvar $contextVar context
+    set last [expr {[llength [dict get $context loads]] - 1}]
+    set light [lindex [point_values $context 0 0] 1]
+    set heavy [lindex [point_values $context 0 $last] 1]
+    set slowest 0.0
+    set ohms $method::hold_ohms
+    dict for {out arcs} [first_arcs $context] {
+        lassign $arcs pin state
+        where "settling probe, $pin to $out, [point_name $context 0 0]"
+        set at_light [lindex [settle_probe session $context $pin $state] end]
+        where "settling probe, $pin to $out, [point_name $context 0 $last]"
+        set at_heavy [lindex [settle_probe session $context $pin $state $last] end]
+        set slowest [expr {max($slowest, $at_light)}]
+        set ohms [expr {max($ohms, 1.25 * ($at_heavy - $at_light) / ($heavy - $light))}]
+    }
+    set scale [expr {max(1.0, $slowest / $method::settle_nominal)}]
+    dict set context scale $scale
+    dict set context hold_floor [expr {$method::hold_per_settle * $slowest}]
+    dict set context hold_ohms $ohms
+    return $scale
+}
+
 # The run context of JOB's corner in SESSION: the session set to the
 # corner, and the leakage of every input state
 proc kilmaj::corner_context {sessionVar job} {
@@ -1088,32 +1223,26 @@ proc kilmaj::char_corner {sessionVar job} {
         lappend leakage $when [expr {$watts * 1e9}]
     }
 
+    # SCALE
+    spice_phase session step
+    set scale [cell_scale session context]
+    set output_arcs [first_arcs $context]
+
     # STEP
     # Each output's paths may need their own setting, so each is checked
     # on its first arc and the finest setting serves the whole cell. The
     # slowest settling seen there sets the first hold of every run.
-    spice_phase session step
-    set settings [step_settings]
+    set settings [scaled_settings $scale]
     set checks {}
     set step_lines {}
     set errors [dict create]
     set settle 0.0
-    dict for {out function} $functions {
-        set arcs {}
-        foreach input $inputs {
-            set states [lindex [sensitising $function $inputs $input] 0]
-            if {[llength $states] > 0} {
-                lappend arcs $input [lindex $states 0]
-            }
-        }
-        if {[llength $arcs] == 0} {
-            error "no input moves $out"
-        }
+    dict for {out arcs} $output_arcs {
         lassign $arcs pin state
         where "step check, $pin to $out, [point_name $context 0 0]"
         set check [dict create]
         lassign [choose_setting $settings \
-            [list kilmaj::step_run session $context $arcs check] $method::step_tolerance] \
+            [list kilmaj::step_run session $context $arcs check] $method::step_tolerance $scale] \
             position worst tried
         lappend checks $out $position
         dict set errors $out $worst
@@ -1179,6 +1308,8 @@ proc kilmaj::char_corner {sessionVar job} {
     puts $f "reltol [dict get $setting reltol]"
     puts $f "step_s [dict get $setting step]"
     puts $f "step_error_s [dict get $errors $finest]"
+    puts $f "scale [format %.4g $scale]"
+    puts $f "hold_ohms [format %.4g [dict get $context hold_ohms]]"
     puts $f "hold_floor_s [format %.4g [dict get $context hold_floor]]"
     puts $f "runs $runs"
     puts $f "seconds $seconds"
@@ -1289,10 +1420,17 @@ proc kilmaj::char_jobs {jobs} {
 }
 
 # The job of CELL at CORNER on its extracted netlist, run in FOLDER (by
-# default build/char/CELL/PROCESS), writing under OUT
-proc kilmaj::cell_job {cell corner out {folder ""}} {
+# default build/char/CELL/PROCESS), writing under OUT. TRANSITIONS, when
+# given, stand for the corner's transition index.
+proc kilmaj::cell_job {cell corner out {folder ""} {transitions ""}} {
     variable scratch
-    set conditions [corner $corner]
+    if {$transitions eq ""} {
+        set conditions [corner $corner]
+    } else {
+        set conditions [corner_conditions $corner]
+        dict set conditions transition_index $transitions
+        dict set conditions load_index $corners::load_index
+    }
     set netlist [file join $scratch extracted $cell.spice]
     if {$folder eq ""} {
         set folder [file join $scratch char $cell [dict get $conditions process]]
@@ -1333,4 +1471,108 @@ proc kilmaj::char_library {job} {
     }
     dict set job folder $folder
     char_jobs [list $job]
+}
+
+# LOW-CORNER INDEX
+
+# INDEX with points appended, each the last times the ratio of the last
+# two, until the last lies at or past SLOWEST (ns), the slowest output
+# transition that a cell produces at the corner
+proc kilmaj::extend_index {index slowest} {
+    if {![string is double -strict $slowest] || $slowest <= 0} {
+        error "kilmaj: no slowest output transition to cover ('$slowest')"
+    }
+    if {[llength $index] < 2} {
+        error "kilmaj: an index needs two points to extend"
+    }
+    set ratio [expr {[lindex $index end] / double([lindex $index end-1])}]
+    while {[lindex $index end] < $slowest} {
+        lappend index [three_digits [expr {[lindex $index end] * $ratio}]]
+    }
+    return $index
+}
+
+# VALUE to three significant digits, written without an exponent
+proc kilmaj::three_digits {value} {
+    set digits [expr {int(floor(log10($value)))}]
+    set factor [expr {pow(10, $digits - 2)}]
+    return [format %.6g [expr {round($value / $factor) * $factor}]]
+}
+
+# The slowest output transition (s) of CELL at the corner of JOB, over
+# every output, side state and edge of every input, at the heaviest load
+# of the index and its slowest input transition
+proc kilmaj::slowest_transition {cell job} {
+    set session ""
+    try {
+        session_for session $job
+        set context [corner_context session $job]
+        set scale [cell_scale session context]
+        set setting [lindex [scaled_settings $scale] [expr {[llength $method::settings] - 1}]]
+        dict set context setting $setting
+        lassign [point_values $context [expr {[llength [dict get $context transitions]] - 1}] \
+            [expr {[llength [dict get $context loads]] - 1}]] slew load
+        set slowest 0.0
+        set where ""
+        foreach pin [dict get $context inputs] {
+            foreach state [lindex [pin_states $context $pin] 0] {
+                where "slowest transition, $pin, side [when_text $state]"
+                foreach window [settled_run session $context $pin $state 0 both $slew $load $setting] {
+                    dict for {output info} [dict get $window outputs] {
+                        if {[dict get $info slew] > $slowest} {
+                            set slowest [dict get $info slew]
+                            set where "$output [dict get $info output] from $pin"
+                        }
+                    }
+                }
+            }
+        }
+    } finally {
+        if {$session ne ""} {
+            spice_close session
+        }
+    }
+    return [list $slowest $where]
+}
+
+# Writes tech/index.tcl: each low corner's transition index from
+# tech/corners.tcl, extended past the slowest output transition of CELLS
+proc kilmaj::index_build {cells corners} {
+    variable root
+    variable scratch
+    set built [dict create]
+    set notes {}
+    foreach corner $corners {
+        if {![dict exists $corners::low_transition_index $corner]} {
+            error "kilmaj::index_build: $corner has no low transition index in tech/corners.tcl"
+        }
+        set base [dict get $corners::low_transition_index $corner]
+        set slowest 0.0
+        set from ""
+        foreach cell $cells {
+            set job [cell_job $cell $corner "" [file join $scratch char index $cell $corner] $base]
+            if {[catch {slowest_transition $cell $job} found]} {
+                variable char_where
+                error "kilmaj::index_build $cell at $corner, $char_where: $found"
+            }
+            lassign $found seconds where
+            if {$seconds > $slowest} {
+                set slowest $seconds
+                set from "$cell $where"
+            }
+        }
+        set slowest_ns [expr {$slowest * 1e9}]
+        dict set built $corner [extend_index $base $slowest_ns]
+        lappend notes [format "    # %s: slowest %.4g ns (%s)" $corner $slowest_ns $from]
+    }
+    set text "[generated_header kilmaj::index_build "tech/corners.tcl and build/extracted ([join $cells {, }])"]\n"
+    append text "\nnamespace eval kilmaj::corners \{\n"
+    append text "[join $notes \n]\n"
+    append text "    variable built_index \{\n"
+    dict for {corner index} $built {
+        append text "        $corner \{$index\}\n"
+    }
+    append text "    \}\n\}\n"
+    write_atomic [file join $root tech index.tcl] $text
+    puts -nonewline $text
 }

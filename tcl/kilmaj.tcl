@@ -7,6 +7,9 @@ namespace eval kilmaj {
 
 source [file join $kilmaj::root tech template.tcl]
 source [file join $kilmaj::root tech corners.tcl]
+if {[file readable [file join $kilmaj::root tech index.tcl]]} {
+    source [file join $kilmaj::root tech index.tcl]
+}
 
 # PATHS
 

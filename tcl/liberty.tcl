@@ -397,9 +397,10 @@ proc kilmaj::specify_block {library cell inputs outputs source} {
     return $text
 }
 
-# Puts the generated specify block of CELL into verilog/CELL.v, replacing
-# the one there, and writes the result under the output root.
-proc kilmaj::specify {cell {corner tt} {out ""}} {
+# Puts the generated specify block of CELL, from its CORNER Liberty, into
+# verilog/CELL.v, replacing the one there, and writes the result under the
+# output root's Verilog folder, or its SUBDIR (vddl for the low domain).
+proc kilmaj::specify {cell {corner tt} {out ""} {subdir ""}} {
     variable root
     set description [description $cell]
     set lib [file join [out_dir lib $out] kilmaj__$corner $cell.lib]
@@ -419,7 +420,7 @@ proc kilmaj::specify {cell {corner tt} {out ""}} {
     }
     set text "[string range $text 0 $at]\n$block[string range $text [expr {$at + 1}] end]"
     regsub {\n\n\n+} $text "\n\n" text
-    set target [file join [out_dir verilog $out] $cell.v]
+    set target [file join [out_dir verilog $out] {*}$subdir $cell.v]
     write_atomic $target $text
     puts "kilmaj::specify $cell: wrote $target"
     return $target

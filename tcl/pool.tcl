@@ -9,23 +9,32 @@ namespace eval kilmaj::pool {
 }
 
 # The cost that orders the jobs: transistors times the side states over
-# every arc, so that fa_1 goes first
-proc kilmaj::job_cost {cell} {
+# every arc, times the corner's weight (tech/corners.tcl)
+proc kilmaj::job_cost {cell corner} {
     set description [description $cell]
     set devices [lindex [subckt [source_file cdl $cell cdl] $cell] 1]
-    return [expr {$devices * [arc_states $description]}]
+    corner_conditions $corner
+    if {![dict exists $corners::weights $corner]} {
+        error "kilmaj: corner $corner has no weight in tech/corners.tcl"
+    }
+    return [expr {$devices * [arc_states $description] * [dict get $corners::weights $corner]}]
 }
 
-# Jobs longest first; a cell's corners of one process next to each other
-proc kilmaj::pool_order {cells corners} {
-    set costs [lmap cell $cells {list $cell [job_cost $cell]}]
-    set jobs {}
-    foreach item [lsort -integer -decreasing -index 1 $costs] {
-        foreach corner [by_process $corners] {
-            lappend jobs [list [lindex $item 0] $corner]
+# Jobs longest first. GROUPS is {cells corners ...}: every cell of a group
+# at every corner of it.
+proc kilmaj::pool_order {groups} {
+    if {[llength $groups] == 0 || [llength $groups] % 2} {
+        error "kilmaj: char_pool takes cells and corners in pairs"
+    }
+    set costs {}
+    foreach {cells corners} $groups {
+        foreach cell $cells {
+            foreach corner [by_process $corners] {
+                lappend costs [list $cell $corner [job_cost $cell $corner]]
+            }
         }
     }
-    return $jobs
+    return [lmap item [lsort -real -decreasing -index 2 $costs] {lrange $item 0 1}]
 }
 
 # The next job for a worker that holds a session of HELD ({cell process}):
@@ -40,14 +49,14 @@ proc kilmaj::pool_next {queue held} {
     return [lindex $queue 0]
 }
 
-# Characterises every cell at every corner in WORKERS processes, each one
-# keeping its ngspice session while its next job is on the same cell and
-# process. Every job runs even when another fails; the failures are named
-# together at the end.
-proc kilmaj::char_pool {cells corners {workers 2} {out ""}} {
+# Characterises every cell of GROUPS ({cells corners ...}) at every corner
+# of its group in WORKERS processes, each one keeping its ngspice session
+# while its next job is on the same cell and process. Every job runs even
+# when another fails; the failures are named together at the end.
+proc kilmaj::char_pool {groups {workers 2} {out ""}} {
     variable root
     variable scratch
-    set pool::queue [pool_order $cells $corners]
+    set pool::queue [pool_order $groups]
     set pool::workers [dict create]
     set pool::results {}
     set pool::failures {}

@@ -210,21 +210,47 @@ test char-setting-slow-taken {a looser reltol 0.4 ps from reltol 1e-4 at the slo
 } -result 0
 
 test char-setting-none {no setting within the bound fails with the last one named} -body {
-    kilmaj::choose_setting [lrange $two_settings 0 0] {offset_run 0.6e-12 fast} 0.5e-12
-} -returnCodes error -result {no setting passes the step check; the last, reltol 1e-3, step 50e-12 s, gave 6e-13 s}
+    kilmaj::choose_setting [lrange $two_settings 1 1] {apply {{setting point} {
+        expr {[dict get $setting step] == 50e-12 ? {100.6e-12 20e-12} : {100e-12 20e-12}}
+    }}} 0.5e-12
+} -returnCodes error -result {no setting passes the step check; the last, reltol 1e-4, step 50e-12 s, gave 6e-13 s}
+
+test char-setting-no-baseline {a looser setting with no setting at reltol 1e-4 to judge it by fails} -body {
+    kilmaj::choose_setting [lrange $two_settings 0 0] {offset_run 0 fast} 0.5e-12
+} -returnCodes error -result {kilmaj: no setting at reltol 1e-4 to judge a looser one by}
+
+# An edge with a long delay is judged within 0.1% of the finer run's
+# delay where that is more than 0.5 ps, its slew too: with a 100 ns delay
+# and a 2 ns slew, either off by 99 ps passes and by 101 ps fails, in both
+# directions.
+test char-setting-relative {a 100 ns delay or its slew 99 ps from the reference passes and 101 ps fails} -body {
+    set result {}
+    foreach figure {0 1} {
+        foreach offset {99e-12 -99e-12 101e-12 -101e-12} {
+            lappend result [lindex [kilmaj::choose_setting $two_settings [list apply {{figure offset setting point} {
+                set figures {100e-9 2e-9}
+                if {[dict get $setting reltol] == 1e-3 && $point eq "fast"} {
+                    lset figures $figure [expr {[lindex $figures $figure] + $offset}]
+                }
+                return $figures
+            }} $figure $offset] 0.5e-12] 0]
+        }
+    }
+    set result
+} -result {0 0 1 1 0 0 1 1}
 
 test char-setting-short-run {a run that measured fewer figures than its reference fails} -body {
     kilmaj::choose_setting $two_settings {apply {{setting point} {
-        expr {[dict get $setting reltol] == 1e-3 ? {1e-10} : {1e-10 2e-11}}
+        expr {[dict get $setting reltol] == 1e-3 ? {1e-10 2e-11} : {1e-10 2e-11 1.2e-10 2.5e-11}}
     }}} 0.5e-12
-} -returnCodes error -result {kilmaj: the step check measured 1 figures against 2}
+} -returnCodes error -result {kilmaj: the step check measured 2 figures against 4}
 
-test char-setting-reference {each setting is judged against reltol 1e-4 and a tenth of its step, at most 5 ps} -body {
+test char-setting-reference {each setting is judged against reltol 1e-4 or its own if finer, and a tenth of its step, at most 5 ps} -body {
     lmap setting [kilmaj::step_settings] {
         set reference [kilmaj::reference_setting $setting]
         format "%s %.6g" [dict get $reference reltol] [dict get $reference step]
     }
-} -result {{1e-4 5e-12} {1e-4 5e-12} {1e-4 5e-12} {1e-4 5e-12} {1e-4 2.5e-12} {1e-4 1.25e-12} {1e-4 6.25e-13} {1e-4 3.125e-13} {1e-4 1.5625e-13}}
+} -result {{1e-4 5e-12} {1e-4 5e-12} {1e-4 5e-12} {1e-4 5e-12} {1e-5 5e-12} {1e-6 5e-12} {1e-6 2.5e-12} {1e-6 1.25e-12} {1e-6 6.25e-13} {1e-6 3.125e-13} {1e-6 1.5625e-13}}
 
 test char-settle {an output 1.01% from its rail has not settled, 0.99% has} -body {
     list [kilmaj::settled [expr {1.8 - 0.0101 * 1.8}] 1.8 1.8] \
@@ -281,7 +307,7 @@ test char-wrong-function {outputs that go the other way stop the run with the po
     file copy [file join $project build extracted min3_1.spice] [file join $root build extracted]
 } -body {
     lassign [char_in_copy $root min3_1 tt [file join $root build]] status output
-    list $status [regexp {kilmaj::char min3_1 at tt, step check, A to Y, slew 0.01 ns, load 0.5 fF: output Y has not settled within 0.01 of its rail after a hold of \S+ s \(Y at \S+ V after A rises, Y at \S+ V after A falls\)} $output] \
+    list $status [regexp {kilmaj::char min3_1 at tt, settling probe, A to Y, slew 0.01 ns, load 0.5 fF: output Y has not settled within 0.01 of its rail after the probe's hold of 5e-05 s \(Y at \S+ V after A rises, Y at \S+ V after A falls\)} $output] \
         [glob -nocomplain [file join $root build lib * *]]
 } -result {1 1 {}}
 
@@ -540,6 +566,28 @@ test char-pool-next-longest {a worker whose session no job can use takes the lon
     list [kilmaj::pool_next {{fa_1 tt} {maj3_1 ss}} {min3_1 tt}] [kilmaj::pool_next {{fa_1 tt} {maj3_1 ss}} {}]
 } -result {{fa_1 tt} {fa_1 tt}}
 
+# LOW-CORNER INDEX
+
+test char-index-past {a slowest transition just past the last point adds one point} -body {
+    kilmaj::extend_index {2 6.56 21.5 70.7 232 762 2500} 2501
+} -result {2 6.56 21.5 70.7 232 762 2500 8200}
+
+test char-index-inside {a slowest transition just inside the last point adds none} -body {
+    kilmaj::extend_index {2 6.56 21.5 70.7 232 762 2500} 2499
+} -result {2 6.56 21.5 70.7 232 762 2500}
+
+test char-index-far-past {a slowest transition two ratios past adds two points} -body {
+    kilmaj::extend_index {1 2 4} 9
+} -result {1 2 4 8 16}
+
+test char-index-missing {a missing measurement fails} -body {
+    kilmaj::extend_index {1 2 4} {}
+} -returnCodes error -result {kilmaj: no slowest output transition to cover ('')}
+
+test char-index-unknown-corner {a corner with no low index of its own is refused} -body {
+    kilmaj::index_build min3_1 tt
+} -returnCodes error -result {kilmaj::index_build: tt has no low transition index in tech/corners.tcl}
+
 # FINER SIMULATION
 
 # The committed cell_rise of A to Y at 0.12 ns and 8.8 fF, simulated again
@@ -648,6 +696,26 @@ test char-max-transition {max_transition at max_capacitance agrees with a second
     }
     list [expr {abs($slowest / $transition - 1) < 0.05}] [format %.2f $transition] [format %.2f $slowest]
 } -result {1 *} -match glob
+
+# The same at the slow low corner, where the index reaches 2.5 us: the
+# slowest transition at max_capacitance must agree with max_transition
+# within 5% and lie within the index, which is what max_capacitance is
+# chosen for.
+test char-max-transition-low {max_transition and max_capacitance at ss_n40C_0v81 agree with a second simulation} -body {
+    set lib [file join $project lib kilmaj__ss_n40C_0v81 min3_1.lib]
+    set values [lib_values $lib {max_capacitance max_transition}]
+    set load [dict get $values Y max_capacitance]
+    set transition [dict get $values Y max_transition]
+    set last [lindex [dict get [kilmaj::corner ss_n40C_0v81] transition_index] end]
+    set output [run_case min3_1_max_load_low.sp ss min3_1 \
+        [dict create vdd 0.81 load ${load}p ramp [expr {$last / 0.6}]n]]
+    set slowest 0.0
+    foreach {- value} [regexp -all -inline -line {^(?:fall|rise)\d+\s+=\s+(\S+)} $output] {
+        set slowest [expr {max($slowest, $value * 1e9)}]
+    }
+    puts "checked: max_capacitance $load pF, max_transition $transition ns, second simulation [format %.1f $slowest] ns, index end $last ns"
+    list [expr {abs($slowest / $transition - 1) < 0.05}] [expr {$slowest <= $last}]
+} -match glob -output * -result {1 1}
 
 test char-limits-inside {every transition within the index keeps the last load} -body {
     kilmaj::output_limits {0.001 0.01 0.1} {0.1 0.5 1.49} 1.5
