@@ -26,7 +26,13 @@ Method
 - Thresholds and driver are the kit's: 50% delay, 20% to 80% slew, and a
   straight input ramp whose full swing takes the transition over 0.6.
 - Tables are 7 x 7 on the kit's index for a drive of 1 (0.01 ns to 1.5 ns,
-  0.5 fF to 155.65 fF).
+  0.5 fF to 155.65 fF) at tt, ss and ss_n40C_1v60. The low corners keep the
+  kit's loads and take a transition index of their own, seven points even
+  in ratio from 0.2 ns to 40 ns at tt_025C_0v90 and from 2 ns to 2.5 us at
+  ss_n40C_0v81, so that a cell driven by another reads its table. ``make
+  index`` measures the slowest output transition of the low-domain cells
+  at the last load and input (30.3 ns and 2.14 us, both min3_1's rise) and
+  writes tech/index.tcl, which adds points where that lies past the end.
 - Every input is characterised on its own. Each side state that lets it
   move the output is run at the four corners and the centre of the table.
   Every state that is slowest there in a delay or a slew, at any of the
@@ -46,27 +52,40 @@ Method
   compared with the same edge run alone from DC, and a side state whose
   delay or slew differs by more than 1% or 0.5 ps is run as two single
   edges everywhere, so that every arc starts from a settled state.
-- The hold after each edge starts at twice the slowest settling (delay
-  plus three 20% to 80% slews) that the step check saw at the fastest
-  point, or 0.2 ns if that is more, plus 100 kOhm times the load. It
+- A probe on the first arc of each output, with 50 us after each edge,
+  measures the cell's settling (delay plus three 20% to 80% slews) at the
+  fastest input and at the lightest and the heaviest load. Its slowest
+  settling at the lightest load over 2 ns, but not below 1, is the cell's
+  scale at the corner: 1 at tt, ss and ss_n40C_1v60, 90 for min3_1 and 147
+  for fa_1 at ss_n40C_0v81.
+- The hold after each edge starts at twice the slowest settling that the
+  step check saw at the fastest point, or 0.2 ns if that is more, plus
+  100 kOhm times the load, or 1.25 times the settling that each farad added
+  in the probe where that is more (63 MOhm for min3_1 at ss_n40C_0v81). It
   doubles, up to eight times, until every output is within 1% of its rail
   at the end of both windows. The output level at the end of each window
   is read before any delay or slew is measured, so an edge that is still
   moving is run again rather than measured. A point that never settles
-  fails, with the level where each output ended.
-- The solver runs gear integration at ``trtol=0.15`` with a largest step of
-  50 ps. The step check picks ``reltol``: it tries 1e-3, 5e-4, 2e-4 and
-  1e-4 in turn at the fastest point of the first arc of each output, and
-  takes the first whose delays and slews agree within 0.5 ps with a run at
-  ``reltol=1e-4`` and a tenth of the step. A setting looser than 1e-4 must
-  also agree within 0.5 ps with 1e-4 at the slowest input, on the first
-  side state of every input, because the check's own point cannot show
-  the error of a slow ramp (2e-4 moved a slowest-input slew of min3_1 by
-  2.8 ps). If none passes, the step is halved, up to five times. The
-  finest setting that any output needs serves the whole cell. A largest
-  step over 50 ps is not tried: at 200 ps the delays passed, but min3_1's
-  energy at 60 fF came out 1.8% low. At tt, ss and ss_n40C_1v60 every
-  drawn cell keeps 1e-4.
+  fails, with the cell, corner, point and the level where each output
+  ended.
+- The solver runs gear integration at ``trtol=0.15``. The step check picks
+  ``reltol`` and the largest step: it tries reltol 1e-3, 5e-4, 2e-4, 1e-4,
+  1e-5 and 1e-6 in turn, each at 50 ps times the cell's scale, at the
+  fastest point of the first arc of each output, and takes the first whose
+  delays and slews agree with a run at a tenth of the step (at most 5 ps
+  times the scale) and at ``reltol=1e-4``, or the setting's own if finer.
+  They must agree within 0.5 ps, or 0.1% of the edge's delay where that is
+  more. A setting looser than 1e-4 must also agree within that bound with
+  1e-4 at the slowest input, on the first side state of every input,
+  because the check's own point cannot show the error of a slow ramp
+  (2e-4 moved a slowest-input slew of min3_1 by 2.8 ps). If none passes,
+  the step is halved, up to five times. The finest setting that any output
+  needs serves the whole cell. A largest step over 50 ps is not tried at
+  scale 1: at 200 ps the delays passed, but min3_1's energy at 60 fF came
+  out 1.8% low. At tt, ss and ss_n40C_1v60 every drawn cell keeps 1e-4 and
+  50 ps; at the low corners the cells take 1e-5 or 1e-6 with a long step,
+  which the check chooses because a fine reltol resolves each edge and
+  lets the flat hold take long steps.
 - Leakage is the power drawn from every source, supplies and inputs, at
   the DC operating point of each input state, at ngspice's default gmin.
   ``cell_leakage_power`` is their mean.

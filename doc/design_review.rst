@@ -197,7 +197,10 @@ review cases above are findings 13 and 15 here.
      - high
      - A second configuration, ``signoff/kilmaj_vddl.toml``, on the locked
        corners tt_025C_0v90 and ss_n40C_0v81.
-     - Not built yet. ``unbuilt:char:low_domain`` (step 7).
+     - ``signoff run signoff/kilmaj_vddl.toml`` on commit c1df76c: every
+       check passes at both low corners (liberty, logic, arcs 168 of 168,
+       rebuilt 9 of 9), and only routed is open until the block exists.
+       ``make test`` runs both configurations.
    * - 14
      - min3_1's worst arc, a rise through the pfet stack, is slowest cold:
        243 ps at ss, 1.6 V, -40 C against 186 ps at 100 C.
@@ -206,7 +209,9 @@ review cases above are findings 13 and 15 here.
        slow corner in the low-domain configuration.
      - ss_n40C_1v60 is in ``tech/corners.tcl`` and ``signoff/kilmaj.toml``,
        and min3_1 is characterised and signed off there (liberty and arcs
-       items of ``signoff run``). The low corner comes with step 7.
+       items of ``signoff run``). ss_n40C_0v81 is the low-domain
+       configuration's slow corner, where min3_1's B to Y rise takes 95.7 ns
+       at 21.5 ns and 3.39 fF (doc/cells/min3_1.rst).
    * - 15
      - With only a chain's carry-in forced, a voter above bit 0 wired
        maj(s_b, s_b, s_a) passes every window.
@@ -241,8 +246,10 @@ review cases above are findings 13 and 15 here.
        table, so one Verilog view fails liberty at the low corners.
      - high
      - ``verilog/vddl/CELL.v`` with specify from tt_025C_0v90.
-     - Not built yet (step 7). The specify generator that it will use,
-       ``kilmaj::specify``, is tested in tests/char.test.
+     - ``make verilog`` writes ``verilog/vddl/CELL.v`` from the
+       tt_025C_0v90 Liberty, and ``[[rebuilt]]`` of the low-domain
+       configuration compares it with its build/ copy; its liberty check
+       passes at both low corners.
    * - 20
      - A patched voter in the netlist leaves the routed GDS as it was.
      - high
@@ -263,8 +270,13 @@ review cases above are findings 13 and 15 here.
      - high
      - A transition and load index per low corner, and max_transition from
        measurement.
-     - Not built yet (step 7). ``kilmaj::corner`` refuses a low corner
-       until it has its own index.
+     - Each low corner has a seven-point transition index in
+       tech/corners.tcl, to 40 ns at tt_025C_0v90 and 2.5 us at
+       ss_n40C_0v81, which ``make index`` (``kilmaj::index_build``) checks
+       against the slowest output transition of the low-domain cells there
+       (30.3 ns and 2.14 us) and would extend. max_capacitance is then the
+       last load; ``char-max-transition-low`` compares max_transition with
+       a second deck, and ``char-index-*`` test the extension.
    * - 23
      - No budget line covered the block bench.
      - medium

@@ -609,6 +609,26 @@ test char-refine-no-entry {a run with no entry fails with its usage} -body {
     exec [info nameofexecutable] [file join $project study char_refine.tcl] min3_1 tt
 } -returnCodes error -match glob -result {usage: tclsh study/char_refine.tcl*}
 
+# CORNER DELAYS
+
+test char-corner-delays {study/corner_delays.tcl names as slowest the largest delay entry at point 2,2} -body {
+    set output [exec [info nameofexecutable] [file join $project study corner_delays.tcl] min3_1]
+    regexp -line {^tt \(.*slowest (\S+) ps, (\S+) to Y (\S+)$} $output -> printed pin edge
+    set entries [kilmaj::lib_entries [file join $project lib kilmaj__tt min3_1.lib]]
+    set largest 0.0
+    foreach pin {A B C} {
+        foreach table {cell_rise cell_fall} {
+            set largest [expr {max($largest, [lindex [dict get $entries "$pin Y $table 2,2"] 1] * 1e3)}]
+        }
+    }
+    list [llength [split [string trim $output] \n]] [expr {abs($printed - $largest) < 0.1}] \
+        [format %.4g [expr {[lindex [dict get $entries "$pin Y cell_$edge 2,2"] 1] * 1e3}]]
+} -match glob -result {5 1 *}
+
+test char-corner-delays-usage {study/corner_delays.tcl without a cell fails with its usage} -body {
+    exec [info nameofexecutable] [file join $project study corner_delays.tcl]
+} -returnCodes error -match glob -result {usage: tclsh study/corner_delays.tcl CELL*}
+
 # SPECIFY, TWO OUTPUTS
 
 test char-specify-two-outputs {both outputs of a known Liberty get their centre entries} -body {

@@ -176,9 +176,9 @@ are not drawn in this revision. COUT from CIN is 94.3 ps rising and
 Timing
 ------
 
-Every figure below is read from the committed Liberty, written by
-``make lib`` on the netlist from ``signoff extract``. The point is a
-53.1 ps input transition and a 3.39 fF load.
+Every figure below is read from the committed Liberty of commit c1df76c,
+written by ``make lib`` on the netlist from ``signoff extract``. The point
+is a 53.1 ps input transition and a 3.39 fF load.
 
 .. list-table::
    :header-rows: 1
@@ -189,20 +189,20 @@ Every figure below is read from the committed Liberty, written by
      - capacitance A, B, CIN (fF)
      - max_capacitance COUT, SUM (fF)
    * - tt (1.8 V, 25 C)
-     - 141.4 / 201.9, 140.5 / 204.1, 130.3 / 177.4
-     - 339.4 / 377.5, 375.5 / 416.9, 205.9 / 207.3
-     - 6.25, 6.30, 5.97
+     - 141.4 / 202.0, 140.5 / 204.5, 130.3 / 177.5
+     - 339.3 / 377.5, 375.3 / 416.9, 206.0 / 207.3
+     - 6.14, 6.24, 5.89
      - 155.7, 155.7
    * - ss (1.6 V, 100 C)
-     - 230.0 / 290.0, 229.1 / 293.6, 208.4 / 255.8
-     - 535.4 / 596.1, 583.3 / 645.5, 314.8 / 323.9
-     - 6.17, 6.21, 5.91
+     - 230.0 / 290.0, 229.1 / 293.9, 208.5 / 255.8
+     - 535.3 / 596.1, 583.1 / 645.6, 315.4 / 324.0
+     - 6.05, 6.15, 5.83
      - 141.8, 141.6
    * - ss_n40C_1v60 (1.6 V, -40 C)
-     - 209.6 / 365.8, 211.8 / 370.8, 195.8 / 320.1
-     - 630.7 / 717.7, 698.1 / 784.6, 345.6 / 367.0
-     - 5.91, 5.94, 5.75
-     - 113.2, 113.0
+     - 209.6 / 365.8, 211.7 / 370.8, 195.8 / 320.0
+     - 630.4 / 717.7, 697.7 / 784.7, 345.6 / 367.1
+     - 5.81, 5.88, 5.68
+     - 113.3, 113.0
 
 COUT is 4 ps to 10 ps slower than maj3_1's X at tt. The carry and its
 inverter are the same devices, and the difference is the wiring of m and
@@ -211,7 +211,43 @@ and both pass gates; SUM from CIN passes through two inverters and the
 second pass gate only. The SUM arcs are non-unate, each table being the
 slowest of its four side states. CIN carries 2.12 um of gate, like A and B
 less the carry's second gate, and its met1 run from the carry to the sum
-strip (7.5 um in all) brings it to 5.97 fF against the kit's 4.52 fF.
+strip (7.5 um in all) brings it to 5.89 fF against the kit's 4.52 fF.
+
+The slowest arc at every corner of both configurations, at index point 2,2
+of that corner's own table (3.39 fF, and the input transition named), read
+from the Liberty of commit c1df76c by ``tclsh study/corner_delays.tcl
+fa_1``. The low corners' transition index is not the kit's, so their
+point has a slower input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input transition
+     - slowest delay
+     - arc
+   * - tt (1.8 V, 25 C)
+     - 0.053 ns
+     - 416.9 ps
+     - B to SUM fall
+   * - ss (1.6 V, 100 C)
+     - 0.053 ns
+     - 645.6 ps
+     - B to SUM fall
+   * - ss_n40C_1v60 (1.6 V, -40 C)
+     - 0.053 ns
+     - 784.7 ps
+     - B to SUM fall
+   * - tt_025C_0v90 (0.9 V, 25 C)
+     - 1.17 ns
+     - 6.19 ns
+     - B to SUM fall
+   * - ss_n40C_0v81 (0.81 V, -40 C)
+     - 21.5 ns
+     - 312.5 ns
+     - B to SUM fall
+
+SUM from B stays the slowest arc at every corner.
 
 Against the kit
 ---------------

@@ -86,8 +86,8 @@ as the template allows; the kit's maj3_1 uses hvt pfets, which leak less.
 Timing
 ------
 
-Every figure below is read from the committed Liberty, written by
-``make lib`` (``kilmaj::char maj3_1`` at each corner on the netlist from
+Every figure below is read from the committed Liberty of commit c1df76c,
+written by ``make lib`` (``kilmaj::char maj3_1`` at each corner on the netlist from
 ``signoff extract``). Each arc is characterised for its own input and is the
 slowest of its side states; every one is simulated again by ``signoff run``'s
 arcs check. The point is a 53.1 ps input transition and a 3.39 fF load.
@@ -103,21 +103,21 @@ arcs check. The point is a 53.1 ps input transition and a 3.39 fF load.
      - max_capacitance (fF)
    * - tt (1.8 V, 25 C)
      - 134.9 / 192.6
-     - 132.7 / 193.9
+     - 132.7 / 192.5
      - 125.9 / 170.5
-     - 3.68, 3.32, 1.95
+     - 3.68, 3.32, 1.96
      - 155.7
    * - ss (1.6 V, 100 C)
      - 218.7 / 275.4
-     - 215.2 / 276.7
-     - 200.9 / 245.4
-     - 3.61, 3.26, 1.92
+     - 215.2 / 274.7
+     - 200.8 / 245.4
+     - 3.62, 3.26, 1.92
      - 142.0
    * - ss_n40C_1v60 (1.6 V, -40 C)
-     - 199.0 / 346.2
+     - 199.0 / 346.3
      - 198.8 / 345.4
      - 188.8 / 307.0
-     - 3.42, 3.06, 1.83
+     - 3.43, 3.06, 1.84
      - 113.4
 
 X falls when m rises through two pfets in series, so the fall is the slower
@@ -129,6 +129,43 @@ At ss_n40C_1v60 the fall from A at the lightest load takes longer than the
 characteriser's first hold (0.25 ns). The characteriser now reads the output
 level at the end of each window before it measures, and doubles the hold
 until the edge has settled (test char-slow-edge-held).
+
+The slowest arc at every corner of both configurations, at index point 2,2
+of that corner's own table (3.39 fF, and the input transition named), read
+from the Liberty of commit c1df76c by ``tclsh study/corner_delays.tcl
+maj3_1``. The low corners' transition index is not the kit's, so their
+point has a slower input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input transition
+     - slowest delay
+     - arc
+   * - tt (1.8 V, 25 C)
+     - 0.053 ns
+     - 192.6 ps
+     - A to X fall
+   * - ss (1.6 V, 100 C)
+     - 0.053 ns
+     - 275.4 ps
+     - A to X fall
+   * - ss_n40C_1v60 (1.6 V, -40 C)
+     - 0.053 ns
+     - 346.3 ps
+     - A to X fall
+   * - tt_025C_0v90 (0.9 V, 25 C)
+     - 1.17 ns
+     - 2.74 ns
+     - B to X fall
+   * - ss_n40C_0v81 (0.81 V, -40 C)
+     - 21.5 ns
+     - 116.4 ns
+     - B to X fall
+
+The fall, which follows the rise of the min3 stage, is the slowest edge
+at every corner.
 
 Against the kit
 ---------------

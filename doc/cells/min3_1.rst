@@ -62,8 +62,8 @@ poly contacts and the Y connection, so the rise is the slower edge.
 Timing
 ------
 
-Every delay below is read from the committed Liberty, written by
-``make lib`` (``kilmaj::char min3_1`` at each corner on the netlist from
+Every delay below is read from the committed Liberty of commit c1df76c,
+written by ``make lib`` (``kilmaj::char min3_1`` at each corner on the netlist from
 ``signoff extract``). Each arc starts from a settled state and is the
 slowest of its side states. The point is a 53.1 ps input transition and a
 3.39 fF load, one of the kit's index points.
@@ -100,7 +100,7 @@ compares the second edge of each two-edge transient with the same edge
 run from DC at the five screening points, and runs a side state as two
 single edges wherever they differ by more than 1% or 0.5 ps. At tt this
 applies to input A with B = 1 and C = 0, to both side states of B, and to
-C with A = 0 and B = 1 (build/char/min3_1/tt/report.txt).
+C with A = 0 and B = 1 (build/char/min3_1/tt/tt.txt).
 
 max_capacitance is the load at which the slowest output transition reaches
 the 1.5 ns end of the transition index: 82.0 fF at tt, 62.7 fF at ss and
@@ -109,6 +109,46 @@ second deck at the tt figure and finds the slowest transition within 5% of
 1.5 ns. A heavier load is for a stronger cell.
 
 The cell is 6 sites wide, 2.88 um by 3.33 um (9.59 um2).
+
+The slowest arc at every corner of both configurations, at index point 2,2
+of that corner's own table (3.39 fF, and the input transition named), read
+from the Liberty of commit c1df76c by ``tclsh study/corner_delays.tcl
+min3_1``. The low corners' transition index is not the kit's, so their
+point has a slower input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input transition
+     - slowest delay
+     - arc
+   * - tt (1.8 V, 25 C)
+     - 0.053 ns
+     - 127.2 ps
+     - B to Y rise
+   * - ss (1.6 V, 100 C)
+     - 0.053 ns
+     - 166.1 ps
+     - B to Y rise
+   * - ss_n40C_1v60 (1.6 V, -40 C)
+     - 0.053 ns
+     - 216.4 ps
+     - B to Y rise
+   * - tt_025C_0v90 (0.9 V, 25 C)
+     - 1.17 ns
+     - 1.90 ns
+     - B to Y rise
+   * - ss_n40C_0v81 (0.81 V, -40 C)
+     - 21.5 ns
+     - 95.7 ns
+     - B to Y rise
+
+The rise through the pfet stack stays the slowest edge. At both low
+corners max_capacitance is the last load of the index (155.65 fF), because
+their transition index reaches past the slowest output transition there
+(30.3 ns and 2.14 us, ``make index``); ``char-max-transition-low`` in
+tests/char.test checks the ss_n40C_0v81 figure with a second deck.
 
 Layout notes
 ------------

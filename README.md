@@ -11,9 +11,9 @@ number of that template is in `tech/template.tcl`.
 
 | cell | function | sites | status |
 |---|---|---|---|
-| min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
-| maj3_1 | X = A&B \| A&C \| B&C | 8 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
-| fa_1 | COUT = A&B \| A&CIN \| B&CIN, SUM = A^B^CIN | 26 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
+| min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF, Liberty at all five corners |
+| maj3_1 | X = A&B \| A&C \| B&C | 8 | drawn, DRC, LVS, LEF, Liberty at all five corners |
+| fa_1 | COUT = A&B \| A&CIN \| B&CIN, SUM = A^B^CIN | 26 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
 
 Everything that is not built or not met yet is listed in `signoff/pending`.
@@ -26,7 +26,8 @@ GNU make and patch, and the `signoff` command.
 
 ```
 make            # rebuilds the site LEF, every cell's LEF, Liberty and Verilog delays
-make lib        # characterises every logic cell at every corner into lib/, JOBS workers
+make lib        # characterises every logic cell at every corner of both configurations into lib/
+make index      # checks the low corners' transition index against the cells (tech/index.tcl)
 make bench      # times make lib's characterisation and projects the release (doc/budget.rst)
 make compare    # a study, not in CI: doc/compare.rst against the kit's own cells
 make test       # rebuilds into build/, signs off, runs the tcltest suite
@@ -48,7 +49,10 @@ Characterisation runs in Magic or in tclsh, on the netlist that
 % kilmaj::specify min3_1          ;# specify block of verilog/min3_1.v from the tt Liberty
 ```
 
-The corners are those of `tech/corners.tcl`, which equal the locked ones.
+The corners are those of `tech/corners.tcl`, which equal the locked ones:
+tt, ss and ss_n40C_1v60 at 1.8 V and 1.6 V, and the low domain's
+tt_025C_0v90 and ss_n40C_0v81 at 0.9 V and 0.81 V, whose own transition
+index reaches 40 ns and 2.5 us.
 An ngspice session in pipe mode loads the cell with one process section's
 models once and serves every corner of that process. The cell's pins and
 function come from `char/CELL.tcl`. `make lib` runs every cell and corner
@@ -62,13 +66,16 @@ characterisation decks and reports always go to `build/`.
 ## Sign-off
 
 The project needs the machine's `signoff` command, configured in
-`signoff/kilmaj.toml`. `make signoff` runs `signoff run signoff/kilmaj.toml`,
-and only its last line decides. A library is signed off only when that line
+`signoff/kilmaj.toml` and, for the datapath's own supply,
+`signoff/kilmaj_vddl.toml` (min3_1, maj3_1, fa_1 and tap_1 at 0.9 V and
+0.81 V, with the Verilog models of `verilog/vddl/`). `make signoff` runs
+`signoff run` on both, and only each one's last line decides. A library is signed off only when that line
 reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the
 pending list.
 
-`signoff/kilmaj.limits.toml` is the specification's part of the
-configuration. It is locked, and the project keeps an equal copy.
+`signoff/kilmaj.limits.toml` and `signoff/kilmaj_vddl.limits.toml` are the
+specification's part of the configurations. They are locked, and the
+project keeps equal copies.
 
 ## Comparison with the kit
 
