@@ -9,15 +9,17 @@ Characterisation
 ----------------
 
 ``make bench`` runs the characterisation of ``make lib``: every logic cell
-at every corner of ``signoff/kilmaj.toml`` in ``kilmaj::char_pool``, with as
+at every corner of both configurations in ``kilmaj::char_pool``, with as
 many workers as ``nproc`` gives (2 under ``taskset -c 0,1``), and writes
-``build/bench/budget.txt``. Each job's seconds exclude its model load, which
-has a column of its own (0.0 where the job took over its worker's session).
-The last column counts the entries that moved from the committed Liberty
-beyond 1% (and 0.5 ps for a time), by ``kilmaj::lib_moved``.
+``build/bench/budget.txt``. Each job's seconds include its model load,
+which has a column of its own (0.0 where the job took over its worker's
+session for another corner of the same process). The last column counts
+the entries that moved from the committed Liberty beyond 1% (and 0.5 ps
+for a time), by ``kilmaj::lib_moved``.
 
 The figures below are from ``taskset -c 0,1 make bench`` on commit
-50f2223. A 2-core ``.ci/run`` ran on two other cores beside it.
+c1df76c, with the low corners tt_025C_0v90 and ss_n40C_0v81 added. A
+2-core ``.ci/run`` ran on two other cores beside it.
 
 .. list-table::
    :header-rows: 1
@@ -28,75 +30,114 @@ The figures below are from ``taskset -c 0,1 make bench`` on commit
      - seconds
      - load
      - transients
-     - moved
+     - reltol, step
+   * - fa_1
+     - tt_025C_0v90
+     - w1
+     - 221.9
+     - 5.5
+     - 842
+     - 1e-5, 146 ps
+   * - fa_1
+     - ss_n40C_0v81
+     - w2
+     - 238.9
+     - 5.5
+     - 798
+     - 1e-5, 7.37 ns
+   * - fa_1
+     - tt
+     - w1
+     - 116.5
+     - 0.0
+     - 805
+     - 1e-4, 50 ps
+   * - fa_1
+     - ss_n40C_1v60
+     - w2
+     - 129.8
+     - 0.0
+     - 838
+     - 1e-4, 50 ps
+   * - fa_1
+     - ss
+     - w1
+     - 140.3
+     - 6.5
+     - 794
+     - 1e-4, 50 ps
+   * - maj3_1
+     - ss_n40C_0v81, ss_n40C_1v60, ss, tt_025C_0v90, tt
+     - w2
+     - 55.6, 23.0, 22.7, 48.7, 18.6
+     - 6.3, 0.0, 0.0, 6.7, 0.0
+     - 509, 507, 469, 509, 469
+     - 1e-5 at the low corners
+   * - min3_1
+     - ss_n40C_0v81, ss_n40C_1v60, ss, tt_025C_0v90, tt
+     - w1, w1, w1, w2, w1
+     - 65.3, 17.3, 16.5, 57.9, 23.7
+     - 6.2, 0.0, 0.0, 5.8, 6.2
+     - 467, 507, 513, 511, 513
+     - 1e-6 at the low corners
+
+No entry moved from the committed Liberty. The pool took 601.5 s of wall
+time on the two cores, with 1196.7 s in jobs, and the workers had 601.5 s
+and 595.2 s of jobs. fa_1 at ss_n40C_0v81, the slowest job, took 238.9 s
+for 798 transients. The bench projects the first release at 15.0 minutes
+on 2 cores for five corners (line 16 minutes); that projection applies the
+mean figures of all fifteen jobs to every planned cell.
+
+At the low corners the cell's scale (its settling at the fastest point
+over 2 ns) sets the step: 7.37 ns for fa_1 at ss_n40C_0v81, where its
+scale is 147. A fine ``reltol`` resolves each edge and lets the long holds
+take long steps, so a transient there costs about twice one at 1.8 V
+(0.29 s against 0.15 s for fa_1).
+
+The figures of the three 1.8 V corners alone, from ``taskset -c 0,1 make
+bench`` on commit 50f2223, before the low corners were added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - worker
+     - seconds
+     - load
+     - transients
    * - fa_1
      - ss
      - w1
      - 105.1
      - 5.3
      - 794
-     - 0
    * - fa_1
      - ss_n40C_1v60
      - w1
      - 115.3
      - 0.0
      - 838
-     - 0
    * - fa_1
      - tt
      - w2
      - 111.2
      - 5.0
      - 803
-     - 0
    * - maj3_1
-     - tt
+     - tt, ss, ss_n40C_1v60
      - w2
-     - 22.8
-     - 5.0
-     - 467
-     - 0
-   * - maj3_1
-     - ss
-     - w2
-     - 23.4
-     - 5.0
-     - 462
-     - 0
-   * - maj3_1
-     - ss_n40C_1v60
-     - w2
-     - 20.7
-     - 0.0
-     - 506
-     - 0
+     - 22.8, 23.4, 20.7
+     - 5.0, 5.0, 0.0
+     - 467, 462, 506
    * - min3_1
-     - tt
+     - tt, ss, ss_n40C_1v60
      - w2
-     - 19.0
-     - 5.8
-     - 511
-     - 0
-   * - min3_1
-     - ss
-     - w2
-     - 19.6
-     - 5.7
-     - 506
-     - 0
-   * - min3_1
-     - ss_n40C_1v60
-     - w2
-     - 14.4
-     - 0.0
-     - 506
-     - 0
+     - 19.0, 19.6, 14.4
+     - 5.8, 5.7, 0.0
+     - 511, 506, 506
 
 The pool took 231.2 s of wall time on the two cores, with 451.6 s in jobs.
-Every job kept ``reltol=1e-4`` and the 50 ps step. The bench projects the
-first release at 5.4 minutes on 2 cores for three corners (line 8
-minutes).
 
 Before and after, on this machine:
 
@@ -119,6 +160,10 @@ Before and after, on this machine:
      - 50f2223
      - 231.2 s
      - 451.6 s
+   * - ``taskset -c 0,1 make bench``, five corners
+     - c1df76c
+     - 601.5 s
+     - 1196.7 s
 
 Where the time went
 -------------------

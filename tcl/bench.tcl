@@ -14,7 +14,7 @@ namespace eval kilmaj::budget {
         buf_2 {inputs {A} outputs {X {A}} devices 6}
         conb_1 {inputs {} outputs {} devices 2}
     }
-    variable line_minutes 8   ;# the plan's line for characterisation in CI
+    variable line_minutes 16  ;# the plan's line for characterisation in CI, five corners
     variable cores 2
 }
 
@@ -145,7 +145,7 @@ proc kilmaj::bench {groups {workers 2}} {
         }
         lappend lines [format "| %-8s | %-13s | %6s | %7.1f | %6.1f | %5d | %7.3f | %-6s | %-8s | %5s |" \
             $cell $corner w$worker $seconds [dict get $report load_seconds] [dict get $report runs] \
-            [dict get $report seconds_per_run] [dict get $report reltol] [dict get $report step_s] $moved]
+            [dict get $report seconds_per_run] [dict get $report reltol] [format %.3g [dict get $report step_s]] $moved]
     }
     set projection [projection $measured $corners]
     set text "| cell     | corner        | worker | seconds |   load |  runs | s a run | reltol | step     | moved |\n"
