@@ -550,13 +550,21 @@ test char-session-dies {a session that dies between corners fails with the cell 
 
 # POOL
 
-test char-pool-order {fa_1's corners go first, each cell's corners of one process together} -body {
-    kilmaj::pool_order {min3_1 fa_1 maj3_1} {tt ss ss_n40C_1v60}
-} -result {{fa_1 tt} {fa_1 ss} {fa_1 ss_n40C_1v60} {maj3_1 tt} {maj3_1 ss} {maj3_1 ss_n40C_1v60} {min3_1 tt} {min3_1 ss} {min3_1 ss_n40C_1v60}}
+test char-pool-order {the jobs go longest first, fa_1's corners before the small cells} -body {
+    kilmaj::pool_order {{min3_1 fa_1 maj3_1} {tt ss ss_n40C_1v60}}
+} -result {{fa_1 ss_n40C_1v60} {fa_1 tt} {fa_1 ss} {maj3_1 ss_n40C_1v60} {maj3_1 tt} {maj3_1 ss} {min3_1 ss_n40C_1v60} {min3_1 tt} {min3_1 ss}}
 
-test char-pool-processes-together {corners of one process are brought together whatever their order} -body {
-    kilmaj::pool_order {min3_1} {ss tt ss_n40C_1v60}
-} -result {{min3_1 ss} {min3_1 ss_n40C_1v60} {min3_1 tt}}
+test char-pool-weights {a corner's weight puts min3_1 at ss_n40C_0v81 before tt, in either order} -body {
+    list [kilmaj::pool_order {{min3_1} {tt ss_n40C_0v81}}] [kilmaj::pool_order {{min3_1} {ss_n40C_0v81 tt}}]
+} -result {{{min3_1 ss_n40C_0v81} {min3_1 tt}} {{min3_1 ss_n40C_0v81} {min3_1 tt}}}
+
+test char-pool-groups {two groups give every cell of each at every corner of its own} -body {
+    kilmaj::pool_order {{fa_1} {tt} {min3_1} {tt_025C_0v90}}
+} -result {{fa_1 tt} {min3_1 tt_025C_0v90}}
+
+test char-pool-groups-odd {cells without their corners fail} -body {
+    kilmaj::pool_order {{fa_1} {tt} {min3_1}}
+} -returnCodes error -result {kilmaj: char_pool takes cells and corners in pairs}
 
 test char-pool-next-held {a worker holding a session takes the next job that can use it} -body {
     kilmaj::pool_next {{fa_1 tt} {maj3_1 ss} {maj3_1 ss_n40C_1v60}} {maj3_1 ss}
