@@ -279,16 +279,23 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      -
      - 372 s, of which char 228 s
      - 169 passed, 0 failed
+   * - 9d0fc8e, five corners, both configurations
+     - min3_1, maj3_1, fa_1
+     -
+     - 918 s, of which char 687 s
+     - 194 passed, 0 failed
 
 Every run ended SIGNOFF OPEN. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
 jobs of 390 s to 500 s, which on 8 cores ran side by side and set the
 length of the characterisation stage, and on 2 cores added about 11
 minutes. c7eeb2d differs from 4d54011 by one test. The 2-core runs of
-b0e0ed8 and 50f2223 were taken on clean clones with an empty HOME, with
-``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now prints the
-seconds of its characterisation step. The run of 50f2223 had
-``taskset -c 0,1 make bench`` beside it on two other cores. Sign-off runs lock (N/A in a clone without the lock beside
+b0e0ed8, 50f2223 and 9d0fc8e were taken on clean clones with an empty
+HOME, with ``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now
+prints the seconds of its characterisation step. The run of 50f2223 had
+``taskset -c 0,1 make bench`` beside it on two other cores, and that of
+9d0fc8e ``make compare`` on four others. From 9d0fc8e on, CI also signs
+off signoff/kilmaj_vddl.toml. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
 and one planted fault. The specification rows and the routed block are
 open, because their parts are not built yet. ``make compare`` is not part
