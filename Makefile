@@ -5,8 +5,8 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) tcl/kilmaj.tcl
 TCLSH = tclsh
 
-CELLS = tap_1 min3_1 maj3_1 fa_1
-LOGIC_CELLS = min3_1 maj3_1 fa_1
+CELLS = tap_1 min3_1 maj3_1 fa_1 isolo_1
+LOGIC_CELLS = min3_1 maj3_1 fa_1 isolo_1
 CORNERS = tt ss ss_n40C_1v60
 CONFIG = signoff/kilmaj.toml
 JOBS ?= $(shell nproc)
@@ -27,8 +27,8 @@ CHAR_JOBS = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),char-$(cel
 
 # COMPARISON WITH THE KIT: our cell and the kit cell of each pair, as in
 # tcl/compare.tcl, at the corners that the kit's Liberty has
-COMPARE_OURS = maj3_1 fa_1
-COMPARE_KIT = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__fa_1
+COMPARE_OURS = maj3_1 fa_1 isolo_1
+COMPARE_KIT = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__lpflow_isobufsrc_1
 COMPARE_CORNERS = tt ss
 # Our side of a study needs that cell's own extraction, the kit side only
 # kit-extract, so that the kit cells can be run before our layout exists.

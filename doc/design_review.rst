@@ -100,7 +100,10 @@ First review
      - The fault names arcs. A miss is listed, and an own test of the two
        fall delays at the lightest load stands beside it. The design is not
        changed.
-     - Not built yet. The fault entry (step 5).
+     - The ``[[fault]]`` isolo_1_swap_both_views is caught by arcs: A to X
+       fall at 282.3 ps and 0.5 fF, 187.9 ps in the committed table against
+       206 ps from ngspice on the swapped cell (-8.8%). No miss, so no own
+       test was needed. isolo_1_swap_layout is caught by lvs.
    * - 10
      - Before inv_1 exists, a min3_1 sum voter leaves S inverted, and leaving
        min3_1 out breaks the rule that the block uses every row cell.
@@ -241,6 +244,8 @@ review cases above are findings 13 and 15 here.
      - min3_1's B now reaches (0.72, 1.295) and (1.20, 1.295), and C
        (2.64, 1.295) and (2.64, 1.665). ``build-pin-access`` in
        tests/build.test counts the crossings of every pin of the built LEF.
+       isolo_1's A and SLEEP_B reach two crossings each and X six
+       (``build-pin-access-isolo_1``).
    * - 19
      - A 1.8 V specify delay (0.12 ns for min3_1) lies below every 0.9 V
        table, so one Verilog view fails liberty at the low corners.

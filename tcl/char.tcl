@@ -1334,8 +1334,14 @@ proc kilmaj::char_corner {sessionVar job} {
     }
     close $f
 
-    return [dict create name $cell area $area leakage $leakage \
+    set result [dict create name $cell area $area leakage $leakage \
         inputs $cell_inputs outputs $cell_outputs]
+    foreach key {attributes pin_attributes} {
+        if {[dict exists $description $key]} {
+            dict set result $key [dict get $description $key]
+        }
+    }
+    return $result
 }
 
 # SESSIONS

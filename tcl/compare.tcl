@@ -7,11 +7,25 @@
 namespace eval kilmaj::kit {
     variable library sky130_fd_sc_hd
     # Our cell and the kit's cell that it is compared with
-    variable pairs {maj3_1 sky130_fd_sc_hd__maj3_1 fa_1 sky130_fd_sc_hd__fa_1}
+    variable pairs {
+        maj3_1 sky130_fd_sc_hd__maj3_1
+        fa_1 sky130_fd_sc_hd__fa_1
+        isolo_1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+    }
+    # Our pin for a kit pin of another name, at equal function: the kit's
+    # isobufsrc clamps while SLEEP is high and ours while SLEEP_B is low,
+    # so our SLEEP_B rise stands beside its SLEEP fall, both releasing X
+    variable pin_names {sky130_fd_sc_hd__lpflow_isobufsrc_1 {SLEEP SLEEP_B}}
     # The kit's Liberty for each corner that both have
     variable libs {tt tt_025C_1v80 ss ss_100C_1v60}
     # Positions in the kit cell's 7-point index kept in the 5 x 5 grid
     variable grid {0 2 4 5 6}
+    # Kit cells whose study takes the whole 7 x 7 index and a point
+    # between each of its last four input transitions: the kit's isobufsrc
+    # bends there more than the reference check's 5% allows between table
+    # points (SLEEP to X fall, 7.6% at 466.5 ps and 8.9 fF at tt on a 5 x 5
+    # grid, 5.6% at 1202 ps and 2.4 fF at ss on its own 7 x 7)
+    variable full_grid {sky130_fd_sc_hd__lpflow_isobufsrc_1}
     # The two table points of the comparison, as positions in that index
     variable points {{2 2} {4 4}}
     # Study runs, under the output root build: extracted/ for the kit's
@@ -110,13 +124,38 @@ proc kilmaj::kit_index {cell corner {out ""}} {
     return [list $index1 $index2]
 }
 
-# The corner's conditions on the 5 x 5 grid taken from the kit cell's index,
+# INDEX with the geometric mean of each pair of neighbours added from
+# position FROM on
+proc kilmaj::between_points {index from} {
+    set result [lrange $index 0 $from]
+    for {set i $from} {$i < [llength $index] - 1} {incr i} {
+        set a [lindex $index $i]
+        set b [lindex $index [expr {$i + 1}]]
+        lappend result [expr {sqrt($a * $b)}] $b
+    }
+    return $result
+}
+
+# Positions of the kit cell's index that its study and ours keep
+proc kilmaj::study_grid {kitcell} {
+    if {$kitcell in $kit::full_grid} {
+        return {0 1 2 3 4 5 6}
+    }
+    return $kit::grid
+}
+
+# The corner's conditions on the study grid taken from the kit cell's index,
 # that of its first output: the characteriser has one grid for a cell.
 proc kilmaj::study_conditions {kitcell corner} {
     set conditions [corner $corner]
     lassign [kit_index $kitcell $corner] index1 index2
-    dict set conditions transition_index [lmap i $kit::grid {expr {double([lindex $index1 $i])}}]
-    dict set conditions load_index [lmap i $kit::grid {expr {double([lindex $index2 $i])}}]
+    set grid [study_grid $kitcell]
+    set transitions [lmap i $grid {expr {double([lindex $index1 $i])}}]
+    if {$kitcell in $kit::full_grid} {
+        set transitions [between_points $transitions 3]
+    }
+    dict set conditions transition_index $transitions
+    dict set conditions load_index [lmap i $grid {expr {double([lindex $index2 $i])}}]
     return $conditions
 }
 
@@ -124,7 +163,7 @@ proc kilmaj::study_dir {side corner out} {
     return [file join [file normalize $out] $kit::out $side $corner]
 }
 
-# One study run on the kit cell's 5 x 5 grid: CELL is ours or the kit's
+# One study run on the kit cell's study grid: CELL is ours or the kit's
 # cell of a pair. A kit cell's layout is extracted first by signoff extract
 # signoff/kitref.toml CELL --to build/compare/extracted.
 proc kilmaj::study {cell corner {out build}} {
@@ -479,7 +518,32 @@ proc kilmaj::compare_corner {ours theirs corner {out build}} {
     set k [cell_figures [liberty_cell [kit_lib $corner] $theirs] $points]
     set c [cell_figures [liberty_cell [file join [study_dir kit $corner $out] $theirs.lib] $theirs] \
         $points $kit::grid_tolerance]
+    if {[dict exists $kit::pin_names $theirs]} {
+        set names [dict get $kit::pin_names $theirs]
+        set k [rename_pins $k $names]
+        set c [rename_pins $c $names]
+    }
     return [list $points $m $k $c]
+}
+
+# FIGURES (from cell_figures) with each input pin renamed as NAMES gives
+# {kit_pin our_pin ...}; a name that the figures do not hold fails
+proc kilmaj::rename_pins {figures names} {
+    dict for {from to} $names {
+        if {$from ni [dict get $figures inputs]} {
+            error "kilmaj: no input $from to stand for $to"
+        }
+        dict set figures inputs [lmap pin [dict get $figures inputs] {
+            expr {$pin eq $from ? $to : $pin}
+        }]
+        dict set figures pins $to [dict get $figures pins $from]
+        dict unset figures pins $from
+        foreach out [dict keys [dict get $figures arcs]] {
+            dict set figures arcs $out $to [dict get $figures arcs $out $from]
+            dict unset figures arcs $out $from
+        }
+    }
+    return $figures
 }
 
 proc kilmaj::point_label {point} {
@@ -593,6 +657,10 @@ proc kilmaj::compare {{corners {tt ss}} {out build} {doc ""} {cells ""}} {
     set sections ""
     foreach {ours theirs} $pairs {
         append sections "\n$ours and $theirs\n[string repeat - [string length "$ours and $theirs"]]\n"
+        if {[dict exists $kit::pin_names $theirs]} {
+            set renamed [join [lmap {from to} [dict get $kit::pin_names $theirs] {string cat "our " $to " for its " $from}] ", "]
+            append sections "\nThe two cells hold the same function with pins of other names, and the rows compare them at equal function ($renamed). The kit's SLEEP clamps X while it is high and our SLEEP_B while it is low, so our SLEEP_B rise stands beside its SLEEP fall, both releasing X, and each table's rise and fall are those of X.\n"
+        }
         foreach corner $corners {
             lassign [compare_corner $ours $theirs $corner $out] points m k c
             lassign [compare_rows $points $m $k $c] rows ratios
@@ -622,7 +690,7 @@ proc kilmaj::compare {{corners {tt ss}} {out build} {doc ""} {cells ""}} {
 
     set text ".. Generated by kilmaj::compare (make compare); do not edit\n\n"
     append text "Comparison with the kit\n=======================\n\n"
-    append text "Written by \`\`make compare\`\`, which makes every run below but K. M and C are characterised on the same 5 x 5 grid, positions [join $kit::grid {, }] of the kit cell's 7-point index at each corner (that of its first output); the table points are positions [join [lmap p $kit::points {join $p {, }}] { and }] of each output's index. Where the kit gives an output an index of its own, M and C are read at their grid's entry within [format %g [expr {100 * $kit::grid_tolerance}]]% of the point, and the gap is listed under the table.\n\n"
+    append text "Written by \`\`make compare\`\`, which makes every run below but K. M and C are characterised on the same grid, positions [join $kit::grid {, }] of the kit cell's 7-point index at each corner (that of its first output), or all seven for [join $kit::full_grid {, }]; the table points are positions [join [lmap p $kit::points {join $p {, }}] { and }] of each output's index. Where the kit gives an output an index of its own, M and C are read at their grid's entry within [format %g [expr {100 * $kit::grid_tolerance}]]% of the point, and the gap is listed under the table.\n\n"
     append text [rst_table {run what} [list \
         [list M "kilmaj::char on our cell's layout, extracted by signoff extract signoff/kilmaj.toml"] \
         [list K "the kit's Liberty for that corner, read from PDK_ROOT"] \

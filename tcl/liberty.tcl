@@ -137,7 +137,9 @@ proc kilmaj::lseq {first last} {
 
 # CELL BODY
 
-# cell: name area leakage {{when value} ...} inputs {PIN {...}} outputs {PIN {...}}
+# cell: name area leakage {{when value} ...} inputs {PIN {...}} outputs {PIN {...}},
+#   and attributes {NAME VALUE ...} and pin_attributes {PIN {NAME VALUE ...}} where
+#   the cell's description gives them (an isolation cell's, say)
 # input: capacitance rise_capacitance fall_capacitance
 # output: function max_capacitance max_transition arcs {{related sense
 #   cell_rise cell_fall rise_transition fall_transition rise_power fall_power} ...}
@@ -149,6 +151,11 @@ proc kilmaj::cell_text {cell} {
     }
     set text "    cell (\"$name\") \{\n"
     append text "        area : [lib_number [dict get $cell area]];\n"
+    if {[dict exists $cell attributes]} {
+        dict for {attribute value} [dict get $cell attributes] {
+            append text "        $attribute : $value;\n"
+        }
+    }
     set total 0.0
     foreach {when value} $leakage {
         append text "        leakage_power () \{\n"
@@ -169,6 +176,11 @@ proc kilmaj::cell_text {cell} {
     dict for {pin info} [dict get $cell inputs] {
         append text "        pin (\"$pin\") \{\n"
         append text "            direction : \"input\";\n"
+        if {[dict exists $cell pin_attributes $pin]} {
+            dict for {attribute value} [dict get $cell pin_attributes $pin] {
+                append text "            $attribute : $value;\n"
+            }
+        }
         append text "            related_power_pin : \"VPWR\";\n"
         append text "            related_ground_pin : \"VGND\";\n"
         foreach key {capacitance rise_capacitance fall_capacitance} {

@@ -144,6 +144,10 @@ test build-pin-access-fa_1 {fa_1's pins offer li1 crossings and its inputs carry
     list [kilmaj::pin_access $lef] $layers
 } -result {{A 1 B 1 CIN 1 COUT 6 SUM 6} {A {li1 met1} B {li1 met1} CIN {li1 met1}}}
 
+test build-pin-access-isolo_1 {isolo_1's A and SLEEP_B offer two crossings each and X six} -body {
+    kilmaj::pin_access [file join $project build lef isolo_1.lef]
+} -result {A 2 SLEEP_B 2 X 6}
+
 # IMPLANTS IN THE GDS
 
 # Magic warns that the mask-hint property is not a multiple of four values

@@ -4,12 +4,19 @@ source [file join [file dirname [info script]] common.tcl]
 # by make compare, which is not run in CI; these tests read the committed
 # table and the Liberty files that it was made from.
 
-proc doc_row {corner figure} {
+proc doc_row {corner figure {section ""}} {
     global project
     set f [open [file join $project doc compare.rst]]
     set text [read $f]
     close $f
-    set at [string first "\nAt $corner (" $text]
+    set from 0
+    if {$section ne ""} {
+        set from [string first "\n$section\n" $text]
+        if {$from < 0} {
+            error "doc/compare.rst has no section $section"
+        }
+    }
+    set at [string first "\nAt $corner (" $text $from]
     if {$at < 0} {
         error "doc/compare.rst has no table at $corner"
     }
@@ -34,6 +41,17 @@ test compare-area-sites {maj3_1's area in the table is its eight sites} -body {
         [kilmaj::lib_attr $g area] [lrange [doc_row tt area] 0 1] [lindex [doc_row tt area] 4]
 } -result {8 3.330 12.7872 {um2 12.79} 1.28}
 
+# isolo_1 is 5 sites of 0.48 um in a 3.33 um row: 5 * 0.48 * 3.33 = 7.992 um2.
+# The kit's lpflow_isobufsrc_1 is 2.30 um by 2.72 um = 6.256 um2, so M/K is
+# 7.992 / 6.256 = 1.2775.
+test compare-area-sites-isolo_1 {isolo_1's area in the table is its five sites, against the kit's isobufsrc} -body {
+    set section "isolo_1 and sky130_fd_sc_hd__lpflow_isobufsrc_1"
+    lassign [kilmaj::lef_size [file join $project lef isolo_1.lef] isolo_1] width height
+    list [expr {round($width / $kilmaj::template::site_width)}] $height \
+        [lrange [doc_row tt area $section] 0 2] [lindex [doc_row tt area $section] 4] \
+        [lrange [doc_row ss area $section] 0 2]
+} -result {5 3.330 {um2 7.99 6.26} 1.28 {um2 7.99 6.26}}
+
 # Read by hand from the two Liberty files, A to X at 53.1 ps and 3.39 fF, tt:
 # lib/kilmaj__tt/maj3_1.lib      cell_rise 0.134938  cell_fall 0.192636 ns
 # sky130_fd_sc_hd__tt_025C_1v80  cell_rise 0.1529435 cell_fall 0.3484217 ns
@@ -49,17 +67,19 @@ test compare-delay-ratio-hand {one delay ratio of the table agrees with a hand c
         [lindex [doc_row tt "A fall delay at 53.1 ps, 3.39 fF"] 4]
 } -result {0.8823 0.5529 0.88 0.55}
 
-# maj3_1's summary rows as they stood with maj3_1 alone (commit 702c7e1), with
-# its output named and M/C for energy added; R is maj3_1's own median, 6.55%
-# at tt and 10.05% at ss, not the kitref run's pooled figure.
+# maj3_1's summary rows: area and the delay and transition ratios as they
+# stood with maj3_1 alone (commit 702c7e1). The energy ratios and R moved
+# with the faster characteriser of commit 2db290c, whose longer first hold
+# lets each window settle further (doc/budget.rst), and stand as make
+# compare gave them on the change that added isolo_1.
 test compare-summary-maj3_1 {maj3_1's summary figures are those of the single-output comparison} -body {
     set f [open [file join $project doc compare.rst]]
     set text [read $f]
     close $f
     lmap corner {tt ss} {
-        regexp -line -inline "^maj3_1  X       $corner .*\$" $text
+        lrange [regexp -all -inline {\S+} [lindex [regexp -line -inline "^maj3_1 +X +$corner .*\$" $text] 0]] 3 end
     }
-} -result {{{maj3_1  X       tt      1.28  0.71   0.68     0.81        0.99    0.95      6.6}} {{maj3_1  X       ss      1.28  0.56   0.64     0.64        0.99    0.95      10.1}}}
+} -result {{1.28 0.71 0.68 0.81 0.99 0.93 6.6} {1.28 0.56 0.64 0.64 1.00 0.94 10.0}}
 
 test compare-points-from-kit {the points are positions 2 and 4 of the kit's index at each corner} -body {
     list [kilmaj::compare_points sky130_fd_sc_hd__maj3_1 tt] [kilmaj::compare_points sky130_fd_sc_hd__maj3_1 ss]

@@ -14,6 +14,7 @@ number of that template is in `tech/template.tcl`.
 | min3_1 | Y = !(A&B \| A&C \| B&C) | 6 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | maj3_1 | X = A&B \| A&C \| B&C | 8 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | fa_1 | COUT = A&B \| A&CIN \| B&CIN, SUM = A^B^CIN | 26 | drawn, DRC, LVS, LEF, Liberty at all five corners |
+| isolo_1 | X = A & SLEEP_B, isolation clamp | 5 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
 
 Everything that is not built or not met yet is listed in `signoff/pending`.
