@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) tcl/kilmaj.tcl
 TCLSH = tclsh
 
-CELLS = tap_1 min3_1 maj3_1 fa_1 isolo_1
+CELLS = tap_1 min3_1 maj3_1 fa_1 isolo_1 lsup_1
 LOGIC_CELLS = min3_1 maj3_1 fa_1 isolo_1
 CORNERS = tt ss ss_n40C_1v60
 CONFIG = signoff/kilmaj.toml

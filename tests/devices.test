@@ -2,13 +2,23 @@ source [file join [file dirname [info script]] common.tcl]
 
 # COMMITTED SCHEMATICS
 
+# lsup_1 alone may hold lvt nfets, in its input stage
 test devices-committed {every device of every schematic is L = 0.15 um and W >= 0.42 um} -body {
     set counts {}
     foreach path [lsort [glob [file join $project cdl *.cdl]]] {
-        lappend counts [file tail $path] [kilmaj::check_devices $path]
+        set allowed $kilmaj::template::devices
+        if {[file tail $path] eq "lsup_1.cdl"} {
+            lappend allowed {*}$kilmaj::template::shifter_devices
+        }
+        lappend counts [file tail $path] [kilmaj::check_devices $path $allowed]
     }
-    dict get $counts min3_1.cdl
-} -result 10
+    list [dict get $counts min3_1.cdl] [dict get $counts lsup_1.cdl]
+} -result {10 14}
+
+test devices-lvt-input-stage {lsup_1's lvt nfets are its input stage, M1 and M2} -body {
+    set text [kilmaj::read_text [file join $project cdl lsup_1.cdl] schematic]
+    lmap line [regexp -all -inline -line {^X\S+ .*_lvt .*$} $text] {lindex $line 0}
+} -result {XM1 XM2a XM2b XM2c XM2d}
 
 # LIMITS
 
