@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) tcl/kilmaj.tcl
 TCLSH = tclsh
 
 CELLS = tap_1 min3_1 maj3_1 fa_1 isolo_1 lsup_1
-LOGIC_CELLS = min3_1 maj3_1 fa_1 isolo_1
+LOGIC_CELLS = min3_1 maj3_1 fa_1 isolo_1 lsup_1
 CORNERS = tt ss ss_n40C_1v60
 CONFIG = signoff/kilmaj.toml
 JOBS ?= $(shell nproc)
@@ -27,8 +27,9 @@ CHAR_JOBS = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),char-$(cel
 
 # COMPARISON WITH THE KIT: our cell and the kit cell of each pair, as in
 # tcl/compare.tcl, at the corners that the kit's Liberty has
-COMPARE_OURS = maj3_1 fa_1 isolo_1
-COMPARE_KIT = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+COMPARE_OURS = maj3_1 fa_1 isolo_1 lsup_1
+COMPARE_KIT = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
+	sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 COMPARE_CORNERS = tt ss
 # Our side of a study needs that cell's own extraction, the kit side only
 # kit-extract, so that the kit cells can be run before our layout exists.
@@ -46,7 +47,8 @@ record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> 
 
 .PHONY: all views site lvs lib verilog index bench compare kit-extract signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(EXTRACT_CELLS:%=extract-%) \
-	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS)
+	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS) \
+	lsup-sweep $(CORNERS:%=lsup-sweep-%)
 
 all: views
 
@@ -93,6 +95,14 @@ verilog: $(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%)
 # output transition of the low-domain cells at each low corner
 index: $(LOW_CELLS:%=extract-%)
 	$(TCLSH) tcl/kilmaj.tcl index_build "$(LOW_CELLS)" "$(LOW_CORNERS)"
+
+# LSUP_1'S STATED VDDL MINIMA: one sweep a corner in 1 mV steps, then
+# char/lsup_1.tcl from all of them. Not part of CI; the file is committed.
+lsup-sweep: $(CORNERS:%=lsup-sweep-%)
+	$(TCLSH) tcl/kilmaj.tcl lsup_write "$(CORNERS)"
+
+$(CORNERS:%=lsup-sweep-%): lsup-sweep-%: extract-lsup_1 extract-maj3_1
+	$(TCLSH) tcl/kilmaj.tcl lsup_sweep_corner $*
 
 # Characterisation time of make lib, in JOBS workers as CI runs it
 bench: $(CHAR_CELLS:%=extract-%)
@@ -142,7 +152,7 @@ test:
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	@$(TCLSH) tests/tally.tcl $(RESULTS)
+	@$(TCLSH) tests/tally.tcl $(RESULTS) signoff/pending
 
 clean:
 	rm -rf build

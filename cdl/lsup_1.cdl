@@ -4,11 +4,11 @@
 * that M1 pulls n1 down without a fight; n2's pull-up is a stack of four.
 .SUBCKT lsup_1 A VDDL VGND VNB VPB VPWR X
 * INPUT STAGE, LVT
-XM1 n1 VDDL A VNB sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15
-XM2a n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15
-XM2b n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15
-XM2c n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15
-XM2d n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15
+XM1 n1 VDDL A VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15
+XM2a n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15
+XM2b n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15
+XM2c n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15
+XM2d n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15
 * N1 PULL-UP, CUT BY X
 XP1a n1 n2 p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP1b p1 n2 p2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

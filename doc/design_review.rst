@@ -71,9 +71,12 @@ First review
      - medium
      - kitref biases VPWRIN to vdd. lsup_1 is compared at VDDL equal to VPWR,
        and the table says that the kit has no figure at 0.9 V.
-     - ``make compare``, doc/compare.rst and signoff/kitref.toml hold the
-       kit's maj3_1 and fa_1 (steps 3 and 4). The shifter and its bias come
-       with lsup_1 (step 6).
+     - ``make compare``: doc/compare.rst sets lsup_1 beside the kit's
+       lpflow_lsbuf_lh_hl_isowell_tap_1 with both input supplies at VPWR,
+       says that the kit has no figure at 0.9 V, and puts our stated
+       minimum (0.603 V at tt) beside the kit's rated 1.2 V.
+       signoff/kitref.toml biases VPWRIN to vdd; its run passed with the
+       kit shifter in it.
    * - 7
      - Voters wired maj(c_b, c_b, c_a) keep chain b's own carry, and the
        voted sums are still right with A = 0xF, B = 0, CI = 1.
@@ -90,8 +93,11 @@ First review
      - lsup_1 is characterised and biased at VDDL = 0.9 V, the stated
        minimum must be at most 0.8 V (tightened to 0.71 V by finding 21),
        and the block bench toggles every output.
-     - Not built yet. Spec rows lsup_stated_min_margin and the adder rows
-       (steps 6 and 8).
+     - lsup_1's Liberty and its logic and arcs items run with VDDL at the
+       corner's vddl (``[[cell]]`` lsup_1 in signoff/kilmaj.toml). The row
+       lsup_stated_min_margin passes at every corner: 0.603 V, 0.582 V and
+       0.686 V (doc/cells/lsup_1.rst). The block bench is not built yet
+       (step 8).
    * - 9
      - With A and SLEEP_B swapped in both views of isolo_1, the fall delay
        moves 9 ps to 40 ps, and whether the arcs check sees it depends on
@@ -214,7 +220,9 @@ review cases above are findings 13 and 15 here.
        and min3_1 is characterised and signed off there (liberty and arcs
        items of ``signoff run``). ss_n40C_0v81 is the low-domain
        configuration's slow corner, where min3_1's B to Y rise takes 95.7 ns
-       at 21.5 ns and 3.39 fF (doc/cells/min3_1.rst).
+       at 21.5 ns and 3.39 fF (doc/cells/min3_1.rst). lsup_1's input stage
+       was sized against ss_n40C_1v60, whose stated minimum (0.686 V) is
+       the highest of the three.
    * - 15
      - With only a chain's carry-in forced, a voter above bit 0 wired
        maj(s_b, s_b, s_a) passes every window.
@@ -267,8 +275,11 @@ review cases above are findings 13 and 15 here.
      - high
      - Both ss corners run VDDL at 0.81 V, the margin row is 0.71 V, and A
        is driven by maj3_1.
-     - The locked limits are copied. lsup_1 and its bench are not built
-       yet (step 6).
+     - The lsup_vddl bench drives A from the extracted maj3_1 at VDDL
+       (tcl/lsup.tcl), and its three rows pass at tt, ss and ss_n40C_1v60
+       with VDDL at 0.81 V at both slow corners (``signoff run`` on the
+       change that added lsup_1). tests/lsup.test: lsup-point-held,
+       lsup-bench-no-stated.
    * - 22
      - The low corners would reuse the 1.5 ns transition index against
        output transitions of about 100 ns.
@@ -458,3 +469,50 @@ Row 34 goes with the issue that merges the Liberty for the block.
        doc/budget.rst. tests/char.test: char-shared-transient,
        char-session-second-corner, char-session-dies, char-setting-*,
        char-pool-*; tests/bench.test: bench-moved-*.
+
+Fourth review
+-------------
+
+Finding 36 of the plan's review, and what the shifter's issue found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 36
+     - A bench that waits about 1 us for A reads 0 near 0.71 V at ss, -40 C,
+       where maj3_1 stops switching, and passes the 10 mV-below row on a
+       void run.
+     - high
+     - The bench and the sweep wait for A in windows of 2 us (10 us at
+       ss_n40C_1v60), each doubled twice, and print whether A moved and
+       settled. A step counts only where maj3_1 moved A across half of
+       VDDL; a run in which A moved at neither point fails. An A that moved
+       but did not settle is held off its level by the shifter's own input
+       stage, which draws current through A, and is no full swing: at tt
+       10 mV below the minimum A stays near 0.15 V.
+     - tests/lsup.test: lsup-point-full, lsup-point-held (moved, not
+       settled, no full swing), lsup-point-driver-still (0.15 V: A never
+       moves). The sweep stops with an error at a step where A did not
+       move.
+   * - 40
+     - lsup_1 drawn with its lvt nfets 0.9 um wide passed DRC in the
+       wrapper and LVS, and failed ``signoff``'s abutment: lvtn, 0.13 um
+       from the VGND edge, came 0.26 um from its mirror image (lvtn.2), and
+       shifted neighbours made a 0.35 um neck (lvtn.1a).
+     - high
+     - The lvt nfets are 0.85 um wide, so lvtn keeps 0.19 um from the edge.
+     - ``signoff run`` abutment passes on the change that added lsup_1.
+   * - 41
+     - The stated minimum's second simulation, a DC sweep of VDDL, does not
+       find the transient's loss at tt: the loss is dynamic (X wanders in a
+       slow cycle through n2, X, P1c, n1 and P2), and ngspice needs gmin
+       stepping at DC points between 0.59 V and 0.615 V.
+     - medium
+     - None yet. The case stays in and is a listed miss.
+     - lsup-dc-check in tests/lsup.test, listed in signoff/pending as
+       ``miss:test:lsup/lsup-dc-check``; ``make test`` prints it as MISS.

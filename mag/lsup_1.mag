@@ -9,11 +9,11 @@ rect 0 0 960 314
 << nmos >>
 rect 80 62 110 192
 << nfetlvt >>
-rect 340 62 370 242
-rect 564 62 594 242
-rect 650 62 680 242
-rect 736 62 766 242
-rect 822 62 852 242
+rect 340 74 370 244
+rect 564 74 594 244
+rect 650 74 680 244
+rect 736 74 766 244
+rect 822 74 852 244
 << pmos >>
 rect 80 384 110 584
 rect 306 500 336 584
@@ -26,13 +26,13 @@ rect 752 500 782 584
 << ndiff >>
 rect 27 62 80 192
 rect 110 62 163 192
-rect 253 62 340 242
-rect 370 62 457 242
-rect 511 62 564 242
-rect 594 62 650 242
-rect 680 62 736 242
-rect 766 62 822 242
-rect 852 62 905 242
+rect 253 74 340 244
+rect 370 74 457 244
+rect 511 74 564 244
+rect 594 74 650 244
+rect 680 74 736 244
+rect 766 74 822 244
+rect 852 74 905 244
 << pdiff >>
 rect 27 384 80 584
 rect 110 384 163 584
@@ -71,11 +71,11 @@ rect 793 525 827 559
 rect 80 36 110 62
 rect 80 192 110 384
 rect 80 584 110 640
-rect 340 36 370 62
-rect 564 36 594 62
-rect 650 36 680 62
-rect 736 36 766 62
-rect 822 36 852 62
+rect 340 48 370 74
+rect 564 48 594 74
+rect 650 48 680 74
+rect 736 48 766 74
+rect 822 48 852 74
 rect 306 474 336 500
 rect 306 584 336 640
 rect 378 474 408 500
@@ -92,13 +92,13 @@ rect 752 474 782 500
 rect 752 584 782 640
 rect 80 610 408 640
 rect 536 610 782 640
-rect 564 242 594 298
-rect 650 242 680 298
-rect 736 242 766 298
-rect 822 242 852 298
+rect 564 244 594 298
+rect 650 244 680 298
+rect 736 244 766 298
+rect 822 244 852 298
 rect 460 268 852 298
 rect 466 266 520 332
-rect 340 242 370 284
+rect 340 244 370 284
 rect 324 284 390 350
 rect 43 266 110 332
 rect 450 440 480 474

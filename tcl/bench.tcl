@@ -24,7 +24,7 @@ proc kilmaj::planned_cell {cell} {
     variable root
     if {[file readable [file join $root char $cell.tcl]]} {
         set description [description $cell]
-        dict set description devices [check_devices [source_file cdl $cell cdl]]
+        dict set description devices [check_devices [source_file cdl $cell cdl] [cell_devices $cell]]
         return $description
     }
     if {![dict exists $budget::planned $cell]} {

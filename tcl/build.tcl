@@ -144,6 +144,15 @@ proc kilmaj::check_pin_tracks {path} {
 
 # SCHEMATIC DEVICES
 
+# The device models that CELL's schematic may hold
+proc kilmaj::cell_devices {cell} {
+    set allowed $template::devices
+    if {$cell in $template::shifter_cells} {
+        lappend allowed {*}$template::shifter_devices
+    }
+    return $allowed
+}
+
 proc kilmaj::check_devices {path {allowed ""}} {
     set text [read_text $path schematic]
     if {$allowed eq ""} {

@@ -229,6 +229,11 @@ proc kilmaj::supply_level {port conditions} {
         VPWR - VPB { return [dict get $conditions vdd] }
         VGND - VNB { return 0 }
         VDDL { return [dict get $conditions vddl] }
+        VPWRIN {
+            # The kit shifter's input supply, which the comparison biases
+            # to the main supply as signoff/kitref.toml does
+            return [dict get $conditions vdd]
+        }
     }
     return ""
 }
@@ -287,15 +292,24 @@ proc kilmaj::corner_commands {conditions ports} {
     return $commands
 }
 
+# The voltage of a logic 1 on input PIN: the corner's vdd, or the level of
+# the supply that the cell's description gives the pin (lsup_1's A: VDDL)
+proc kilmaj::input_swing {context pin} {
+    if {[dict exists $context swings $pin]} {
+        return [dict get $context swings $pin]
+    }
+    return [dict get $context vdd]
+}
+
 # Each input holds its first level, ramps to the second at t1 and to the
 # third after the hold; LEVELS are logic values.
 proc kilmaj::input_commands {context levels ramp hold} {
-    set vdd [dict get $context vdd]
     set t1 $method::edge_start
     set times [list 0 $t1 [expr {$t1 + $ramp}] [expr {$t1 + $ramp + $hold}] [expr {$t1 + 2 * $ramp + $hold}]]
     set commands {}
     dict for {pin values} $levels {
-        lassign [lmap value $values {expr {$value * $vdd}}] v0 v1 v2
+        set swing [input_swing $context $pin]
+        lassign [lmap value $values {expr {$value * $swing}}] v0 v1 v2
         set points {}
         foreach time $times level [list $v0 $v0 $v1 $v1 $v2] {
             lappend points $time $level
@@ -322,7 +336,7 @@ proc kilmaj::leakage_run {sessionVar context state} {
         lappend terms "$level*$source#branch"
     }
     dict for {pin value} $state {
-        lappend terms "[expr {$value * $vdd}]*v[string tolower $pin]#branch"
+        lappend terms "[expr {$value * [input_swing $context $pin]}]*v[string tolower $pin]#branch"
     }
     lappend commands "let leak = -([join $terms +])" \
         {echo "@@value leak $&leak"} "destroy all"
@@ -342,12 +356,17 @@ proc kilmaj::full_when {context state pin level} {
 }
 
 # Delay dK at 50% from the input edge to the output edge, and slew sK
-# from 20% to 80% of the output, both counted from time FROM.
-proc kilmaj::edge_measures {k pin in_edge out out_edge vdd from} {
+# from 20% to 80% of the output, both counted from time FROM. The input's
+# 50% is that of IN_VDD where its swing is not the output's.
+proc kilmaj::edge_measures {k pin in_edge out out_edge vdd from {in_vdd ""}} {
+    if {$in_vdd eq ""} {
+        set in_vdd $vdd
+    }
+    set in_half [expr {$in_vdd / 2.0}]
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set commands [list "meas tran d$k trig v($pin) val=$half td=$from $in_edge=1 targ v($out) val=$half td=$from $out_edge=1"]
+    set commands [list "meas tran d$k trig v($pin) val=$in_half td=$from $in_edge=1 targ v($out) val=$half td=$from $out_edge=1"]
     if {$out_edge eq "rise"} {
         lappend commands "meas tran s$k trig v($out) val=$low td=$from rise=1 targ v($out) val=$high td=$from rise=1"
     } else {
@@ -458,7 +477,8 @@ proc kilmaj::edge_run {sessionVar context pin state start mode slew load hold se
             if {[dict get $was $output] == $level} continue
             set o [string tolower $output]
             set out_edge [expr {$level ? "rise" : "fall"}]
-            lappend commands {*}[edge_measures ${k}_$o $pin $in_edge $output $out_edge $vdd $from]
+            lappend commands {*}[edge_measures ${k}_$o $pin $in_edge $output $out_edge $vdd $from \
+                [input_swing $context $pin]]
             lappend names d${k}_$o s${k}_$o
         }
         foreach {source level} [dict get $context sources] {
@@ -495,7 +515,7 @@ proc kilmaj::edge_run {sessionVar context pin state start mode slew load hold se
         }
         set energy [internal_energy $supplied $before $after $from $edge_time $to $rising $switching $vdd]
         set input [expr {$in_level ? "rise" : "fall"}]
-        set capacitance [expr {abs([dict get $values qin$k]) / $vdd}]
+        set capacitance [expr {abs([dict get $values qin$k]) / [input_swing $context $pin]}]
         set outputs [dict create]
         dict for {output level} $now {
             if {[dict get $was $output] == $level} continue
@@ -1193,6 +1213,15 @@ proc kilmaj::corner_context {sessionVar job} {
         functions [dict get $description outputs] \
         transitions [dict get $conditions transition_index] \
         loads [dict get $conditions load_index] sources $sources leakage {}]
+    if {[dict exists $description input_supply]} {
+        dict for {pin supply} [dict get $description input_supply] {
+            set level [supply_level $supply $conditions]
+            if {$level eq "" || $level == 0} {
+                error "input $pin takes its level from $supply, which the corner does not give"
+            }
+            dict set context swings $pin $level
+        }
+    }
     where "setting the session to the corner"
     spice_do session [corner_commands $conditions $ports]
 
@@ -1336,9 +1365,20 @@ proc kilmaj::char_corner {sessionVar job} {
 
     set result [dict create name $cell area $area leakage $leakage \
         inputs $cell_inputs outputs $cell_outputs]
-    foreach key {attributes pin_attributes} {
+    foreach key {attributes pin_attributes input_supply} {
         if {[dict exists $description $key]} {
             dict set result $key [dict get $description $key]
+        }
+    }
+    # A level shifter's input range: from its stated minimum of the input
+    # supply at the corner (lsup_1's VDDL) up to the corner's own supply
+    if {[dict exists $description stated_vddl]} {
+        if {![dict exists $description stated_vddl $corner]} {
+            error "char/$cell.tcl states no VDDL minimum for corner $corner"
+        }
+        set range "([lib_number [dict get $description stated_vddl $corner]], [lib_number [dict get $context vdd]])"
+        dict for {pin supply} [dict get $description input_supply] {
+            dict set result pin_attributes $pin input_voltage_range $range
         }
     }
     return $result

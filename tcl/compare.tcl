@@ -11,6 +11,7 @@ namespace eval kilmaj::kit {
         maj3_1 sky130_fd_sc_hd__maj3_1
         fa_1 sky130_fd_sc_hd__fa_1
         isolo_1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+        lsup_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
     }
     # Our pin for a kit pin of another name, at equal function: the kit's
     # isobufsrc clamps while SLEEP is high and ours while SLEEP_B is low,
@@ -82,17 +83,28 @@ proc kilmaj::kit_description {cell} {
     set group [liberty_cell [kit_lib tt] $cell]
     set inputs {}
     set outputs {}
+    set supplies {}
     foreach pin [lib_groups $group pin] {
         set name [lindex $pin 1 0]
         switch -- [lindex [lib_attr $pin direction] 0] {
-            input { lappend inputs $name }
+            input {
+                lappend inputs $name
+                set level [lindex [lib_attr $pin input_signal_level] 0]
+                if {$level ne ""} {
+                    lappend supplies $name $level
+                }
+            }
             output { lappend outputs $name [lindex [lib_attr $pin function] 0] }
         }
     }
     if {[llength $inputs] == 0 || [llength $outputs] == 0} {
         error "kilmaj: $cell has no inputs or outputs in [kit_lib tt]"
     }
-    return [dict create inputs $inputs outputs $outputs]
+    set description [dict create inputs $inputs outputs $outputs]
+    if {[llength $supplies] > 0} {
+        dict set description input_supply $supplies
+    }
+    return $description
 }
 
 proc kilmaj::kit_area {cell} {
@@ -187,8 +199,14 @@ proc kilmaj::study {cell corner {out build}} {
     } else {
         error "kilmaj: $cell is in no pair of the comparison"
     }
+    set conditions [study_conditions $kitcell $corner]
+    # A level shifter is compared with its input supply at the main
+    # supply: the kit's is rated from 1.2 V and has no figure at VDDL
+    if {$side eq "ours" && [dict exists $description input_supply]} {
+        dict set conditions vddl [dict get $conditions vdd]
+    }
     char_library [dict create cell $cell corner $corner \
-        conditions [study_conditions $kitcell $corner] \
+        conditions $conditions \
         description $description ports $ports netlist $netlist area $area \
         library kilmaj_${side}__$corner source $source \
         path [file join [study_dir $side $corner $out] $cell.lib] \
@@ -661,6 +679,10 @@ proc kilmaj::compare {{corners {tt ss}} {out build} {doc ""} {cells ""}} {
             set renamed [join [lmap {from to} [dict get $kit::pin_names $theirs] {string cat "our " $to " for its " $from}] ", "]
             append sections "\nThe two cells hold the same function with pins of other names, and the rows compare them at equal function ($renamed). The kit's SLEEP clamps X while it is high and our SLEEP_B while it is low, so our SLEEP_B rise stands beside its SLEEP fall, both releasing X, and each table's rise and fall are those of X.\n"
         }
+        set ourdescription [description $ours]
+        if {[dict exists $ourdescription stated_vddl]} {
+            append sections "\n[shifter_note $ours $theirs $ourdescription $corners]"
+        }
         foreach corner $corners {
             lassign [compare_corner $ours $theirs $corner $out] points m k c
             lassign [compare_rows $points $m $k $c] rows ratios
@@ -702,6 +724,28 @@ proc kilmaj::compare {{corners {tt ss}} {out build} {doc ""} {cells ""}} {
     write_atomic $doc $text
     puts "kilmaj::compare: wrote $doc"
     return $doc
+}
+
+# A level shifter's paragraph: both cells are run with the input supply at
+# the main supply, and its lowest input supply, our stated minimum beside
+# the low end of the kit's input_voltage_range, at each corner
+proc kilmaj::shifter_note {ours theirs description corners} {
+    set rows {}
+    foreach corner $corners {
+        if {![dict exists $description stated_vddl $corner]} {
+            error "kilmaj: char/$ours.tcl states no VDDL minimum for corner $corner"
+        }
+        set range [lib_attr [liberty_cell [kit_lib $corner] $theirs] input_voltage_range]
+        if {[llength $range] != 2 || ![string is double -strict [lindex $range 0]]} {
+            error "kilmaj: $theirs has no input_voltage_range at $corner"
+        }
+        set m [dict get $description stated_vddl $corner]
+        set k [lindex $range 0]
+        lappend rows [list $corner [format %.3f $m] [format %.3f $k] [format %.2f [ratio $m $k]]]
+    }
+    set text "Both cells are run with the input supply equal to VPWR (our VDDL, the kit's VPWRIN), since the kit's Liberty rates its input from [format %.1f [lindex $range 0]] V to [format %.1f [lindex $range 1]] V and has no figure at the datapath's 0.9 V. The lowest input supply is our stated VDDL minimum (char/$ours.tcl, from make lsup-sweep, A driven by maj3_1 and 5 fF on X) beside the low end of the kit's input_voltage_range.\n\n"
+    append text [rst_table {corner "M lowest input V" "K lowest input V" M/K} $rows]
+    return $text
 }
 
 # The median error figure of CORNER among a report's figures

@@ -61,7 +61,7 @@ proc kilmaj::table_text {indent name kind table} {
 
 # Every cell's file carries the same header, so that a release can merge
 # the cell bodies of one corner under one of them.
-proc kilmaj::liberty_header {corner conditions library} {
+proc kilmaj::liberty_header {corner conditions library {supplies {}}} {
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
     set transitions [dict get $conditions transition_index]
@@ -101,7 +101,21 @@ proc kilmaj::liberty_header {corner conditions library} {
     append text "    default_fanout_load : 1;\n"
     append text "    default_leakage_power_density : 0;\n"
     append text "    default_cell_leakage_power : 0;\n"
-    foreach {name volts} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
+    set maps [list VPWR $vdd VGND 0 VPB $vdd VNB 0]
+    if {[dict exists $conditions vddl]} {
+        lappend maps VDDL [dict get $conditions vddl]
+    }
+    # Any other input supply of the cells (the kit shifter's VPWRIN)
+    foreach supply $supplies {
+        if {[lsearch -exact $maps $supply] < 0} {
+            set level [supply_level $supply $conditions]
+            if {$level eq ""} {
+                error "kilmaj: no level for supply $supply at $corner"
+            }
+            lappend maps $supply $level
+        }
+    }
+    foreach {name volts} $maps {
         append text "    voltage_map (\"$name\", [lib_number $volts]);\n"
     }
 
@@ -138,8 +152,10 @@ proc kilmaj::lseq {first last} {
 # CELL BODY
 
 # cell: name area leakage {{when value} ...} inputs {PIN {...}} outputs {PIN {...}},
-#   and attributes {NAME VALUE ...} and pin_attributes {PIN {NAME VALUE ...}} where
-#   the cell's description gives them (an isolation cell's, say)
+#   and attributes {NAME VALUE ...}, pin_attributes {PIN {NAME VALUE ...}} (a
+#   value in parentheses is written as a complex attribute) and input_supply
+#   {PIN SUPPLY} where the cell's description gives them (an isolation cell's,
+#   a level shifter's)
 # input: capacitance rise_capacitance fall_capacitance
 # output: function max_capacitance max_transition arcs {{related sense
 #   cell_rise cell_fall rise_transition fall_transition rise_power fall_power} ...}
@@ -166,7 +182,15 @@ proc kilmaj::cell_text {cell} {
     }
     set mean [expr {$total / ([llength $leakage] / 2)}]
     append text "        cell_leakage_power : [lib_number $mean];\n"
-    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+    set supplies {}
+    if {[dict exists $cell input_supply]} {
+        set supplies [lsort -unique [dict values [dict get $cell input_supply]]]
+    }
+    set pg_pins {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+    foreach supply $supplies {
+        lappend pg_pins $supply primary_power
+    }
+    foreach {pin type} $pg_pins {
         append text "        pg_pin (\"$pin\") \{\n"
         append text "            pg_type : \"$type\";\n"
         append text "            voltage_name : \"$pin\";\n"
@@ -176,12 +200,21 @@ proc kilmaj::cell_text {cell} {
     dict for {pin info} [dict get $cell inputs] {
         append text "        pin (\"$pin\") \{\n"
         append text "            direction : \"input\";\n"
+        set power VPWR
+        if {[dict exists $cell input_supply $pin]} {
+            set power [dict get $cell input_supply $pin]
+            append text "            input_signal_level : \"$power\";\n"
+        }
         if {[dict exists $cell pin_attributes $pin]} {
             dict for {attribute value} [dict get $cell pin_attributes $pin] {
-                append text "            $attribute : $value;\n"
+                if {[string match "(*)" $value]} {
+                    append text "            $attribute $value;\n"
+                } else {
+                    append text "            $attribute : $value;\n"
+                }
             }
         }
-        append text "            related_power_pin : \"VPWR\";\n"
+        append text "            related_power_pin : \"$power\";\n"
         append text "            related_ground_pin : \"VGND\";\n"
         foreach key {capacitance rise_capacitance fall_capacitance} {
             append text "            $key : [lib_number [dict get $info $key]];\n"
@@ -231,7 +264,13 @@ proc kilmaj::liberty_text {corner conditions library cells {comment ""}} {
     if {$comment ne ""} {
         append text "/* $comment */\n"
     }
-    append text [liberty_header $corner $conditions $library]
+    set supplies {}
+    foreach cell $cells {
+        if {[dict exists $cell input_supply]} {
+            lappend supplies {*}[dict values [dict get $cell input_supply]]
+        }
+    }
+    append text [liberty_header $corner $conditions $library [lsort -unique $supplies]]
     foreach cell $cells {
         append text [cell_text $cell]
     }

@@ -48,6 +48,8 @@ namespace eval kilmaj::template {
     variable min_width 0.42
     variable devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
     variable shifter_devices {sky130_fd_pr__nfet_01v8_lvt}
+    # Cells that may hold the shifter devices, in their input stage
+    variable shifter_cells {lsup_1}
 
     # LOW SUPPLY
     variable vddl_layer metal2

@@ -6,14 +6,15 @@ source [file join [file dirname [info script]] common.tcl]
 test devices-committed {every device of every schematic is L = 0.15 um and W >= 0.42 um} -body {
     set counts {}
     foreach path [lsort [glob [file join $project cdl *.cdl]]] {
-        set allowed $kilmaj::template::devices
-        if {[file tail $path] eq "lsup_1.cdl"} {
-            lappend allowed {*}$kilmaj::template::shifter_devices
-        }
-        lappend counts [file tail $path] [kilmaj::check_devices $path $allowed]
+        set cell [file rootname [file tail $path]]
+        lappend counts [file tail $path] [kilmaj::check_devices $path [kilmaj::cell_devices $cell]]
     }
     list [dict get $counts min3_1.cdl] [dict get $counts lsup_1.cdl]
 } -result {10 14}
+
+test devices-shifter-cells {only lsup_1 may hold lvt nfets} -body {
+    list [kilmaj::cell_devices lsup_1] [kilmaj::cell_devices maj3_1]
+} -result {{sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}}
 
 test devices-lvt-input-stage {lsup_1's lvt nfets are its input stage, M1 and M2} -body {
     set text [kilmaj::read_text [file join $project cdl lsup_1.cdl] schematic]

@@ -1,0 +1,315 @@
+# LSUP_1 AT LOW VDDL
+
+namespace eval kilmaj::lsup {
+    variable settle_fraction 0.01 ;# A and X within 1% of their rails
+    variable after_a 50e-9        ;# X must be there this long after A
+    variable load 5e-15
+    variable step 1e-3            ;# the sweep's VDDL step
+    variable edge 1e-9            ;# the input edge of maj3_1, the driver
+    # First window after each edge, by corner: long enough for maj3_1 to
+    # settle at the lowest VDDL swept there, doubled while it is not
+    variable window {tt 2e-6 ss 2e-6 ss_n40C_1v60 10e-6}
+    variable window_tries 2
+}
+
+# X within the settle fraction of RAIL (VPWR or 0) for a swing VDD
+proc kilmaj::lsup_full {value rail vdd} {
+    foreach v [list $value $rail $vdd] {
+        if {![string is double -strict $v]} {
+            error "kilmaj::lsup: not a level: '$v'"
+        }
+    }
+    return [expr {abs($value - $rail) <= $lsup::settle_fraction * $vdd}]
+}
+
+# The stated minimum from STEPS, {vddl full ...} from the highest VDDL
+# down: the lowest VDDL above which every step gave full swing
+proc kilmaj::lsup_stated {steps} {
+    if {[llength $steps] == 0 || [llength $steps] % 2} {
+        error "kilmaj::lsup: no sweep to state a minimum from"
+    }
+    set stated ""
+    set last Inf
+    foreach {vddl full} $steps {
+        if {![string is double -strict $vddl] || $vddl >= $last} {
+            error "kilmaj::lsup: the sweep does not fall step by step at '$vddl'"
+        }
+        set last $vddl
+        if {$full ni {0 1}} {
+            error "kilmaj::lsup: step $vddl V has no result"
+        }
+        if {!$full} break
+        set stated $vddl
+    }
+    if {$stated eq ""} {
+        error "kilmaj::lsup: the first step of the sweep, [lindex $steps 0] V, gives no full swing"
+    }
+    return $stated
+}
+
+# A deck of lsup_1 driven by maj3_1 (its three inputs tied) at VDDL, with
+# the header HEADER (models and temperature) and the two netlists. MODE
+# tran drives maj3_1 from a pwl source, dc from VDDL times the triangle
+# of Vk (0 to 1 rises, 1 to 2 falls).
+proc kilmaj::lsup_deck {header netlists vdd {mode tran}} {
+    set deck "* kilmaj::lsup lsup_1 driven by maj3_1 at VDDL\n$header\n"
+    foreach netlist $netlists {
+        append deck ".include \"$netlist\"\n"
+    }
+    append deck ".option method=gear reltol=1e-4\n"
+    append deck "Vvpwr VPWR 0 $vdd\n"
+    append deck "Vvddl VDDL 0 0.9\n"
+    if {$mode eq "dc"} {
+        append deck "Vk k 0 0\n"
+        append deck "Bin in 0 V = v(VDDL) * (v(k) < 1 ? v(k) : 2 - v(k))\n"
+        # The state at k = 0, so that the first point's operating point
+        # needs no gmin stepping; n1 and n2 are lsup_1's labelled nodes
+        append deck ".nodeset v(x)=0 v(a)=0 v(xshifter.n1)=0 v(xshifter.n2)=$vdd\n"
+    } else {
+        append deck "Vin in 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)\n"
+    }
+    append deck "Xdriver in in in 0 0 VDDL VDDL a maj3_1\n"
+    append deck "Xshifter a VDDL 0 0 VPWR VPWR x lsup_1\n"
+    append deck "Cx x 0 $lsup::load\n"
+    append deck ".end\n"
+    return $deck
+}
+
+# One VDDL point in SESSION: maj3_1's input rises at 10 ns and falls a
+# window later. A must settle within 1% of VDDL and of 0, and X must then
+# be within 1% of VPWR and of 0 on its own after_a later. A window that A
+# does not settle in is doubled, up to window_tries times. Returns {moved
+# settled full}: moved, A crossed half VDDL both ways (the driver switched
+# at all); settled, A reached 1% of both levels. An A that moved but never
+# settled is held off its level by the shifter's input stage, which draws
+# its current through A, and counts as no full swing.
+proc kilmaj::lsup_point {sessionVar vddl vdd window} {
+    upvar $sessionVar session
+    set t0 10e-9
+    for {set try 0} {$try <= $lsup::window_tries} {incr try} {
+        set t1 [expr {$t0 + $window}]
+        set stop [expr {$t1 + $window}]
+        set points [list 0 0 $t0 0 [expr {$t0 + $lsup::edge}] $vddl $t1 $vddl [expr {$t1 + $lsup::edge}] 0]
+        spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
+            "tran [expr {$window / 2000.0}] $stop 0 [expr {$window / 2000.0}]"]
+        set high [expr {(1 - $lsup::settle_fraction) * $vddl}]
+        set low [expr {$lsup::settle_fraction * $vddl}]
+        set half [expr {$vddl / 2.0}]
+        set moved [expr {[lsup_when session "v(a)" $half rise $t0] ne ""
+            && [lsup_when session "v(a)" $half fall $t1] ne ""}]
+        set a_rise [lsup_when session "v(a)" $high rise $t0]
+        set a_fall [lsup_when session "v(a)" $low fall $t1]
+        if {$a_rise ne "" && $a_fall ne ""
+                && $a_rise + $lsup::after_a < $t1 && $a_fall + $lsup::after_a < $stop} {
+            set x_high [lsup_find session "v(x)" [expr {$a_rise + $lsup::after_a}]]
+            set x_low [lsup_find session "v(x)" [expr {$a_fall + $lsup::after_a}]]
+            spice_do session [list "destroy all"]
+            set full [expr {[lsup_full $x_high $vdd $vdd] && [lsup_full $x_low 0 $vdd]}]
+            return [list 1 1 $full]
+        }
+        spice_do session [list "destroy all"]
+        set window [expr {2 * $window}]
+    }
+    return [list $moved 0 0]
+}
+
+# The time at which VECTOR crosses LEVEL on an EDGE after FROM, or an
+# empty string when it never does
+proc kilmaj::lsup_when {sessionVar vector level edge from} {
+    upvar $sessionVar session
+    if {[catch {spice_do session [list "meas tran t_when when $vector=$level td=$from $edge=1" \
+            {echo "@@value t_when $&t_when"}]} lines]} {
+        if {[string match "*t_when*" $lines]} {
+            return ""
+        }
+        error $lines
+    }
+    return [dict get [echoed $lines t_when] t_when]
+}
+
+proc kilmaj::lsup_find {sessionVar vector at} {
+    upvar $sessionVar session
+    set lines [spice_do session [list "meas tran v_at find $vector at=$at" {echo "@@value v_at $&v_at"}]]
+    return [dict get [echoed $lines v_at] v_at]
+}
+
+# A session at CORNER on the extracted lsup_1 and maj3_1, in FOLDER
+proc kilmaj::lsup_session {corner folder {header ""} {netlists ""} {mode tran}} {
+    variable scratch
+    set conditions [corner_conditions $corner]
+    if {$header eq ""} {
+        set header ".lib \"[models_path]\" [dict get $conditions process]\n.temp [dict get $conditions temp]"
+    }
+    if {$netlists eq ""} {
+        set netlists [lmap cell {maj3_1 lsup_1} {file join $scratch extracted $cell.spice}]
+    }
+    foreach netlist $netlists {
+        if {![file readable $netlist]} {
+            error "kilmaj::lsup: no netlist $netlist; run signoff extract signoff/kilmaj.toml first"
+        }
+    }
+    file mkdir $folder
+    set f [open [file join $folder lsup.sp] w]
+    puts -nonewline $f [lsup_deck $header $netlists [dict get $conditions vdd] $mode]
+    close $f
+    set session [spice_open $folder]
+    spice_load session lsup.sp
+    return $session
+}
+
+# The stated VDDL minimum of CORNER, from char/lsup_1.tcl
+proc kilmaj::lsup_stated_v {corner} {
+    set description [description lsup_1]
+    if {![dict exists $description stated_vddl $corner]} {
+        error "kilmaj::lsup: char/lsup_1.tcl states no VDDL minimum for corner $corner; make lsup-sweep writes it"
+    }
+    return [dict get $description stated_vddl $corner]
+}
+
+# SWEEP
+
+# One corner's sweep, from the corner's vddl down in 1 mV steps until full
+# swing is lost; writes {vddl full ...} to build/lsup/sweep/CORNER.steps.
+# A step at which the driver never switched stops the sweep with an error.
+proc kilmaj::lsup_sweep_corner {corner} {
+    variable scratch
+    set conditions [corner_conditions $corner]
+    set vdd [dict get $conditions vdd]
+    set folder [file join $scratch lsup sweep $corner]
+    set session [lsup_session $corner $folder]
+    set window [dict get $lsup::window $corner]
+    set steps {}
+    set vddl [dict get $conditions vddl]
+    set full 1
+    while {$full && $vddl > 0.2} {
+        lassign [lsup_point session $vddl $vdd $window] moved settled full
+        if {!$moved} {
+            spice_close session
+            error "kilmaj::lsup_sweep $corner: maj3_1 did not switch at VDDL = $vddl V"
+        }
+        lappend steps $vddl $full
+        set vddl [format %.3f [expr {$vddl - $lsup::step}]]
+    }
+    spice_close session
+    write_atomic [file join $scratch lsup sweep $corner.steps] "$steps\n"
+    puts "kilmaj::lsup_sweep $corner: [expr {[llength $steps] / 2}] steps, stated [lsup_stated $steps] V"
+    return $steps
+}
+
+# char/lsup_1.tcl from the sweeps of CORNERS, each read from its steps file
+proc kilmaj::lsup_write {corners} {
+    variable root
+    variable scratch
+    set stated {}
+    set notes {}
+    foreach corner $corners {
+        set steps [string trim [read_text [file join $scratch lsup sweep $corner.steps] "sweep of $corner"]]
+        lappend stated $corner [lsup_stated $steps]
+        lappend notes "# $corner: [expr {[llength $steps] / 2}] steps from [lindex $steps 0] V, full swing lost at [lindex $steps end-1] V"
+    }
+    set text "[generated_header {kilmaj::lsup_sweep and kilmaj::lsup_write (make lsup-sweep)} "the extracted lsup_1 and maj3_1"]\n"
+    append text "# lsup_1: X = A, A referred to VDDL; stated_vddl is the lowest VDDL at each\n"
+    append text "# corner above which every 1 mV step gave full swing (tcl/lsup.tcl)\n"
+    append text "[join $notes \n]\n\n"
+    append text "kilmaj::describe lsup_1 \{\n"
+    append text "    inputs {A}\n"
+    append text "    outputs {X {A}}\n"
+    append text "    input_supply {A VDDL}\n"
+    append text "    attributes {is_level_shifter true level_shifter_type LH}\n"
+    append text "    pin_attributes {A {level_shifter_data_pin true}}\n"
+    append text "    stated_vddl \{$stated\}\n"
+    append text "\}\n"
+    write_atomic [file join $root char lsup_1.tcl] $text
+    return $stated
+}
+
+# DC CHECK
+
+# The same deck as a DC sweep: at each VDDL, maj3_1's input is swept from 0
+# up to VDDL and back to 0 (the triangle k from 0 to 2), each point starting
+# from the last, so that the latch keeps its state until it must flip. Full
+# swing holds when X is within 1% of VPWR at the top and of 0 at the end.
+# Returns {vddl full ...} from HIGH down to LOW in 1 mV steps.
+proc kilmaj::lsup_dc {corner high low {folder ""}} {
+    variable scratch
+    if {$folder eq ""} {
+        set folder [file join $scratch lsup dc $corner]
+    }
+    set vdd [dict get [corner_conditions $corner] vdd]
+    set session [lsup_session $corner $folder "" "" dc]
+    set steps {}
+    for {set vddl $high} {$vddl >= $low - 1e-9} {set vddl [format %.3f [expr {$vddl - $lsup::step}]]} {
+        set lines [spice_do session [list "alter vvddl = $vddl" "dc vk 0 2 0.02" \
+            "meas dc x_top find v(x) at=1" "meas dc x_end find v(x) at=2" \
+            {echo "@@value x_top $&x_top"} {echo "@@value x_end $&x_end"} "destroy all"]]
+        set values [echoed $lines {x_top x_end}]
+        lappend steps $vddl [expr {[lsup_full [dict get $values x_top] $vdd $vdd]
+            && [lsup_full [dict get $values x_end] 0 $vdd]}]
+    }
+    spice_close session
+    return $steps
+}
+
+# BENCH
+
+# The lsup_vddl bench of signoff: lsup_1 at the corner's stated VDDL
+# minimum and 10 mV below it, A driven by maj3_1. Runs in SIGNOFF_DIR on
+# SIGNOFF_NETLIST with SIGNOFF_HEADER, and fails when A moved at neither
+# point, so that a driver that never switched is never read as a shifter
+# that failed. An A that moved but did not settle was held off its level
+# by the shifter's input stage, and that point has no full swing.
+proc kilmaj::lsup_vddl {} {
+    variable scratch
+    global env
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![info exists env($name)]} {
+            error "kilmaj::lsup_vddl: $name is not set; signoff runs this bench"
+        }
+    }
+    set corner $env(SIGNOFF_CORNER)
+    set vdd $env(SIGNOFF_VDD)
+    set stated [lsup_stated_v $corner]
+    set netlists [list [file join $scratch extracted maj3_1.spice] $env(SIGNOFF_NETLIST)]
+    set session [lsup_session $corner [file join $env(SIGNOFF_DIR) lsup] \
+        ".include \"$env(SIGNOFF_HEADER)\"" $netlists]
+    set window [dict get $lsup::window $corner]
+    set results {}
+    foreach {name vddl} [list at_stated $stated below_stated [format %.3f [expr {$stated - 0.010}]]] {
+        lassign [lsup_point session $vddl $vdd $window] moved settled full
+        lappend results $name $moved $settled $full
+    }
+    # The mismatch study (doc/cells/lsup_1.rst) sets KILMAJ_LSUP_MARGIN:
+    # each sample is also swept from the slow corners' datapath supply,
+    # 0.81 V, down in 1 mV steps, 400 at most, and prints the first VDDL
+    # without full swing
+    set lost ""
+    if {[info exists env(KILMAJ_LSUP_MARGIN)]} {
+        set vddl 0.810
+        for {set step 0} {$step < 400 && $lost eq ""} {incr step} {
+            lassign [lsup_point session $vddl $vdd $window] moved settled full
+            if {!$full} {
+                set lost $vddl
+            }
+            set vddl [format %.3f [expr {$vddl - $lsup::step}]]
+        }
+        if {$lost eq ""} {
+            spice_close session
+            error "kilmaj::lsup_vddl $corner: full swing down to $vddl V in 400 steps"
+        }
+    }
+    spice_close session
+    set any 0
+    if {$lost ne ""} {
+        puts "lost_v = $lost"
+    }
+    foreach {name moved settled full} $results {
+        puts "a_moved_$name = $moved"
+        puts "a_settled_$name = $settled"
+        puts "full_$name = $full"
+        incr any $moved
+    }
+    puts "stated_v = $stated"
+    if {!$any} {
+        error "kilmaj::lsup_vddl $corner: A crossed half VDDL at neither point; maj3_1 did not drive it"
+    }
+}

@@ -1,0 +1,144 @@
+# lsup_1's stated VDDL minimum: the full-swing rule, the sweep's choice,
+# the bench's inputs and the DC check of the transient sweep.
+source [file join [file dirname [info script]] common.tcl]
+
+# FULL SWING: X within 1% of its rail, here VPWR = 1.8 V (18 mV)
+
+test lsup-full-high-past {X 1.01% under VPWR is no full swing} -body {
+    kilmaj::lsup_full [expr {1.8 - 0.0101 * 1.8}] 1.8 1.8
+} -result 0
+
+test lsup-full-high-within {X 0.99% under VPWR is full swing} -body {
+    kilmaj::lsup_full [expr {1.8 - 0.0099 * 1.8}] 1.8 1.8
+} -result 1
+
+test lsup-full-low-past {X 1.01% over VGND is no full swing} -body {
+    kilmaj::lsup_full [expr {0.0101 * 1.8}] 0 1.8
+} -result 0
+
+test lsup-full-low-within {X 0.99% over VGND is full swing} -body {
+    kilmaj::lsup_full [expr {0.0099 * 1.8}] 0 1.8
+} -result 1
+
+test lsup-full-garbled {a level that is not a number fails} -body {
+    kilmaj::lsup_full nan1.8 1.8 1.8
+} -returnCodes error -result {kilmaj::lsup: not a level: 'nan1.8'}
+
+# THE SWEEP'S CHOICE
+
+test lsup-stated-first-loss {the last step before the first loss} -body {
+    kilmaj::lsup_stated {0.900 1 0.899 1 0.898 1 0.897 0}
+} -result 0.898
+
+test lsup-stated-pass-fail-pass {a pass below a loss does not lower the minimum} -body {
+    kilmaj::lsup_stated {0.900 1 0.899 1 0.898 0 0.897 1 0.896 1}
+} -result 0.899
+
+test lsup-stated-fail-pass {a loss at the top of the sweep states nothing} -body {
+    kilmaj::lsup_stated {0.900 0 0.899 1}
+} -returnCodes error -result {kilmaj::lsup: the first step of the sweep, 0.900 V, gives no full swing}
+
+test lsup-stated-missing-result {a step without a result fails} -body {
+    kilmaj::lsup_stated {0.900 1 0.899}
+} -returnCodes error -result {kilmaj::lsup: no sweep to state a minimum from}
+
+test lsup-stated-garbled-result {a step whose result is not 0 or 1 fails} -body {
+    kilmaj::lsup_stated {0.900 1 0.899 error}
+} -returnCodes error -result {kilmaj::lsup: step 0.899 V has no result}
+
+test lsup-stated-rising {a sweep whose steps do not fall fails} -body {
+    kilmaj::lsup_stated {0.899 1 0.900 1}
+} -returnCodes error -result {kilmaj::lsup: the sweep does not fall step by step at '0.900'}
+
+test lsup-stated-empty {no sweep fails} -body {
+    kilmaj::lsup_stated {}
+} -returnCodes error -result {kilmaj::lsup: no sweep to state a minimum from}
+
+test lsup-point-ngspice-error {an ngspice error in a step fails the sweep} -setup {
+    set folder [file join $project build test work lsup_garbled]
+    file delete -force $folder
+} -body {
+    set netlists [list [file join $cases garbled_min3_1.spice] [file join $project build extracted lsup_1.spice]]
+    set session [kilmaj::lsup_session tt $folder "" $netlists]
+    kilmaj::lsup_point session 0.9 1.8 2e-6
+} -returnCodes error -match glob -result *
+
+# ONE POINT: whether maj3_1 switched A, whether A settled, and full swing
+
+proc tt_point {vddl} {
+    global project
+    set folder [file join $project build test work lsup_point_$vddl]
+    file delete -force $folder
+    set session [kilmaj::lsup_session tt $folder]
+    try {
+        return [kilmaj::lsup_point session $vddl 1.8 2e-6]
+    } finally {
+        kilmaj::spice_close session
+    }
+}
+
+test lsup-point-full {at the datapath's 0.9 V, A settles and X swings fully} -body {
+    tt_point 0.9
+} -result {1 1 1}
+
+test lsup-point-held {10 mV below tt's stated minimum, A moves but the input stage holds it off 0 V} -body {
+    tt_point [format %.3f [expr {[kilmaj::lsup_stated_v tt] - 0.010}]]
+} -result {1 0 0}
+
+test lsup-point-driver-still {at 0.15 V maj3_1 never switches A, which is no result of the shifter} -body {
+    lindex [tt_point 0.15] 0
+} -result 0
+
+# THE BENCH
+
+proc bench_env {corner} {
+    global project
+    set folder [file join $project build test work lsup_bench_$corner]
+    file delete -force $folder
+    file mkdir $folder
+    array set ::env [list SIGNOFF_CORNER $corner SIGNOFF_VDD 1.6 SIGNOFF_DIR $folder \
+        SIGNOFF_NETLIST [file join $project build extracted lsup_1.spice] \
+        SIGNOFF_HEADER [file join $folder header.spice]]
+}
+
+test lsup-bench-no-stated {the bench fails when char/lsup_1.tcl has no value for the corner} -setup {
+    kilmaj::description lsup_1
+    set kept [dict get $kilmaj::cells lsup_1]
+    dict unset kilmaj::cells lsup_1 stated_vddl ss
+    bench_env ss
+} -body {
+    kilmaj::lsup_vddl
+} -cleanup {
+    dict set kilmaj::cells lsup_1 $kept
+} -returnCodes error -result {kilmaj::lsup: char/lsup_1.tcl states no VDDL minimum for corner ss; make lsup-sweep writes it}
+
+test lsup-bench-not-signoff {the bench fails outside signoff} -setup {
+    array unset ::env SIGNOFF_*
+} -body {
+    kilmaj::lsup_vddl
+} -returnCodes error -result {kilmaj::lsup_vddl: SIGNOFF_CORNER is not set; signoff runs this bench}
+
+# THE SECOND SIMULATION: a DC sweep of VDDL on the same netlists (the
+# triangle of lsup_dc) must lose full swing within 20 mV of where the
+# transient sweep of char/lsup_1.tcl lost it at tt
+
+test lsup-dc-check {the DC sweep loses full swing within 20 mV of the transient sweep at tt} -body {
+    set lost [format %.3f [expr {[kilmaj::lsup_stated_v tt] - 0.001}]]
+    set high [format %.3f [expr {$lost + 0.020}]]
+    set low [format %.3f [expr {$lost - 0.020}]]
+    set folder [file join $project build test work lsup_dc]
+    file delete -force $folder
+    set first ""
+    foreach {vddl full} [kilmaj::lsup_dc tt $high $low $folder] {
+        if {!$full} {
+            set first $vddl
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "the DC sweep keeps full swing from $high V to $low V; the transient lost it at $lost V"
+    }
+    expr {abs($first - $lost) <= 0.020}
+} -result 1
+
+cleanupTests
