@@ -158,7 +158,34 @@ which the project's runs count as an error.
 Mismatch
 --------
 
-Not run yet on this drawing.
+``KILMAJ_LSUP_MARGIN=1 signoff sim signoff/kilmaj.toml lsup_vddl --corner tt
+--samples 30`` runs the bench on 30 mismatch samples with signoff's fixed
+seeds, at tt, on the change that added the cell (12.5 minutes on 8 cores).
+With KILMAJ_LSUP_MARGIN set, the bench also sweeps each sample from 0.81 V
+down in 1 mV steps and prints the first VDDL without full swing. This is a
+study and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 30 samples at tt
+     - value
+   * - first VDDL without full swing, least to greatest
+     - 0.577 V to 0.686 V
+   * - its mean and standard deviation
+     - 0.625 V, 32 mV
+   * - samples with full swing at the stated 0.603 V
+     - 11 of 30
+   * - samples with full swing 10 mV below it
+     - 6 of 30
+   * - greatest sample against the margin row's 0.71 V
+     - full swing from 0.687 V up, 23 mV under it
+
+The stated minimum is the nominal cell's, so it holds for only a third of
+the samples; every sample keeps full swing from 0.687 V up, under the
+margin row's bound and 123 mV under the slow corners' 0.81 V. One sample
+lost full swing at 0.618 V and had it again at 0.603 V, as the sweep's
+pass, fail and pass case allows for.
 
 Timing
 ------
