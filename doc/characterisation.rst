@@ -97,6 +97,14 @@ Method
 - Pin capacitance is the charge that the input source delivers over its
   window divided by the swing, averaged over every point of every side
   state run for that input, once for each input edge.
+- An input whose cell description gives it a supply of its own
+  (``input_supply``: lsup_1's A on VDDL) swings to that supply's level at
+  the corner, VDDL at the corner's ``vddl``: its ramps, its 50% delay
+  threshold, its leakage states and its capacitance's swing. VDDL is then
+  a pg_pin, A carries ``input_signal_level`` and ``related_power_pin``
+  VDDL, and ``input_voltage_range`` runs from the stated minimum of
+  char/lsup_1.tcl to the corner's VPWR. Every header at tt, ss and ss_n40C_1v60 maps VDDL to the
+  corner's ``vddl``, so that the files of one corner keep one header.
 - max_capacitance is the load at which the slowest output transition
   reaches the end of the transition index (linear between index points),
   and max_transition is then that end. A cell that never reaches it keeps
