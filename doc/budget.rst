@@ -284,6 +284,11 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      -
      - 918 s, of which char 687 s
      - 194 passed, 0 failed
+   * - 35bf40d, with lsup_1 and its bench
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 819 s, of which char 548 s
+     - 226 passed, 0 failed, 1 listed miss
 
 Every run ended SIGNOFF OPEN. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
@@ -294,9 +299,9 @@ b0e0ed8, 50f2223 and 9d0fc8e were taken on clean clones with an empty
 HOME, with ``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now
 prints the seconds of its characterisation step. The run of 50f2223 had
 ``taskset -c 0,1 make bench`` beside it on two other cores, and that of
-9d0fc8e ``make compare`` on four others. From 9d0fc8e on, CI also signs
+9d0fc8e ``make compare`` on four others; that of 35bf40d ran alone. From 9d0fc8e on, CI also signs
 off signoff/kilmaj_vddl.toml. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
-and one planted fault. The specification rows and the routed block are
-open, because their parts are not built yet. ``make compare`` is not part
+and the planted faults. The adder rows of the specification and the
+routed block are open, because their parts are not built yet. ``make compare`` is not part
 of CI.
