@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) tcl/kilmaj.tcl
 TCLSH = tclsh
 
-CELLS = tap_1 min3_1 maj3_1 fa_1 isolo_1 lsup_1
+CELLS = tap_1 fill_1 fill_2 min3_1 maj3_1 fa_1 isolo_1 lsup_1
 LOGIC_CELLS = min3_1 maj3_1 fa_1 isolo_1 lsup_1
 CORNERS = tt ss ss_n40C_1v60
 CONFIG = signoff/kilmaj.toml
@@ -45,7 +45,7 @@ OUT ?=
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs lib verilog index bench compare kit-extract signoff test unit clean \
+.PHONY: all views site lvs lib verilog index bench compare kit-extract prove signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(EXTRACT_CELLS:%=extract-%) \
 	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS) \
 	lsup-sweep $(CORNERS:%=lsup-sweep-%)
@@ -127,6 +127,11 @@ $(STUDY_OURS): study-%: extract-$$(word 1,$$(subst --, ,$$*))
 $(STUDY_KIT): study-%: kit-extract
 	$(TCLSH) tcl/kilmaj.tcl study $(subst --, ,$*)
 
+# The block's netlist against the merged Liberty, and its Yosys proof: all
+# 512 sums and every voted carry, clean and under the 48 stuck chain outputs
+prove:
+	$(TCLSH) tcl/kilmaj.tcl prove
+
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(LOW_CONFIG)
@@ -147,6 +152,9 @@ test:
 	    $(call record,char,$(MAKE) --no-print-directory -j$(JOBS) lib verilog OUT=build > build/test/char.txt 2>&1); \
 	    echo "char: $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 	@grep '^kilmaj' build/test/char.txt || tail -n 20 build/test/char.txt
+	@start=$$(date +%s); \
+	    $(call record,prove,$(MAKE) --no-print-directory prove); \
+	    echo "prove: $$(( $$(date +%s) - start )) s"
 	@$(call record,signoff,signoff run $(CONFIG))
 	@$(call record,signoff-vddl,signoff run $(LOW_CONFIG))
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true

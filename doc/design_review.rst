@@ -116,7 +116,10 @@ First review
      - medium
      - A min3_1 with its inputs tied stands in as the inverter until inv_1
        is drawn.
-     - Not built yet. The routed check and block bench (steps 8 and 9).
+     - block/adder4_tmr.v: S[0]'s voter is vs_0_minority followed by
+       vs_0_inverter, a min3_1 with its inputs tied, and ``make prove``
+       proves S[0] right with every other sum (doc/block.rst). The routed
+       check and the block bench come with steps 8 and 9.
    * - 11
      - 7 x 7 tables over every side state and edge give 5880 runs, and the
        CI budget added up to 64.7 minutes.
@@ -228,22 +231,30 @@ review cases above are findings 13 and 15 here.
        maj(s_b, s_b, s_a) passes every window.
      - high
      - Each chain's COUT and SUM forced at every bit, and ``make prove``.
-     - Not built yet. ``unbuilt:bench:adder4_fault``,
-       ``unbuilt:prove:make_prove`` (step 8).
+     - ``make prove`` proves all 512 sums and the ten voted carries under
+       each of the 48 single stuck chain outputs; the ``[[fault]]``
+       adder4_upper_voter (S[2]'s voter wired maj(s_b, s_b, s_a)) is caught,
+       with s_b_2 stuck at 0 and at 1 failing. The bench's forcing windows
+       are ``unbuilt:bench:adder4_fault``.
    * - 16
      - The listed vectors give S = 0000 or 1111, so S[1] and S[2] swapped
        passes the bench and LVS.
      - high
      - Vectors that give every bit its own pattern, and ``make prove``.
-     - Not built yet. ``unbuilt:fault:adder4_swapped_sums`` (step 8).
+     - The ``[[fault]]`` adder4_swapped_sums (S[1] and S[2] exchanged at
+       their clamps) is caught by ``make prove``, 49 of 49 proofs failing.
+       The bench's vectors come with ``unbuilt:bench:adder4_fault``.
    * - 17
      - 60 min3_1 without fill route cleanly, and Magic then finds 173
        errors in the gaps.
      - medium
      - fill_1 and fill_2 carry nwell across their width, and the block
        fills every empty site.
-     - Not built yet. ``unbuilt:cell:fill_1``, ``unbuilt:cell:fill_2``
-       (step 8).
+     - fill_1 and fill_2 are drawn (doc/cells/fill.rst) and pass drc, lvs,
+       lef and abutment in both configurations. build-row-fill in
+       tests/build.test: a row of every logic cell with fills between them
+       is DRC clean, and build-row-gap: the same row with one empty site
+       is not. Filling the routed block comes with step 8.
    * - 18
      - min3_1's B and C offer one mcon site each, both on the met1 track at
        y = 1.295 um.
@@ -516,3 +527,14 @@ Finding 36 of the plan's review, and what the shifter's issue found.
      - None yet. The case stays in and is a listed miss.
      - lsup-dc-check in tests/lsup.test, listed in signoff/pending as
        ``miss:test:lsup/lsup-dc-check``; ``make test`` prints it as MISS.
+   * - 34
+     - OpenSTA reading lib/kilmaj__tt/*.lib warns "library kilmaj__tt
+       already exists" (STA-1140) for each file after the first.
+     - low
+     - One merged library per corner, written by the step that
+       ``make release`` will reuse.
+     - ``kilmaj::merge_liberty`` (doc/block.rst). tests/prove.test:
+       prove-merge-opensta (OpenSTA reads the merged tt library with no
+       warning), prove-merge-all-cells (five cells, lsup_1's VDDL
+       voltage_map and pg_pin kept), prove-merge-other-corner and
+       prove-merge-garbled (fail with the file's name).

@@ -303,6 +303,51 @@ proc kilmaj::cell_drc {cell {mode wrapped}} {
     return [drc_count]
 }
 
+# A row of CELLS between two tap_1, in an N row and again flipped in an FS
+# row on top, as in the wrapper; the word gap leaves one site empty.
+# Returns {count why} of Magic's full rules.
+proc kilmaj::row_drc {name cells} {
+    variable root
+    need_magic row_drc
+    set tap $template::tap_cell
+    set site [to_internal $template::site_width]
+    set height [to_internal $template::row_height]
+    addpath [file join $root mag]
+    set widths [dict create]
+    foreach cell [concat $tap $cells] {
+        if {$cell eq "gap" || [dict exists $widths $cell]} continue
+        load [file join $root mag $cell] -silent
+        set width [lindex [property FIXED_BBOX] 2]
+        if {![string is integer -strict $width]} {
+            error "kilmaj: $cell has no FIXED_BBOX"
+        }
+        dict set widths $cell $width
+    }
+    set wrapper kilmaj_row_$name
+    if {$wrapper in [cellname list allcells]} {
+        cellname delete $wrapper
+    }
+    load $wrapper -silent
+    set saved_snap [snap list]
+    set saved_units [units list]
+    snap internal
+    box 0 0 0 0
+    foreach {flip y} [list {} 0 v [expr {2 * $height}]] {
+        set x 0
+        foreach cell [concat $tap $cells $tap] {
+            if {$cell eq "gap"} {
+                incr x $site
+                continue
+            }
+            getcell $cell child 0 0 parent $x $y {*}$flip
+            incr x [dict get $widths $cell]
+        }
+    }
+    snap $saved_snap
+    units {*}$saved_units
+    return [drc_count]
+}
+
 proc kilmaj::build {cell {out ""}} {
     variable root
     variable scratch

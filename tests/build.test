@@ -125,6 +125,29 @@ test build-alone-latchup {min3_1 alone shows the well and latch-up rules that th
         $wrapped_count $wrapped_rules
 } -result {1 1 0 {}}
 
+# FILL IN A ROW
+
+proc row_result {root name cells} {
+    set script "lassign \[kilmaj::row_drc $name {$cells}\] count why\nputs \"RESULT \$count\""
+    lassign [magic_run $root $script] status output
+    if {![regexp -line {^RESULT (\d+)$} $output -> count]} {
+        error "no DRC count: $output"
+    }
+    return $count
+}
+
+test build-row-fill {fill_1 and fill_2 between logic cells in a row are DRC clean} -setup {
+    set root [project_copy row_fill]
+} -body {
+    row_result $root fill {min3_1 fill_1 maj3_1 fill_2 isolo_1 fill_1 lsup_1 fill_2 fa_1}
+} -result 0
+
+test build-row-gap {one empty site instead of fill_1 in the same row fails} -setup {
+    set root [project_copy row_gap]
+} -body {
+    expr {[row_result $root gap {min3_1 gap maj3_1 fill_2 isolo_1 fill_1 lsup_1 fill_2 fa_1}] > 0}
+} -result 1
+
 # PIN ACCESS
 
 test build-pin-access {every signal pin of min3_1 offers two or more track crossings} -body {

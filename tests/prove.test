@@ -1,0 +1,75 @@
+# The merged Liberty of one corner, and make prove on the block's netlist.
+source [file join [file dirname [info script]] common.tcl]
+
+proc tt_files {} {
+    global project
+    lsort [glob [file join $project lib kilmaj__tt *.lib]]
+}
+
+# MERGE
+
+test prove-merge-all-cells {the tt cell files give one library with every cell, lsup_1's VDDL kept} -body {
+    set text [kilmaj::merged_liberty tt [tt_files]]
+    list [regexp -all -line {^    cell \("} $text] [llength [tt_files]] \
+        [regexp {voltage_map \("VDDL", 0.9\);} $text] \
+        [regexp {cell \("lsup_1"\).*pg_pin \("VDDL"\)} $text]
+} -result {5 5 1 1}
+
+test prove-merge-opensta {OpenSTA reads the merged library with no warning} -setup {
+    set out [file join $project build test work merge]
+    file delete -force $out
+} -body {
+    set path [kilmaj::merge_liberty tt $out]
+    set script [file join $out read.tcl]
+    set f [open $script w]
+    puts $f "read_liberty $path"
+    puts $f {puts "cells [llength [get_lib_cells kilmaj__tt/*]]"}
+    puts $f exit
+    close $f
+    set status [catch {exec sta -no_init -exit $script 2>@1} output]
+    list $status [regexp -all -line {^.*[Ww]arning.*$} $output] [regexp -inline {cells \d+} $output]
+} -result {0 0 {{cells 5}}}
+
+test prove-merge-other-corner {a file of another corner among tt's fails with its name} -body {
+    kilmaj::merged_liberty tt [concat [tt_files] [file join $project lib kilmaj__ss maj3_1.lib]]
+} -returnCodes error -match glob -result "*lib/kilmaj__ss/maj3_1.lib is library kilmaj__ss, not kilmaj__tt"
+
+test prove-merge-garbled {an unclosed cell file fails with its name} -body {
+    kilmaj::merged_liberty tt [list [lindex [tt_files] 0] [file join $cases maj3_1_unclosed.lib]]
+} -returnCodes error -match glob -result "*maj3_1_unclosed.lib*"
+
+test prove-merge-none {no cell files fail} -body {
+    kilmaj::merged_liberty tt {}
+} -returnCodes error -result {kilmaj::merge_liberty: no cell files for corner tt}
+
+# PROOF
+
+test prove-clean {the committed netlist is proved, with 48 stuck faults} -setup {
+    set out [file join $project build test work prove_clean]
+    file delete -force $out
+} -body {
+    set count [kilmaj::prove "" $out]
+    list $count [llength [kilmaj::stuck_faults]]
+} -result {48 48} -output "kilmaj::merge_liberty: wrote [file join $project build test work prove_clean kilmaj__tt.lib] (5 cells)\nkilmaj::prove: all 512 sums and 10 voted carries proved, and 48 stuck faults proved (adder4_tmr.v)\n"
+
+test prove-missing-voter {a netlist without S[2]'s voter fails and names the net} -setup {
+    set out [file join $project build test work prove_missing]
+    file delete -force $out
+} -body {
+    kilmaj::prove [file join $cases adder4_missing_voter.v] $out
+} -returnCodes error -match glob -result {*vs_2 is used but has no driver*}
+
+test prove-missing-netlist {a missing netlist fails} -body {
+    kilmaj::prove [file join $cases no_such_netlist.v] [file join $project build test work prove_none]
+} -returnCodes error -match glob -result {kilmaj::prove: no netlist *no_such_netlist.v}
+
+test prove-results-fail {a proof whose SUCCESS line is missing is a failure} -body {
+    kilmaj::prove_results [kilmaj::read_text [file join $cases prove_one_fails.txt] log]
+} -result {{clean pass} {c_a_0_stuck_0 fail}}
+
+test prove-stuck-names {the stuck faults run over three chains, four bits, COUT and SUM, 0 and 1} -body {
+    set faults [kilmaj::stuck_faults]
+    list [lindex $faults 0] [lindex $faults end]
+} -result {{c_a_0_stuck_0 c_a_0 0} {s_c_3_stuck_1 s_c_3 1}}
+
+cleanupTests

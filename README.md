@@ -17,6 +17,10 @@ number of that template is in `tech/template.tcl`.
 | isolo_1 | X = A & SLEEP_B, isolation clamp | 5 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
 | lsup_1 | X = A, A referred to VDDL, X to VPWR; low-to-high shifter | 10 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 with VDDL at 0.9 V and 0.81 V, stated VDDL minima |
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
+| fill_1, fill_2 | rails, nwell and implants, no devices | 1, 2 | drawn, DRC, LVS, LEF (CORE SPACER) |
+
+The block's structural netlist, `block/adder4_tmr.v`, is proved by `make prove`
+(doc/block.rst); it is not placed yet.
 
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
@@ -31,6 +35,7 @@ make            # rebuilds the site LEF, every cell's LEF, Liberty and Verilog d
 make lib        # characterises every logic cell at every corner of both configurations into lib/
 make index      # checks the low corners' transition index against the cells (tech/index.tcl)
 make bench      # times make lib's characterisation and projects the release (doc/budget.rst)
+make prove      # the block's netlist against the merged Liberty, and its Yosys proof
 make lsup-sweep # lsup_1's stated VDDL minimum at each corner, 1 mV steps: char/lsup_1.tcl
 make compare    # a study, not in CI: doc/compare.rst against the kit's own cells
 make test       # rebuilds into build/, signs off, runs the tcltest suite
