@@ -45,7 +45,7 @@ OUT ?=
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs lib verilog index bench compare kit-extract prove signoff test unit clean \
+.PHONY: all views site lvs lib verilog index bench compare kit-extract merged prove signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(EXTRACT_CELLS:%=extract-%) \
 	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS) \
 	lsup-sweep $(CORNERS:%=lsup-sweep-%)
@@ -126,6 +126,11 @@ $(STUDY_OURS): study-%: extract-$$(word 1,$$(subst --, ,$$*))
 
 $(STUDY_KIT): study-%: kit-extract
 	$(TCLSH) tcl/kilmaj.tcl study $(subst --, ,$*)
+
+# One Liberty library per corner of both configurations, merged from the
+# committed cell files into build/merged/ (the step that make release reuses)
+merged:
+	for corner in $(CORNERS) $(LOW_CORNERS); do $(TCLSH) tcl/kilmaj.tcl merge_liberty $$corner || exit 1; done
 
 # The block's netlist against the merged Liberty, and its Yosys proof: all
 # 512 sums and every voted carry, clean and under the 48 stuck chain outputs

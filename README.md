@@ -35,6 +35,7 @@ make            # rebuilds the site LEF, every cell's LEF, Liberty and Verilog d
 make lib        # characterises every logic cell at every corner of both configurations into lib/
 make index      # checks the low corners' transition index against the cells (tech/index.tcl)
 make bench      # times make lib's characterisation and projects the release (doc/budget.rst)
+make merged     # one Liberty library per corner in build/merged/, from the cell files
 make prove      # the block's netlist against the merged Liberty, and its Yosys proof
 make lsup-sweep # lsup_1's stated VDDL minimum at each corner, 1 mV steps: char/lsup_1.tcl
 make compare    # a study, not in CI: doc/compare.rst against the kit's own cells
