@@ -289,6 +289,11 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      -
      - 819 s, of which char 548 s
      - 226 passed, 0 failed, 1 listed miss
+   * - 9ca47d0, with the fills and make prove
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 1013 s, of which char 640 s and make prove 1 s
+     - 243 passed, 0 failed, 1 listed miss
 
 Every run ended SIGNOFF OPEN. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
@@ -299,7 +304,7 @@ b0e0ed8, 50f2223 and 9d0fc8e were taken on clean clones with an empty
 HOME, with ``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now
 prints the seconds of its characterisation step. The run of 50f2223 had
 ``taskset -c 0,1 make bench`` beside it on two other cores, and that of
-9d0fc8e ``make compare`` on four others; that of 35bf40d ran alone. From 9d0fc8e on, CI also signs
+9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone. From 9d0fc8e on, CI also signs
 off signoff/kilmaj_vddl.toml. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
 and the planted faults. The adder rows of the specification and the
