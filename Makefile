@@ -45,7 +45,7 @@ OUT ?=
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs lib verilog index bench compare kit-extract merged prove signoff test unit clean \
+.PHONY: all views site lvs lib verilog index bench bench-block compare kit-extract merged prove block signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(EXTRACT_CELLS:%=extract-%) \
 	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS) \
 	lsup-sweep $(CORNERS:%=lsup-sweep-%)
@@ -137,6 +137,19 @@ merged:
 prove:
 	$(TCLSH) tcl/kilmaj.tcl prove
 
+# The routed block (tcl/block.tcl, block/flow.tcl): the whole block into
+# build/block, then the voted datapath alone into build/block_datapath, which
+# the low-domain configuration signs off
+block:
+	$(TCLSH) tcl/kilmaj.tcl block full
+	$(TCLSH) tcl/kilmaj.tcl block datapath
+
+# The block flow's time, both variants; doc/budget.rst runs it pinned to two
+# cores (taskset -c 0,1 make bench-block)
+bench-block:
+	@start=$$(date +%s%N); $(MAKE) --no-print-directory block || exit 1; \
+	    echo "bench-block: make block took $$(( ($$(date +%s%N) - start) / 1000000 )) ms"
+
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(LOW_CONFIG)
@@ -160,6 +173,10 @@ test:
 	@start=$$(date +%s); \
 	    $(call record,prove,$(MAKE) --no-print-directory prove); \
 	    echo "prove: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); \
+	    $(call record,block,$(MAKE) --no-print-directory block > build/test/block.txt 2>&1); \
+	    echo "block: $$(( $$(date +%s) - start )) s"
+	@grep '^kilmaj::block' build/test/block.txt || tail -n 20 build/test/block.txt
 	@$(call record,signoff,signoff run $(CONFIG))
 	@$(call record,signoff-vddl,signoff run $(LOW_CONFIG))
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true

@@ -1,0 +1,320 @@
+# THE ROUTED BLOCK: make block. Yosys writes the block's netlist against the
+# merged tt Liberty, OpenROAD places and routes it (block/flow.tcl), Magic
+# reads the routed DEF with the cells' .mag views and writes the GDS and the
+# CLASS BLOCK LEF, and the supplies are checked on the metal of the block.
+
+namespace eval kilmaj::block {
+    variable top adder4_tmr
+    # The variants: the whole block, and the voted datapath alone (no lsup_1
+    # and no isolo_1, the voted sums and carry out as its outputs), which
+    # the low-domain configuration signs off, as its library has neither cell
+    variable variants {full adder4_tmr datapath adder4_tmr_datapath}
+    variable datapath_outputs {vs_0 vs_1 vs_2 vs_3 vc_a_3}
+    variable high_cells {lsup_1 isolo_1}
+    variable high_ports {S CO SLEEP_B}
+    variable netlist block/adder4_tmr.v
+    variable flow block/flow.tcl
+    variable masters {tap_1 fill_1 fill_2 min3_1 maj3_1 fa_1 isolo_1 lsup_1}
+    variable tech_lef {sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef}
+    # The shifter, and the device of its input stage whose gate is VDDL
+    variable shifter lsup_1
+    variable vddl_gate_device sky130_fd_pr__nfet_01v8_lvt
+    # The nets that must each be one net across the block
+    variable supplies {VGND VDDL}
+}
+
+proc kilmaj::block_tech_lef {} {
+    return [file join $::env(PDK_ROOT) {*}$block::tech_lef]
+}
+
+# The top of VARIANT
+proc kilmaj::block_top {variant} {
+    if {![dict exists $block::variants $variant]} {
+        error "kilmaj::block: no variant $variant (one of [join [dict keys $block::variants] {, }])"
+    }
+    return [dict get $block::variants $variant]
+}
+
+# The Yosys script that checks SOURCE against LIBERTY and writes VARIANT of
+# it as plain Verilog, which OpenSTA reads (it reads no `ifdef)
+proc kilmaj::block_yosys_script {source liberty netlist {variant full}} {
+    set top $block::top
+    set lines [list "read_liberty -lib $liberty" "read_verilog $source" \
+        "hierarchy -check -top $top" "check -assert"]
+    if {$variant eq "datapath"} {
+        lappend lines "cd $top" \
+            "delete [join [lmap cell $block::high_cells {string cat t: $cell}]]" \
+            "delete -port [join [lmap port $block::high_ports {string cat w: $port}]]" \
+            "expose [join [lmap net $block::datapath_outputs {string cat w: $net}]]" \
+            "cd .." "opt_clean" "rename $top [block_top $variant]" \
+            "hierarchy -check -top [block_top $variant]" "check -assert"
+    } elseif {$variant ne "full"} {
+        block_top $variant
+    }
+    lappend lines "write_verilog -noattr -noexpr $netlist"
+    return [join $lines "\n"]
+}
+
+# What is wrong with a route: the flow's exit status, its log and the
+# detailed router's violation report. Returns a list of problems, empty
+# when the route is whole.
+proc kilmaj::route_problems {status log report} {
+    set problems {}
+    if {$status} {
+        lappend problems "openroad stopped with an error"
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^\[ERROR} $line] || [string match "*No access point*" $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+    if {![regexp -line {^block/flow.tcl: done$} $log]} {
+        lappend problems "the flow did not reach its end"
+    }
+    if {$report eq ""} {
+        lappend problems "no route violation report"
+    } elseif {![file exists $report]} {
+        lappend problems "no route violation report at $report"
+    } elseif {[string trim [read_text $report "route violation report"]] ne ""} {
+        set count [regexp -all -line {^violation type} [read_text $report "route violation report"]]
+        lappend problems "$count route violations left (see $report)"
+    }
+    return $problems
+}
+
+# The detailed router's last total of wire length (um) in the flow's LOG
+proc kilmaj::wire_length {log} {
+    set lengths [regexp -all -inline -line {^Total wire length = (\d+) um\.$} $log]
+    if {[llength $lengths] == 0} {
+        error "kilmaj::block: the flow's log gives no total wire length"
+    }
+    return [lindex $lengths end]
+}
+
+# The length of the signal wires (um) in the NETS section of a DEF, summed
+# segment by segment: a second measure of the router's total. A via or a
+# patch (a point with a RECT) adds nothing.
+proc kilmaj::def_wire_length {path} {
+    set text [read_text $path DEF]
+    if {![regexp -line {^UNITS DISTANCE MICRONS (\d+) ;$} $text -> units]} {
+        error "kilmaj::def_wire_length: $path gives no UNITS DISTANCE MICRONS"
+    }
+    if {![regexp {\nNETS \d+ ;(.*?)\nEND NETS} $text -> nets]} {
+        error "kilmaj::def_wire_length: $path has no NETS section"
+    }
+    set length 0
+    foreach {- segment} [regexp -all -inline {(?:ROUTED|NEW) (\S+[^\n]*)} $nets] {
+        set last ""
+        foreach {- x y} [regexp -all -inline {\( (\S+) (\S+)(?: \S+)? \)} $segment] {
+            if {$last ne ""} {
+                lassign $last lx ly
+                if {$x eq "*"} { set x $lx }
+                if {$y eq "*"} { set y $ly }
+                if {![string is integer -strict $x] || ![string is integer -strict $y]} {
+                    error "kilmaj::def_wire_length: unparsed point ( $x $y ) in $path"
+                }
+                incr length [expr {abs($x - $lx) + abs($y - $ly)}]
+            }
+            set last [list $x $y]
+        }
+    }
+    return [expr {$length / double($units)}]
+}
+
+# The figures that the flow wrote, as a dict
+proc kilmaj::flow_figures {path} {
+    set figures [dict create]
+    foreach line [split [read_text $path "flow figures"] \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\S+) (.+)$} $line -> key value]} {
+            error "kilmaj::block: unparsed line in $path: '$line'"
+        }
+        dict set figures $key $value
+    }
+    foreach key {core_um die_um cell_area_um2 utilisation cells} {
+        if {![dict exists $figures $key]} {
+            error "kilmaj::block: $path gives no $key"
+        }
+    }
+    return $figures
+}
+
+# SUPPLIES
+
+# The supply nets of a flat SPICE netlist of the block's metal: a dict of
+# each name in NAMES to the nets that carry it (the net itself or a name
+# ending in .NAME, a cell's pin left on a net of its own), and the count of
+# DEVICE whose gate is on GATE.
+proc kilmaj::supply_nets {path names device gate} {
+    set text [string map {"\n+" " "} [read_text $path "block netlist"]]
+    set nets [dict create]
+    foreach name $names {
+        dict set nets $name {}
+    }
+    set gates 0
+    set devices 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match {[Xx]*} [lindex $words 0]]} continue
+        if {[llength $words] < 6} {
+            error "kilmaj::supply_nets: unparsed device line in $path: '$line'"
+        }
+        incr devices
+        foreach terminal [lrange $words 1 4] {
+            foreach name $names {
+                if {$terminal eq $name || [string match "*.$name" $terminal]} {
+                    if {$terminal ni [dict get $nets $name]} {
+                        dict lappend nets $name $terminal
+                    }
+                }
+            }
+        }
+        if {[lindex $words 5] eq $device && [lindex $words 2] eq $gate} {
+            incr gates
+        }
+    }
+    if {$devices == 0} {
+        error "kilmaj::supply_nets: no devices in $path"
+    }
+    return [list $nets $gates]
+}
+
+# Fails unless each of NAMES is one net in the extracted metal at PATH, and
+# the shifters' VDDL gates, one a shifter, are all on it
+proc kilmaj::check_supplies {path shifters} {
+    lassign [supply_nets $path $block::supplies $block::vddl_gate_device VDDL] nets gates
+    set problems {}
+    dict for {name found} $nets {
+        if {$found ne [list $name]} {
+            set others [lsearch -all -inline -exact -not $found $name]
+            if {[llength $found] == 0} {
+                lappend problems "no net $name"
+            } else {
+                lappend problems "$name is [llength $found] nets: [join [lrange $others 0 3] {, }][expr {[llength $others] > 4 ? ", ..." : ""}] apart from $name"
+            }
+        }
+    }
+    if {$gates != $shifters} {
+        lappend problems "$gates of $shifters lsup_1 input stages have their gate on VDDL"
+    }
+    if {[llength $problems]} {
+        error "kilmaj::check_supplies: [join $problems {; }] ($path)"
+    }
+    return "one VGND net and one VDDL net, $gates lsup_1 input stages on VDDL"
+}
+
+# MAGIC: the GDS, the LEF, the block's Magic DRC count and the metal of the
+# block extracted for the supplies check. The substrate and well contacts
+# are erased from a flat copy before extraction, so that VGND is not joined
+# through the substrate under the taps: only metal, contacts and vias join
+# nets there.
+proc kilmaj::block_views {out top} {
+    variable root
+    need_magic block_views
+    drc off
+    locking disable
+    addpath [file join $root mag]
+    foreach cell $block::masters {
+        load [file join $root mag $cell] -silent
+    }
+    lef read [block_tech_lef]
+    def read [file join $out $top.def]
+    load $top
+    select top cell
+    gds write [file join $out $top.gds]
+    lef write [file join $out $top.lef] -hide
+    # DRC on a flat copy: checked in the hierarchy, each cell is also
+    # judged alone, where a cell without a tap breaks nwell.4, LU.2 and LU.3
+    set metal ${top}_metal
+    flatten $metal
+    load $metal
+    drc on
+    lassign [drc_count] count why
+    drc off
+    set f [open [file join $out drc.txt] w]
+    puts $f "magic_drc $count"
+    foreach {rule boxes} $why {
+        puts $f "rule [llength $boxes] $rule"
+    }
+    close $f
+    select top cell
+    erase psubdiffcont,nsubdiffcont
+    select clear
+    set dir [file join $out supplies]
+    file delete -force $dir
+    file mkdir $dir
+    extract path $dir
+    extract all
+    ext2spice hierarchy off
+    ext2spice cthresh infinite
+    ext2spice -p $dir -o [file join $dir $metal.spice]
+    puts "kilmaj::block_views: wrote $top.gds and $top.lef, Magic DRC count $count"
+}
+
+# make block: FLOW (default block/flow.tcl) on VARIANT of the block's
+# netlist, into OUT (default build/block for the whole block and
+# build/block_datapath for the datapath). Fails on a route with a pin without
+# access or a violation left, on a Magic step that stops, and on supplies
+# that are not one net each.
+proc kilmaj::block {{variant full} {flow ""} {out ""}} {
+    variable root
+    variable scratch
+    set top [block_top $variant]
+    if {$flow eq ""} {
+        set flow [file join $root $block::flow]
+    }
+    if {$out eq ""} {
+        set out [file join $scratch [expr {$variant eq "full" ? "block" : "block_$variant"}]]
+    }
+    set flow [file normalize $flow]
+    set out [file normalize $out]
+    if {![file readable $flow]} {
+        error "kilmaj::block: no flow $flow"
+    }
+    file delete -force $out
+    file mkdir $out
+    set liberty [merge_liberty tt $out]
+    set netlist [file join $out $top.v]
+    set script [file join $out netlist.ys]
+    write_atomic $script "[block_yosys_script [file join $root $block::netlist] $liberty $netlist $variant]\n"
+    if {[catch {exec yosys -q -l [file join $out yosys.log] -s $script 2>@1} message]} {
+        error "kilmaj::block: yosys did not write the netlist: $message"
+    }
+    set log [file join $out flow.log]
+    set saved [array get ::env]
+    set ::env(KILMAJ_ROOT) $root
+    set ::env(KILMAJ_TOP) $top
+    set ::env(KILMAJ_NETLIST) $netlist
+    set ::env(KILMAJ_LIBERTY) $liberty
+    set ::env(KILMAJ_OUT) $out
+    set status [catch {exec openroad -no_init -threads 2 -exit $flow > $log 2>@1}]
+    array unset ::env KILMAJ_*
+    array set ::env $saved
+    set problems [route_problems $status [read_text $log "flow log"] [file join $out route_drc.rpt]]
+    if {[llength $problems]} {
+        error "kilmaj::block: [join [lrange $problems 0 4] {; }] (see $log)"
+    }
+    set figures [flow_figures [file join $out flow.txt]]
+    dict set figures wire_um [wire_length [read_text $log "flow log"]]
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set mlog [file join $out magic.log]
+    if {[catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root tcl kilmaj.tcl] \
+            << "kilmaj::batch kilmaj::block_views $out $top\n" > $mlog 2>@1}]} {
+        error "kilmaj::block: Magic did not write the block's views (see $mlog)"
+    }
+    foreach path [list $top.gds $top.lef drc.txt supplies/${top}_metal.spice] {
+        if {![file exists [file join $out $path]]} {
+            error "kilmaj::block: Magic wrote no $path (see $mlog)"
+        }
+    }
+    set cells [dict get $figures cells]
+    set shifters [expr {[dict exists $cells $block::shifter] ? [dict get $cells $block::shifter] : 0}]
+    set said [check_supplies [file join $out supplies ${top}_metal.spice] $shifters]
+    set drc [read_text [file join $out drc.txt] "Magic DRC count"]
+    if {![regexp -line {^magic_drc (\d+)$} $drc -> count]} {
+        error "kilmaj::block: no Magic DRC count in [file join $out drc.txt]"
+    }
+    puts "kilmaj::block: $top routed with no violation, [dict get $figures wire_um] um of wire,\
+        utilisation [dict get $figures utilisation]; $said; Magic DRC count $count ([file tail $flow] into $out)"
+    return $figures
+}
