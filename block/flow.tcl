@@ -290,7 +290,11 @@ foreach {name strap} $pins {
     $bpin setPlacementStatus FIRM
 }
 
-# SIGNAL PINS AND ROUTING, 2 threads (openroad -threads 2)
+# SIGNAL PINS AND ROUTING, 2 threads (openroad -threads 2). No step is given
+# a seed: place_pins runs without -random (this OpenROAD skips pin placement
+# when given -random_seed, PPL-0113), detailed_route's -or_seed stays at its
+# default, and two runs give the same DEF (block-determinism in
+# tests/block.test)
 set_routing_layers -signal met1-met4
 place_pins -hor_layers met3 -ver_layers met2
 global_route

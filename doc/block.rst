@@ -2,9 +2,10 @@ The block's netlist
 ===================
 
 block/adder4_tmr.v is the structural netlist of adder4_tmr, the library's
-4-bit voted adder, and ``make prove`` proves it in Yosys before it is
-placed. Placement, routing and the block's own bench come with the next
-steps of the order of work.
+4-bit voted adder. ``make prove`` proves it in Yosys, and ``make block``
+places and routes it in two supply domains. The block's own bench on the
+extracted block comes with the next step of the order of work
+(``unbuilt:bench:adder4_fault``).
 
 Netlist
 -------
@@ -116,3 +117,181 @@ prove``, on the change that added it).
 The two faults are ``[[fault]]`` entries of signoff/kilmaj.toml with
 ``command = "make prove"``; ``signoff run`` found both ("the command
 exited with 2 and printed 'proofs fail'").
+
+make block
+----------
+
+``make block`` (kilmaj::block, tcl/block.tcl) runs four steps, for the
+whole block into build/block/ and for the datapath alone into
+build/block_datapath/:
+
+1. Yosys reads the netlist against the merged tt Liberty (``hierarchy
+   -check``, ``check -assert``) and writes it as plain Verilog, which
+   OpenSTA reads. For the datapath it first removes lsup_1, isolo_1, S, CO
+   and SLEEP_B and makes vs_0 to vs_3 and vc_a_3 its outputs.
+2. OpenROAD runs block/flow.tcl with 2 threads: floorplan on the kilmaj
+   site, ``tapcell -distance 13.2`` with tap_1 as tap and end cap, the
+   placement written row by row, fill_1 and fill_2 in every empty site,
+   the supply rails and straps, pins on met2 and met3, ``global_route`` and
+   ``detailed_route``. No step is given a seed (this OpenROAD skips pin
+   placement when ``place_pins`` gets ``-random_seed``), and a second run
+   gives the same DEF byte for byte (block-determinism in
+   tests/block.test). The run fails on an error, on "No access point" and
+   on any violation in the router's report.
+3. Magic reads the routed DEF with the cells' ``.mag`` views and writes
+   the GDS and the CLASS BLOCK LEF (``lef write -hide``), and counts the
+   DRC errors of Magic's full rules on a flat copy. (Checked in the
+   hierarchy, each cell is judged alone as well, where a cell without a
+   tap breaks nwell.4, LU.2 and LU.3: 70 such counts in the whole block
+   and none between cells.)
+4. The supplies check: Magic extracts a flat copy from which the
+   substrate and well contacts are erased, so that only metal, contacts
+   and vias join nets, and kilmaj::check_supplies requires exactly one
+   net carrying VGND and one carrying VDDL (a pin left on a net of its own
+   shows as a name such as ``PHY_EDGE_ROW_3_Left_11.VGND``), and as many
+   lvt nfets gated by VDDL as there are lsup_1.
+
+Floorplan
+~~~~~~~~~
+
+The core origin lies 7 sites and 1 row from the die origin, so that the
+tracks, which ``make_tracks`` counts from the die origin, fall on the
+cells' own; ``kilmaj::floorplan::check_origin`` (tcl/floorplan.tcl)
+refuses any other origin with the offending figure ("3.365 um is not a
+whole number of sites of 0.48 um").
+
+Of the architecture's two ways to two domains, the flow makes the rows and
+the domains in the database rather than leave a gap of two empty rows:
+``initialize_floorplan``'s voltage domains remove every row within the
+gap, so the domains could not share a VGND edge and 6.66 um of height would
+be lost. Rows 0 to 5 (three pairs) hold the datapath on VDDL, rows 6 and 7
+(one pair) lsup_1 and isolo_1 on VPWR. The domains meet at a VGND rail,
+with their nwells 3.14 um apart (nwell.2a asks 1.27 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - domain
+     - cells
+   * - 0 and 1, 2 and 3, 4 and 5
+     - VDDL
+     - chains a, b and c: each fa_1 followed by its carry voter; the sum
+       voters at the ends of rows 1, 3 and 5
+   * - 6
+     - VPWR
+     - the five lsup_1, one site apart
+   * - 7
+     - VPWR
+     - the five isolo_1
+
+Supplies
+~~~~~~~~
+
+pdngen builds one grid per voltage domain, and the router does not route
+supply nets, so the flow draws the grid itself:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - metal
+   * - VGND
+     - met1 rails on the even row edges; two met2 straps (sites 3 and 106)
+       across every VGND rail of both domains, with the VGND pin
+   * - VDDL
+     - met1 rails on the odd edges of the datapath; two met2 straps
+       (sites 5 and 104) across them, with the VDDL pin; one met2 strap
+       through each lsup_1 from the lowest VDDL rail to the top of its met2
+       VDDL pin
+   * - VPWR
+     - met1 rail on the high domain's odd edge; one met2 strap, with the
+       VPWR pin, kept above the shifter row
+
+.. list-table::
+   :header-rows: 1
+
+   * - planted fault (``[[fault]]`` of signoff/kilmaj.toml)
+     - patch of block/flow.tcl
+     - result of make block
+   * - adder4_vgnd_unstrapped
+     - no VGND strap, a stub under the pin only
+     - refused: "VGND is 5 nets"
+   * - adder4_shifters_unstrapped
+     - no VDDL strap to the shifters
+     - refused: "VDDL is 6 nets", "0 of 5 lsup_1 input stages have their
+       gate on VDDL"
+
+Both were caught in ``signoff run signoff/kilmaj.toml --only faults`` on
+commit c34f977.
+
+Results
+~~~~~~~
+
+From ``taskset -c 0,1 make bench-block`` on commit c34f977 (flow.txt,
+flow.log and drc.txt of each run), and ``signoff run --only routed`` of
+both configurations on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - adder4_tmr
+     - adder4_tmr_datapath
+   * - core (um)
+     - 53.28 x 26.64 (111 sites, 8 rows)
+     - 53.28 x 19.98 (111 sites, 6 rows)
+   * - die (um)
+     - 60.00 x 33.30
+     - 60.00 x 26.64
+   * - cell area, taps and fills aside (um2)
+     - 804.00
+     - 684.12
+   * - utilisation
+     - 0.566
+     - 0.643
+   * - fa_1, maj3_1, min3_1
+     - 12, 13, 2
+     - 12, 13, 2
+   * - lsup_1, isolo_1
+     - 5, 5
+     - none
+   * - tap_1, fill_1, fill_2
+     - 33, 20, 166
+     - 26, 14, 99
+   * - signal wire (um), vias
+     - 1315, 323
+     - 1154, 276
+   * - pins without access, route violations
+     - 0, 0
+     - 0, 0
+   * - Magic DRC count, flat
+     - 0
+     - 0
+   * - supplies
+     - one VGND, one VDDL, 5 lsup_1 gates on VDDL
+     - one VGND, one VDDL
+   * - ``routed`` in signoff
+     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 708
+       devices match, Magic and KLayout DRC clean
+     - PASS (signoff/kilmaj_vddl.toml): LVS 608 devices match, Magic and
+       KLayout DRC clean
+   * - make block, both variants, pinned to 2 cores
+     - 14.0 s together
+     -
+
+Each figure of the table is checked once by other means in
+tests/block.test: the cell area, utilisation and counts against a hand
+calculation from the LEF sizes (block-figures-hand-full and -datapath),
+and the router's wire total against the sum of the DEF's segments
+(block-wire-second-full: 1315.9 um in the DEF).
+
+The low-domain configuration signs off the datapath alone: its library has
+neither lsup_1 nor isolo_1, and its routed LVS of the whole block stopped
+with "isolo_1 is not in library.cells and has no [[cell]] entry".
+
+.. figure:: img/adder4_tmr.png
+
+   adder4_tmr as routed, from build/block/adder4_tmr.gds, rendered by
+   KLayout in the kit's layer colours (``klayout -b -r
+   doc/img/block_png.py``, commit c34f977). The VPWR rows are at the top.

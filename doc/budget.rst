@@ -240,6 +240,17 @@ states that move both outputs were counted twice before (once for each
 output's arcs) and once now; no finer simulation decides between the two
 means.
 
+Block flow
+----------
+
+``make bench-block`` times ``make block``: Yosys, the OpenROAD flow with 2
+threads, Magic's GDS, LEF, flat DRC and extraction, and the supplies
+check, for the whole block and then the datapath alone.
+``taskset -c 0,1 make bench-block`` on commit c34f977 took 14.0 s for both,
+with a 2-core ``.ci/run`` on two other cores beside it. Routing is a few
+seconds of it (the detailed router's own count: 2 s of CPU for the whole
+block).
+
 Whole CI
 --------
 

@@ -138,7 +138,12 @@ First review
      - medium
      - A 6.66 um gap with two empty rows, or rows and region made in the
        database, chosen and recorded with the block.
-     - Not built yet. The placed block and its DRC (step 8).
+     - block/flow.tcl makes the rows and domains in the database (its
+       comments and doc/block.rst say why): the two domains share a VGND
+       rail, their nwells 3.14 um apart. ``make block`` routes with no
+       violation, Magic's flat DRC count is 0, and ``routed`` passes in
+       both configurations (``signoff run --only routed`` on commit
+       c34f977).
 
 Second review
 -------------
@@ -254,7 +259,9 @@ review cases above are findings 13 and 15 here.
        lef and abutment in both configurations. build-row-fill in
        tests/build.test: a row of every logic cell with fills between them
        is DRC clean, and build-row-gap: the same row with one empty site
-       is not. Filling the routed block comes with step 8.
+       is not. The routed block fills every empty site with 20 fill_1 and
+       166 fill_2, and Magic finds no error in it flat (``make block`` on
+       commit c34f977, doc/block.rst).
    * - 18
      - min3_1's B and C offer one mcon site each, both on the met1 track at
        y = 1.295 um.
@@ -264,7 +271,10 @@ review cases above are findings 13 and 15 here.
        (2.64, 1.295) and (2.64, 1.665). ``build-pin-access`` in
        tests/build.test counts the crossings of every pin of the built LEF.
        isolo_1's A and SLEEP_B reach two crossings each and X six
-       (``build-pin-access-isolo_1``).
+       (``build-pin-access-isolo_1``). In the routed block the detailed
+       router finds access to every pin of every cell; ``make block``
+       fails on any "No access point" (block-route-no-access in
+       tests/block.test).
    * - 19
      - A 1.8 V specify delay (0.12 ns for min3_1) lies below every 0.9 V
        table, so one Verilog view fails liberty at the low corners.
@@ -538,3 +548,19 @@ Finding 36 of the plan's review, and what the shifter's issue found.
        warning), prove-merge-all-cells (five cells, lsup_1's VDDL
        voltage_map and pg_pin kept), prove-merge-other-corner and
        prove-merge-garbled (fail with the file's name).
+   * - 39
+     - pdngen leaves each domain's grid apart and the router does not route
+       supply nets, so VGND comes out in pieces and lsup_1's met2 VDDL pin
+       in a VPWR row stays off the VDDL grid.
+     - high
+     - The flow draws the rails and straps: two VGND straps across every
+       VGND rail, two VDDL straps across the datapath's rails and one
+       through each lsup_1's VDDL pin; ``make block`` extracts the block's
+       metal (substrate and well contacts erased) and requires one VGND
+       net, one VDDL net and every lsup_1 input stage gated by VDDL.
+     - tests/block.test: block-supplies-split, -count-more, -count-fewer,
+       -garbled, -missing, and block-built-supplies on the routed block.
+       The ``[[fault]]`` entries adder4_vgnd_unstrapped ("VGND is 5
+       nets") and adder4_shifters_unstrapped ("VDDL is 6 nets") are caught
+       (``signoff run signoff/kilmaj.toml --only faults`` on commit
+       c34f977).

@@ -171,4 +171,11 @@ test block-built-supplies {the whole block's extracted metal holds one VGND and 
     kilmaj::check_supplies [built full supplies/adder4_tmr_metal.spice] 5
 } -result {one VGND net and one VDDL net, 5 lsup_1 input stages on VDDL}
 
+test block-determinism {a second run of the whole block gives make block's DEF byte for byte} -setup {
+    set again [file join $project build test work block_again]
+} -body {
+    kilmaj::block full "" $again
+    expr {[kilmaj::read_text [file join $again adder4_tmr.def] DEF] eq [kilmaj::read_text [built full adder4_tmr.def] DEF]}
+} -result 1 -match glob -output {*kilmaj::block: adder4_tmr routed with no violation*}
+
 cleanupTests
