@@ -45,7 +45,7 @@ OUT ?=
 RESULTS = build/test/results
 record = if $(2); then echo "PASS $(1)" >> $(RESULTS); else echo "FAIL $(1)" >> $(RESULTS); fi
 
-.PHONY: all views site lvs lib verilog index bench bench-block compare kit-extract merged prove block signoff test unit clean \
+.PHONY: all views site lvs lib verilog index bench bench-block bench-adder4 bench-logic extract-block adder4-ripple compare kit-extract merged prove block signoff test unit clean \
 	$(CELLS:%=cell-%) $(CELLS:%=lvs-%) $(EXTRACT_CELLS:%=extract-%) \
 	$(LOGIC_CELLS:%=specify-%) $(LOW_CELLS:%=specify-vddl-%) $(CHAR_JOBS) $(STUDY_JOBS) \
 	lsup-sweep $(CORNERS:%=lsup-sweep-%)
@@ -150,6 +150,28 @@ bench-block:
 	@start=$$(date +%s%N); $(MAKE) --no-print-directory block || exit 1; \
 	    echo "bench-block: make block took $$(( ($$(date +%s%N) - start) / 1000000 )) ms"
 
+# The block as signoff extracts it, for the bench outside signoff
+# (kilmaj::adder4_study) and the tests
+extract-block:
+	signoff extract $(CONFIG) adder4_tmr
+
+# A study, not part of CI: the ripple delay of the extracted block at each
+# corner against the bench's settle time (doc/block.rst)
+adder4-ripple: extract-block
+	for corner in $(CORNERS); do $(TCLSH) tcl/kilmaj.tcl adder4_ripple $$corner || exit 1; done
+
+# The block bench's budget: make block, the block's extraction, one whole
+# run of adder4_fault at ss_n40C_1v60, and make block of the own-carry
+# fault's copy, each timed; doc/budget.rst runs it pinned to two cores
+# (taskset -c 0,1 make bench-adder4). bench-logic times signoff's logic
+# check, whose items include the block's at the three corners.
+bench-adder4:
+	$(TCLSH) tcl/kilmaj.tcl bench_adder4
+
+bench-logic:
+	@start=$$(date +%s); signoff run $(CONFIG) --only logic --out build/bench/logic || exit 1; \
+	    echo "bench-logic: signoff run --only logic took $$(( $$(date +%s) - start )) s"
+
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(LOW_CONFIG)
@@ -177,6 +199,7 @@ test:
 	    $(call record,block,$(MAKE) --no-print-directory block > build/test/block.txt 2>&1); \
 	    echo "block: $$(( $$(date +%s) - start )) s"
 	@grep '^kilmaj::block' build/test/block.txt || tail -n 20 build/test/block.txt
+	@$(call record,extract-block,$(MAKE) --no-print-directory extract-block)
 	@$(call record,signoff,signoff run $(CONFIG))
 	@$(call record,signoff-vddl,signoff run $(LOW_CONFIG))
 	@$(TCLSH) tests/all.tcl -results $(RESULTS) || true

@@ -2,10 +2,9 @@ The block's netlist
 ===================
 
 block/adder4_tmr.v is the structural netlist of adder4_tmr, the library's
-4-bit voted adder. ``make prove`` proves it in Yosys, and ``make block``
-places and routes it in two supply domains. The block's own bench on the
-extracted block comes with the next step of the order of work
-(``unbuilt:bench:adder4_fault``).
+4-bit voted adder. ``make prove`` proves it in Yosys, ``make block``
+places and routes it in two supply domains, and the adder4_fault bench
+runs the extracted block in ngspice at every corner.
 
 Netlist
 -------
@@ -289,6 +288,131 @@ and the router's wire total against the sum of the DEF's segments
 The low-domain configuration signs off the datapath alone: its library has
 neither lsup_1 nor isolo_1, and its routed LVS of the whole block stopped
 with "isolo_1 is not in library.cells and has no [[cell]] entry".
+
+The block bench: adder4_fault
+----------------------------
+
+The routed block is also a ``[[cell]]`` of signoff/kilmaj.toml with
+``row = false``: its GDS, the CLASS BLOCK LEF and the schematic that
+``make block`` writes, and its Verilog (the cells' models followed by the
+netlist). kilmaj::block_schematic has Yosys read block/adder4_tmr.v with
+the power pins and write it plain; kilmaj::verilog_spice (tcl/block.tcl)
+then writes one subcircuit call an instance, the nets in the order of the
+cell's ``.subckt`` in cdl/. It fails on a cell without a schematic, a pin
+left out, a constant and any statement that is not a declaration or an
+instance. ``signoff`` extracts the block against that schematic, so the
+inner nets keep their names (c_b_1, vc_a_2), and runs the logic check on
+it at every corner: the bench's seven fault-free vectors and its SLEEP_B
+window, 3 us each, with A, B and CI at VDDL.
+
+adder4_fault (tcl/adder4.tcl, ``[[bench]]`` of signoff/kilmaj.toml) runs
+one transient on the extracted block at each corner, VDDL from the
+corner's vddl and VPWR at its supply, 5 fF on each output. Each window
+applies a vector, holds it for the corner's settle time and samples S, CO
+(read against VPWR, after lsup_1 and isolo_1) and each chain's carry-in at
+bits 1 to 3 (vc_K_0 to vc_K_2, read against VDDL) at 98% of the window. A
+sample is a 1 within 10% of its rail and a 0 within 10% of VGND. A chain
+output is forced through a switch (10 ohm on, 1 Tohm off) to VDDL or VGND.
+The bench prints ``sum_ok = 1`` only when every S and CO sample is right in
+every window and ``carries_ok = 1`` only when every carry sample equals the
+true carry; a net that it samples or forces and cannot find in the
+netlist fails the run before ngspice starts (ngspice would make a new,
+floating node of it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - vector (A + B, carry-ins a b c)
+     - checks
+   * - zero
+     - 0 + 0, 000
+     - all 0; every carry 0 before the first ripple
+   * - brief_a, brief_b, brief_c
+     - 0xF + 0, one chain's carry-in 0 (011, 101, 110)
+     - the brief's case: S 0, CO 1, every carry 1, one chain outvoted at
+       bit 0
+   * - force_0, force_1, force_2
+     - 5 + 2, 0xA + 1, 4 + 2, 000
+     - window k forces chain (i + k) mod 3's COUT and SUM at bit i to the
+       opposite of their true values; every chain at every bit once, one
+       wrong input per voter
+   * - paper_a, paper_b, paper_c
+     - 0xF + 0, 111
+     - the paper's case (The Vanishing Majority Gate, Section 4, Table 1):
+       one chain's COUT held at 0 at every bit while the carry ripples
+   * - sleep
+     - 5 + 2, 000, SLEEP_B low
+     - every output held at 0
+   * - vector_9_4, vector_1_1, vector_4_4, vector_2_2, vector_8_8,
+       vector_6_3
+     - 9 + 4, 1 + 1, 4 + 4 + 1, 2 + 2, 8 + 8, 6 + 3 + 1
+     - A = B = 1 at single bits, carries of 0 and carries into each bit;
+       with the others, each of A, B, the three carry-ins, S, CO and the
+       carries into bits 1 to 3 has its own pattern across the 17 windows
+       (adder4-windows-patterns)
+
+Every ripple of 0xF + 1 follows a window whose true carries are all 0, so
+the carry runs through all four bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDL
+     - CO ripple, rising / falling
+     - carry into bit 3, rising / falling
+     - settle time a window
+   * - tt
+     - 0.9 V
+     - 17.5 / 17.8 ns
+     - 12.8 / 12.7 ns
+     - 100 ns
+   * - ss
+     - 0.81 V
+     - 34.8 / 27.7 ns
+     - 25.8 / 19.6 ns
+     - 200 ns
+   * - ss_n40C_1v60
+     - 0.81 V
+     - 995 / 685 ns
+     - 720 / 511 ns
+     - 5 us
+
+The ripple delays are from ``make adder4-ripple`` (kilmaj::adder4_ripple)
+on the block extracted at commit 216274e's layout: A = 0xF, B = 0 and all
+three carry-ins rise from all 0, and the carry-ins fall a window later;
+each delay runs from the input edge's midpoint to CO at half VPWR (through
+lsup_1 and isolo_1) and to vc_a_2 at half VDDL. Each settle time is five
+times the corner's slowest ripple or more. The stand-in of the kit's cells
+in the plan took 5.3 us and 9.3 us at the cold corner; this block is about
+ten times faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - result
+   * - ``signoff run signoff/kilmaj.toml --only drc,lvs,pex,lef,original,logic,spec``
+       (before the bit-by-bit levels)
+     - spec: adder4_voted_sum and adder4_voted_carries 1 at tt, ss and
+       ss_n40C_1v60; the block's drc, lvs (708 devices, 20 ports), pex
+       (539.4 fF of wiring), lef and original pass
+   * - ``signoff run signoff/kilmaj.toml --only lvs,logic``
+     - logic: 52 of 52 items, the block's S[0] to S[3] and CO agreeing in
+       all 8 steps at each corner
+   * - ``[[fault]]`` adder4_own_carry (vc_b_1's voter wired maj(c_b, c_b,
+       c_a), ``build = "make block"``)
+     - FAULT_RESULT
+   * - ``[[fault]]`` adder4_own_carry_prove (the same patch, ``make
+       prove``)
+     - caught: 2 of 49 proofs fail, c_b_1 stuck at 0 and at 1
+
+The decode is checked once against a second simulation
+(adder4-second-simulation in tests/adder4.test): the zero and brief_a
+windows at tt on the block's schematic (the cells' devices, no wiring)
+and on the extracted block give the same verdict, and each of the 14
+samples of brief_a agrees within a tenth of its rail.
 
 .. figure:: img/adder4_tmr.png
 

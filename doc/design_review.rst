@@ -178,8 +178,10 @@ Second review
      - The bench forces each chain's COUT and SUM at every bit, to 0 and to
        1, with vectors whose true value is the opposite, and a voter fault
        is planted above bit 0.
-     - Not built yet. ``unbuilt:bench:adder4_fault`` and
-       ``unbuilt:fault:adder4_upper_voter`` (step 8).
+     - ``make prove`` and the ``[[fault]]`` adder4_upper_voter (row 15);
+       the adder4_fault bench forces each chain's COUT and SUM at every bit
+       in three rotating windows (doc/block.rst), and passes at tt, ss and
+       ss_n40C_1v60.
    * - 3
      - The four listed vectors give S = 0000 or 1111, so swapping S[1] and
        S[2] in the netlist passes both rows, and LVS too, because the block
@@ -189,8 +191,10 @@ Second review
      - Vectors that give each input, sum and carry bit its own pattern,
        including A = B = 1 at single bits, and all 512 sums of the netlist
        checked against arithmetic in logic simulation.
-     - Not built yet. ``unbuilt:bench:adder4_fault`` and
-       ``unbuilt:fault:adder4_swapped_sums`` (step 8).
+     - ``make prove`` and the ``[[fault]]`` adder4_swapped_sums (row 16);
+       the bench's 17 windows give A, B, the three carry-ins, S, CO and
+       the carries into bits 1 to 3 their own patterns
+       (adder4-windows-patterns in tests/adder4.test).
 
 Later findings
 --------------
@@ -239,8 +243,11 @@ review cases above are findings 13 and 15 here.
      - ``make prove`` proves all 512 sums and the ten voted carries under
        each of the 48 single stuck chain outputs; the ``[[fault]]``
        adder4_upper_voter (S[2]'s voter wired maj(s_b, s_b, s_a)) is caught,
-       with s_b_2 stuck at 0 and at 1 failing. The bench's forcing windows
-       are ``unbuilt:bench:adder4_fault``.
+       with s_b_2 stuck at 0 and at 1 failing. The adder4_fault bench's
+       three forcing windows hold every chain's COUT and SUM at every bit
+       opposite to the truth once (adder4-forcing-rotation), and
+       spec:adder4_voted_sum and spec:adder4_voted_carries pass at every
+       corner on the extracted block (doc/block.rst).
    * - 16
      - The listed vectors give S = 0000 or 1111, so S[1] and S[2] swapped
        passes the bench and LVS.
@@ -248,7 +255,9 @@ review cases above are findings 13 and 15 here.
      - Vectors that give every bit its own pattern, and ``make prove``.
      - The ``[[fault]]`` adder4_swapped_sums (S[1] and S[2] exchanged at
        their clamps) is caught by ``make prove``, 49 of 49 proofs failing.
-       The bench's vectors come with ``unbuilt:bench:adder4_fault``.
+       The bench's windows give every input, sum and carry bit its own
+       pattern (adder4-windows-patterns), so a swapped pair changes a
+       sample.
    * - 17
      - 60 min3_1 without fill route cleanly, and Magic then finds 173
        errors in the gaps.
@@ -289,7 +298,11 @@ review cases above are findings 13 and 15 here.
      - high
      - Block faults rebuild the block, and the bench fails on any missing
        net.
-     - Not built yet (step 8).
+     - The ``[[fault]]`` adder4_own_carry has ``build = "make block"``:
+       the copy is placed, routed, written and extracted again from the
+       patched netlist, whose schematic ``make block`` also writes. The
+       bench refuses a netlist without a net that it samples or forces
+       (adder4-check-nets-missing, adder4-check-nets-extracted).
    * - 21
      - A stated minimum of 0.80 V passes the old 0.8 V row yet leaves
        10 mV at 0.81 V, and the bench fed A from an ideal source.
@@ -319,14 +332,18 @@ review cases above are findings 13 and 15 here.
      - medium
      - ``make bench`` times one block run at the cold corner before the
        block lands.
-     - Not built yet (step 8).
+     - ``make bench-adder4`` times one whole run at ss_n40C_1v60 and the
+       fault copy's ``make block`` (doc/budget.rst).
    * - 24
      - 35 windows at three corners and again per block fault come to about
        100 minutes on 2 cores.
      - high
      - Three rotating forcing windows, ``make prove`` for two of the block
        faults, one block fault on the specification row.
-     - Not built yet (step 8).
+     - 17 windows, three of them forcing; adder4_upper_voter and
+       adder4_swapped_sums run ``make prove`` (seconds), and adder4_own_carry
+       alone runs the specification row at three corners. The time of a run
+       is in doc/budget.rst.
 
 Found while building maj3_1 and the comparison with the kit (step 3):
 
@@ -564,3 +581,24 @@ Finding 36 of the plan's review, and what the shifter's issue found.
        nets") and adder4_shifters_unstrapped ("VDDL is 6 nets") are caught
        (``signoff run signoff/kilmaj.toml --only faults`` on commit
        c34f977).
+   * - 37
+     - The block as a cell would get the logic check at 6 ns a vector,
+       while the carry ripples for about a microsecond at ss_n40C_1v60,
+       and the entry lacked a Verilog, a block LEF and a bias for VDDL.
+     - high
+     - The ``[[cell]]`` adder4_tmr carries the cells' models with the
+       netlist, the CLASS BLOCK LEF, ``bias = {VDDL = "vddl"}``, VDDL
+       levels on every bit of A, B and CI, ``step_ns = 3000`` and the
+       bench's fault-free vectors with its SLEEP_B window.
+     - ``signoff run --only lvs,logic``: the block's logic items pass at tt,
+       ss and ss_n40C_1v60 (8 steps each); CO ripples in 995 ns at
+       ss_n40C_1v60 (``make adder4-ripple``). ``make bench-logic`` times
+       the check.
+   * - 38
+     - The block bench's budget counted ten windows where the listed
+       windows are at least fourteen.
+     - high
+     - The bench's windows are counted and timed before it enters CI.
+     - 17 windows (adder4-windows-kinds); ``make bench-adder4`` times a cold
+       run and the fault copy's ``make block``, and the 2-core CI time is in
+       doc/budget.rst.

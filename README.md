@@ -19,8 +19,9 @@ number of that template is in `tech/template.tcl`.
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
 | fill_1, fill_2 | rails, nwell and implants, no devices | 1, 2 | drawn, DRC, LVS, LEF (CORE SPACER) |
 
-The block's structural netlist, `block/adder4_tmr.v`, is proved by `make prove`
-(doc/block.rst); it is not placed yet.
+The block, adder4_tmr (`block/adder4_tmr.v`), is proved by `make prove`, placed
+and routed in two supply domains by `make block`, and run on its extraction by
+the adder4_fault bench at every corner (doc/block.rst).
 
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
@@ -37,6 +38,11 @@ make index      # checks the low corners' transition index against the cells (te
 make bench      # times make lib's characterisation and projects the release (doc/budget.rst)
 make merged     # one Liberty library per corner in build/merged/, from the cell files
 make prove      # the block's netlist against the merged Liberty, and its Yosys proof
+make block      # the block placed and routed (block/flow.tcl), its GDS, LEF and schematic
+make bench-block    # times make block (doc/budget.rst)
+make bench-adder4   # times the block bench at ss_n40C_1v60 and the own-carry fault's make block
+make bench-logic    # times signoff's logic check, the block's items with it
+make adder4-ripple  # a study: the block's ripple delay at each corner
 make lsup-sweep # lsup_1's stated VDDL minimum at each corner, 1 mV steps: char/lsup_1.tcl
 make compare    # a study, not in CI: doc/compare.rst against the kit's own cells
 make test       # rebuilds into build/, signs off, runs the tcltest suite
