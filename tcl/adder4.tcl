@@ -365,6 +365,20 @@ proc kilmaj::adder4::measure_name {net} {
     return [string tolower [string map {[ "" ] ""} $net]]
 }
 
+# ngspice in batch on DECK, in FOLDER (where it writes its own files), its
+# output into LOG
+proc kilmaj::adder4::spice_batch {folder deck log} {
+    set here [pwd]
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+}
+
 # The samples that a run printed, as a dict of window to net to volts
 proc kilmaj::adder4::samples {output} {
     set samples [dict create]
@@ -398,7 +412,7 @@ proc kilmaj::adder4::run {corner netlist header folder vdd vddl {windows ""}} {
     set deck [file join $folder adder4_fault.sp]
     kilmaj::write_atomic $deck [deck $header $netlist $windows $window $vdd $vddl]
     set log [file join $folder adder4_fault.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    if {[catch {spice_batch $folder $deck $log} message]} {
         set tail [lrange [split [kilmaj::read_text $log "ngspice log"] \n] end-5 end]
         error "kilmaj::adder4: ngspice failed at $corner: [join $tail { / }]"
     }
@@ -552,9 +566,11 @@ proc kilmaj::adder4_ripple {corner {netlist ""}} {
     file mkdir $folder
     set deck [file join $folder ripple.sp]
     write_atomic $deck "[join $lines \n]\n"
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "kilmaj::adder4_ripple: ngspice failed at $corner: [lrange [split $output \n] end-3 end]"
+    set log [file join $folder ripple.log]
+    if {[catch {adder4::spice_batch $folder $deck $log} message]} {
+        error "kilmaj::adder4_ripple: ngspice failed at $corner: $message (see $log)"
     }
+    set output [read_text $log "ngspice log"]
     set values [echoed [split $output \n] {co_rise co_fall c3_rise c3_fall}]
     set delays [dict create]
     foreach {name middle} [list co_rise $middle0 co_fall $middle1 c3_rise $middle0 c3_fall $middle1] {
