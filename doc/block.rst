@@ -403,7 +403,10 @@ ten times faster.
        all 8 steps at each corner
    * - ``[[fault]]`` adder4_own_carry (vc_b_1's voter wired maj(c_b, c_b,
        c_a), ``build = "make block"``)
-     - FAULT_RESULT
+     - caught by spec:adder4_voted_carries: carries_ok 0 at tt, ss and
+       ss_n40C_1v60, sums still right (``signoff run signoff/kilmaj.toml
+       --only faults`` pinned to two cores, 870 s for all eleven faults, on
+       the code of commit e15878b)
    * - ``[[fault]]`` adder4_own_carry_prove (the same patch, ``make
        prove``)
      - caught: 2 of 49 proofs fail, c_b_1 stuck at 0 and at 1

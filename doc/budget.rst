@@ -251,6 +251,45 @@ with a 2-core ``.ci/run`` on two other cores beside it. Routing is a few
 seconds of it (the detailed router's own count: 2 s of CPU for the whole
 block).
 
+Block bench
+-----------
+
+``make bench-adder4`` times ``kilmaj::block full``, ``signoff extract`` of
+the block, one whole adder4_fault run at ss_n40C_1v60 (all 17 windows,
+5 us each, one ngspice thread) and ``make block`` in a copy of the project
+with the adder4_own_carry patch, as that fault's build runs it. On commit
+e15878b, ``taskset -c 4,5 make bench-adder4`` (two cores; a 2-core
+``.ci/run`` held cores 0 and 1, and other runs cores 6 and 7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - kilmaj::block full
+     - 7.4
+   * - signoff extract adder4_tmr
+     - 3.2
+   * - adder4_fault at ss_n40C_1v60, 17 windows
+     - 159.9 (sum_ok 1, carries_ok 1)
+   * - make block of the own-carry copy (both variants)
+     - 13.5
+
+The other corners, ``taskset -c 4,5 tclsh tcl/kilmaj.tcl adder4_study
+CORNER`` on the same commit, both at once: tt 107.5 s (100 ns windows),
+ss 106.5 s (200 ns windows). The plan's stand-in of the kit's cells
+predicted about 8 minutes a cold run; this block ripples ten times faster
+(doc/block.rst), and its cold windows are 5 us rather than about 10 us.
+A ``signoff run`` simulates the bench at the three corners for the
+specification, and again at the three corners twice in the faults check
+(on the clean copy and on the adder4_own_carry copy): nine runs, about
+19 minutes of one core.
+
+``make bench-logic`` times ``signoff run --only logic``, every cell and
+the block at three corners: 224 s with ``taskset -c 4,5`` on commit
+46b36e7, against 38 s for the logic check without the block in the 2-core
+CI of c34f977. signoff gives no time per item.
+
 Whole CI
 --------
 
@@ -305,6 +344,11 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      -
      - 1013 s, of which char 640 s and make prove 1 s
      - 243 passed, 0 failed, 1 listed miss
+   * - c34f977, with make block
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 1152 s, of which char 752 s and make block 15 s
+     - 276 passed, 0 failed, 1 listed miss
 
 Every run ended SIGNOFF OPEN. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
@@ -315,7 +359,7 @@ b0e0ed8, 50f2223 and 9d0fc8e were taken on clean clones with an empty
 HOME, with ``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now
 prints the seconds of its characterisation step. The run of 50f2223 had
 ``taskset -c 0,1 make bench`` beside it on two other cores, and that of
-9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone. From 9d0fc8e on, CI also signs
+9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone, and that of c34f977 (``taskset -c 2,3``) beside ngspice and signoff runs on four other cores. From 9d0fc8e on, CI also signs
 off signoff/kilmaj_vddl.toml. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
 and the planted faults. The adder rows of the specification and the
