@@ -349,8 +349,19 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      -
      - 1152 s, of which char 752 s and make block 15 s
      - 276 passed, 0 failed, 1 listed miss
+   * - 216274e, the block's docs and its determinism test
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 1124 s, of which char 685 s and make block 16 s
+     - 277 passed, 0 failed, 1 listed miss
+   * - 46b36e7, with the block bench, its logic check and its fault
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 1856 s, of which char 691 s and make block 14 s; signoff's spec
+       258 s, logic 379 s and faults 416 s
+     - 302 passed, 0 failed, 1 listed miss
 
-Every run ended SIGNOFF OPEN. Up to c7eeb2d, characterising min3_1 and
+Every run up to 216274e ended SIGNOFF OPEN; from 46b36e7 on, both configurations end SIGNOFF PASS. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
 jobs of 390 s to 500 s, which on 8 cores ran side by side and set the
 length of the characterisation stage, and on 2 cores added about 11
@@ -359,9 +370,9 @@ b0e0ed8, 50f2223 and 9d0fc8e were taken on clean clones with an empty
 HOME, with ``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now
 prints the seconds of its characterisation step. The run of 50f2223 had
 ``taskset -c 0,1 make bench`` beside it on two other cores, and that of
-9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone, and that of c34f977 (``taskset -c 2,3``) beside ngspice and signoff runs on four other cores. From 9d0fc8e on, CI also signs
+9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone, and those of c34f977 and 46b36e7 (``taskset -c 2,3``) and 216274e (``taskset -c 0,1``) beside ngspice, signoff and other CI runs on other cores. From 9d0fc8e on, CI also signs
 off signoff/kilmaj_vddl.toml. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
-and the planted faults. The adder rows of the specification and the
-routed block are open, because their parts are not built yet. ``make compare`` is not part
-of CI.
+and the planted faults, and from c34f977 on the routed block; from
+46b36e7 on, also the block's own drc, lvs, pex, lef and logic and its
+adder4_fault bench at three corners. ``make compare`` is not part of CI.
