@@ -57,22 +57,8 @@ proc kilmaj::liberty_cell {path cell} {
     if {$start < 0} {
         error "kilmaj: no cell $cell in $path"
     }
-    set depth 0
-    set end -1
-    set open [string first "\{" $text $start]
-    for {set i $open} {$i < [string length $text]} {incr i} {
-        switch -- [string index $text $i] {
-            "\{" { incr depth }
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    set end $i
-                    break
-                }
-            }
-        }
-    }
-    if {$open < 0 || $end < 0} {
+    set end [group_end $text $start]
+    if {$end < 0} {
         error "kilmaj: unclosed cell $cell in $path"
     }
     return [parse_liberty [string range $text $start $end] $path cell]

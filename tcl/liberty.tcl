@@ -299,6 +299,28 @@ proc kilmaj::liberty_tokens {text} {
     return $tokens
 }
 
+# The index of the brace that closes the first group opened at or after
+# START in TEXT, or -1 when no group opens there or it is never closed
+proc kilmaj::group_end {text start} {
+    set open [string first "\{" $text $start]
+    if {$open < 0} {
+        return -1
+    }
+    set depth 0
+    for {set i $open} {$i < [string length $text]} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return $i
+                }
+            }
+        }
+    }
+    return -1
+}
+
 proc kilmaj::read_liberty {path} {
     return [parse_liberty [read_text $path Liberty] $path library]
 }

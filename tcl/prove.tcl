@@ -29,20 +29,7 @@ proc kilmaj::liberty_parts {path} {
         error "kilmaj::merge_liberty: $path holds [llength $starts] cell groups, not one"
     }
     set start [lindex $starts 0 0]
-    set depth 0
-    set end -1
-    for {set i $start} {$i < [string length $text]} {incr i} {
-        switch -- [string index $text $i] {
-            "\{" { incr depth }
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    set end $i
-                    break
-                }
-            }
-        }
-    }
+    set end [group_end $text $start]
     if {$end < 0 || [string trim [string range $text [expr {$end + 1}] end]] ne "\}"} {
         error "kilmaj::merge_liberty: $path is not closed after its cell group"
     }

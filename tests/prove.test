@@ -42,6 +42,18 @@ test prove-merge-none {no cell files fail} -body {
     kilmaj::merged_liberty tt {}
 } -returnCodes error -result {kilmaj::merge_liberty: no cell files for corner tt}
 
+# Groups written with < and > for braces
+proc braces {text} {
+    return [string map {< "\{" > "\}"} $text]
+}
+
+test prove-group-end {the closing brace of a nested group; unclosed or no group gives -1} -body {
+    set text [braces {x cell ("a") < pin ("A") < dir : input; > > y}]
+    set end [kilmaj::group_end $text 0]
+    list $end [string range $text $end end] [kilmaj::group_end [braces {cell ("a") < pin ("A") < >}] 0] \
+        [kilmaj::group_end {no group here} 0]
+} -result [list 42 [braces "> y"] -1 -1]
+
 # PROOF
 
 test prove-clean {the committed netlist is proved, with 48 stuck faults} -setup {
