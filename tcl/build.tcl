@@ -265,6 +265,36 @@ proc kilmaj::wrapper_placements {cell cell_width tap tap_width height} {
     return $placements
 }
 
+# The width of the loaded cell CELL, in internal units, from its FIXED_BBOX
+proc kilmaj::fixed_width {cell} {
+    set width [lindex [property FIXED_BBOX] 2]
+    if {![string is integer -strict $width]} {
+        error "kilmaj: $cell has no FIXED_BBOX"
+    }
+    return $width
+}
+
+# A new cell WRAPPER holding PLACEMENTS ({name x y flip}, internal units),
+# and the {count why} of Magic's full rules on it. A wrapper left by an
+# earlier build would get a second set of instances, so it is made anew.
+proc kilmaj::placed_drc {wrapper placements} {
+    if {$wrapper in [cellname list allcells]} {
+        cellname delete $wrapper
+    }
+    load $wrapper -silent
+    set saved_snap [snap list]
+    set saved_units [units list]
+    snap internal
+    box 0 0 0 0
+    foreach placement $placements {
+        lassign $placement name x y flip
+        getcell $name child 0 0 parent $x $y {*}$flip
+    }
+    snap $saved_snap
+    units {*}$saved_units
+    return [drc_count]
+}
+
 proc kilmaj::cell_drc {cell {mode wrapped}} {
     variable root
     need_magic cell_drc
@@ -279,28 +309,8 @@ proc kilmaj::cell_drc {cell {mode wrapped}} {
     } elseif {$mode ne "wrapped"} {
         error "kilmaj::cell_drc: mode is wrapped or alone, not $mode"
     }
-    set cell_width [lindex [property FIXED_BBOX] 2]
-    if {![string is integer -strict $cell_width]} {
-        error "kilmaj: $cell has no FIXED_BBOX"
-    }
-
-    # A wrapper left by an earlier build would get a second set of instances
-    set wrapper kilmaj_drc_$cell
-    if {$wrapper in [cellname list allcells]} {
-        cellname delete $wrapper
-    }
-    load $wrapper -silent
-    set saved_snap [snap list]
-    set saved_units [units list]
-    snap internal
-    box 0 0 0 0
-    foreach placement [wrapper_placements $cell $cell_width $tap $tap_width $height] {
-        lassign $placement name x y flip
-        getcell $name child 0 0 parent $x $y {*}$flip
-    }
-    snap $saved_snap
-    units {*}$saved_units
-    return [drc_count]
+    set cell_width [fixed_width $cell]
+    return [placed_drc kilmaj_drc_$cell [wrapper_placements $cell $cell_width $tap $tap_width $height]]
 }
 
 # A row of CELLS between two tap_1, in an N row and again flipped in an FS
@@ -317,21 +327,9 @@ proc kilmaj::row_drc {name cells} {
     foreach cell [concat $tap $cells] {
         if {$cell eq "gap" || [dict exists $widths $cell]} continue
         load [file join $root mag $cell] -silent
-        set width [lindex [property FIXED_BBOX] 2]
-        if {![string is integer -strict $width]} {
-            error "kilmaj: $cell has no FIXED_BBOX"
-        }
-        dict set widths $cell $width
+        dict set widths $cell [fixed_width $cell]
     }
-    set wrapper kilmaj_row_$name
-    if {$wrapper in [cellname list allcells]} {
-        cellname delete $wrapper
-    }
-    load $wrapper -silent
-    set saved_snap [snap list]
-    set saved_units [units list]
-    snap internal
-    box 0 0 0 0
+    set placements {}
     foreach {flip y} [list {} 0 v [expr {2 * $height}]] {
         set x 0
         foreach cell [concat $tap $cells $tap] {
@@ -339,13 +337,11 @@ proc kilmaj::row_drc {name cells} {
                 incr x $site
                 continue
             }
-            getcell $cell child 0 0 parent $x $y {*}$flip
+            lappend placements [list $cell $x $y $flip]
             incr x [dict get $widths $cell]
         }
     }
-    snap $saved_snap
-    units {*}$saved_units
-    return [drc_count]
+    return [placed_drc kilmaj_row_$name $placements]
 }
 
 proc kilmaj::build {cell {out ""}} {
