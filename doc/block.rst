@@ -108,7 +108,7 @@ prove``, on the change that added it).
    * - adder4_swapped_sums
      - S[1] and S[2] exchanged at their clamps
      - caught: 49 of 49 proofs fail, the clean one first
-   * - tests/cases/adder4_missing_voter.v (a test case)
+   * - prove-missing-voter (a test case of tests/prove.test)
      - S[2]'s voter removed
      - fails before the proofs: ``Wire adder4_tmr.\vs_2 is used but has
        no driver``

@@ -67,9 +67,15 @@ test prove-clean {the committed netlist is proved, with 48 stuck faults} -setup 
 test prove-missing-voter {a netlist without S[2]'s voter fails and names the net} -setup {
     set out [file join $project build test work prove_missing]
     file delete -force $out
+    file mkdir $out
+    # block/adder4_tmr.v with the line of vs_2_voter left out
+    set lines [split [kilmaj::read_text [file join $project block adder4_tmr.v] netlist] \n]
+    set netlist [file join $out adder4_missing_voter.v]
+    kilmaj::write_atomic $netlist [join [lsearch -all -inline -not $lines "*maj3_1 vs_2_voter *"] \n]
 } -body {
-    kilmaj::prove [file join $cases adder4_missing_voter.v] $out
-} -returnCodes error -match glob -result {*vs_2 is used but has no driver*}
+    list [expr {[llength $lines] - [llength [split [kilmaj::read_text $netlist netlist] \n]]}] \
+        [catch {kilmaj::prove $netlist $out} message] $message
+} -match glob -result {1 1 {*vs_2 is used but has no driver*}} -output *
 
 test prove-missing-netlist {a missing netlist fails} -body {
     kilmaj::prove [file join $cases no_such_netlist.v] [file join $project build test work prove_none]
