@@ -461,8 +461,7 @@ proc kilmaj::adder4_study {corner {netlist ""} {folder ""} {windows ""}} {
         set folder [file join $scratch adder4 $corner]
     }
     set conditions [corner_conditions $corner]
-    set header ".lib \"[models_path]\" [dict get $conditions process]\n.temp [dict get $conditions temp]"
-    set result [adder4::run $corner [file normalize $netlist] $header $folder \
+    set result [adder4::run $corner [file normalize $netlist] [corner_header $corner] $folder \
         [dict get $conditions vdd] [dict get $conditions vddl] $windows]
     lassign $result sum_ok carries_ok wrong
     puts "kilmaj::adder4 $corner: sum_ok $sum_ok, carries_ok $carries_ok[expr {[llength $wrong] ? ", wrong: [join [lrange $wrong 0 5] {; }]" : ""}]"
@@ -547,7 +546,7 @@ proc kilmaj::adder4_ripple {corner {netlist ""}} {
     set rise "pwl(0 0 $t0 0 [expr {$t0 + $edge}] $vddl)"
     set pulse "pwl(0 0 $t0 0 [expr {$t0 + $edge}] $vddl $t1 $vddl [expr {$t1 + $edge}] 0)"
     set lines [list "* kilmaj::adder4_ripple at $corner" \
-        ".lib \"[models_path]\" [dict get $conditions process]" ".temp [dict get $conditions temp]" \
+        [corner_header $corner] \
         ".include \"[file normalize $netlist]\"" ".option method=gear reltol=1e-4 klu" \
         "Vvpwr vpwr 0 $vdd" "Vvddl vddl 0 $vddl" "Vsleep_b sleep_b 0 $vdd" "Vb b 0 0" \
         "Va a 0 $rise" "Vc c 0 $pulse" \

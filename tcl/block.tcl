@@ -430,12 +430,13 @@ proc kilmaj::block {{variant full} {flow ""} {out ""}} {
     set status [catch {exec openroad -no_init -threads 2 -exit $flow > $log 2>@1}]
     array unset ::env KILMAJ_*
     array set ::env $saved
-    set problems [route_problems $status [read_text $log "flow log"] [file join $out route_drc.rpt]]
+    set flow_log [read_text $log "flow log"]
+    set problems [route_problems $status $flow_log [file join $out route_drc.rpt]]
     if {[llength $problems]} {
         error "kilmaj::block: [join [lrange $problems 0 4] {; }] (see $log)"
     }
     set figures [flow_figures [file join $out flow.txt]]
-    dict set figures wire_um [wire_length [read_text $log "flow log"]]
+    dict set figures wire_um [wire_length $flow_log]
     set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set mlog [file join $out magic.log]
     if {[catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root tcl kilmaj.tcl] \

@@ -224,6 +224,12 @@ proc kilmaj::models_path {} {
     return $models
 }
 
+# The models and temperature of CORNER, as a deck's header outside signoff
+proc kilmaj::corner_header {corner} {
+    set conditions [corner_conditions $corner]
+    return ".lib \"[models_path]\" [dict get $conditions process]\n.temp [dict get $conditions temp]"
+}
+
 proc kilmaj::supply_level {port conditions} {
     switch -- $port {
         VPWR - VPB { return [dict get $conditions vdd] }

@@ -138,7 +138,7 @@ proc kilmaj::lsup_session {corner folder {header ""} {netlists ""} {mode tran}} 
     variable scratch
     set conditions [corner_conditions $corner]
     if {$header eq ""} {
-        set header ".lib \"[models_path]\" [dict get $conditions process]\n.temp [dict get $conditions temp]"
+        set header [corner_header $corner]
     }
     if {$netlists eq ""} {
         set netlists [lmap cell {maj3_1 lsup_1} {file join $scratch extracted $cell.spice}]
