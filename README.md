@@ -82,8 +82,9 @@ characterisation decks and reports always go to `build/`.
 
 The project needs the machine's `signoff` command, configured in
 `signoff/kilmaj.toml` and, for the datapath's own supply,
-`signoff/kilmaj_vddl.toml` (min3_1, maj3_1, fa_1 and tap_1 at 0.9 V and
-0.81 V, with the Verilog models of `verilog/vddl/`). `make signoff` runs
+`signoff/kilmaj_vddl.toml` (min3_1, maj3_1, fa_1, tap_1, fill_1 and fill_2 at
+0.9 V and 0.81 V, the logic cells with the Verilog models of `verilog/vddl/`,
+and the routed datapath). `make signoff` runs
 `signoff run` on both, and only each one's last line decides. A library is signed off only when that line
 reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the
 pending list.
