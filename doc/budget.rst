@@ -360,6 +360,12 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      - 1856 s, of which char 691 s and make block 14 s; signoff's spec
        258 s, logic 379 s and faults 416 s
      - 302 passed, 0 failed, 1 listed miss
+   * - 6c1e21f, the same with shared helpers, alone on two cores
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 1778 s, of which char 743 s and make block 13 s; signoff's spec
+       249 s, logic 332 s and faults 370 s
+     - 303 passed, 0 failed, 1 listed miss
 
 Every run up to 216274e ended SIGNOFF OPEN; from 46b36e7 on, both configurations end SIGNOFF PASS. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
@@ -370,7 +376,7 @@ b0e0ed8, 50f2223 and 9d0fc8e were taken on clean clones with an empty
 HOME, with ``CI=true taskset -c 2,3 bash .ci/run``; ``make test`` now
 prints the seconds of its characterisation step. The run of 50f2223 had
 ``taskset -c 0,1 make bench`` beside it on two other cores, and that of
-9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone, and those of c34f977 and 46b36e7 (``taskset -c 2,3``) and 216274e (``taskset -c 0,1``) beside ngspice, signoff and other CI runs on other cores. From 9d0fc8e on, CI also signs
+9d0fc8e ``make compare`` on four others; those of 35bf40d and 9ca47d0 ran alone, those of c34f977 and 46b36e7 (``taskset -c 2,3``) and 216274e (``taskset -c 0,1``) beside ngspice, signoff and other CI runs on other cores, and that of 6c1e21f (``taskset -c 0,1``) alone. The block's bench, its logic check and its fault took CI from 1124 s (216274e) to 1778 s (6c1e21f) on two cores. From 9d0fc8e on, CI also signs
 off signoff/kilmaj_vddl.toml. Sign-off runs lock (N/A in a clone without the lock beside
 it), drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt
 and the planted faults, and from c34f977 on the routed block; from
