@@ -10,6 +10,8 @@ namespace eval kilmaj::lsup {
     # settle at the lowest VDDL swept there, doubled while it is not
     variable window {tt 2e-6 ss 2e-6 ss_n40C_1v60 10e-6}
     variable window_tries 2
+    variable quiet_after 1e-6     ;# VPWR's current is averaged this long after A settles
+    variable quiet_span 100e-9
 }
 
 # X within the settle fraction of RAIL (VPWR or 0) for a swing VDD
@@ -157,6 +159,62 @@ proc kilmaj::lsup_session {corner folder {header ""} {netlists ""} {mode tran}} 
     return $session
 }
 
+# QUIESCENT CURRENT
+
+# The current drawn from VPWR in nA, from the echoed value NAME of
+# VPWR's branch current, which ngspice gives as negative while VPWR
+# sources current
+proc kilmaj::lsup_drawn_na {lines name} {
+    set value [dict get [echoed $lines $name] $name]
+    return [format %.6g [expr {-1e9 * $value}]]
+}
+
+# VPWR's quiescent current at VDDL in one transient of SESSION: maj3_1's
+# input rises at 10 ns and falls a window later. Each figure is the mean
+# over quiet_span starting quiet_after past the time A came within 1% of
+# VDDL or of 0. A window that does not hold that is doubled, up to
+# window_tries times. Returns {rise_na fall_na}.
+proc kilmaj::lsup_quiet {sessionVar vddl window} {
+    upvar $sessionVar session
+    set t0 10e-9
+    set hold [expr {$lsup::quiet_after + $lsup::quiet_span}]
+    for {set try 0} {$try <= $lsup::window_tries} {incr try} {
+        set t1 [expr {$t0 + $window}]
+        set stop [expr {$t1 + $window}]
+        set points [list 0 0 $t0 0 [expr {$t0 + $lsup::edge}] $vddl $t1 $vddl [expr {$t1 + $lsup::edge}] 0]
+        spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
+            "tran [expr {$window / 2000.0}] $stop 0 [expr {$window / 2000.0}]"]
+        set a_rise [lsup_when session "v(a)" [expr {(1 - $lsup::settle_fraction) * $vddl}] rise $t0]
+        set a_fall [lsup_when session "v(a)" [expr {$lsup::settle_fraction * $vddl}] fall $t1]
+        if {$a_rise ne "" && $a_fall ne "" && $a_rise + $hold < $t1 && $a_fall + $hold < $stop} {
+            set commands {}
+            foreach {name settled} [list iq_rise $a_rise iq_fall $a_fall] {
+                lappend commands "meas tran $name avg i(vvpwr) from=[expr {$settled + $lsup::quiet_after}] to=[expr {$settled + $hold}]"
+            }
+            set lines [spice_do session [list {*}$commands {*}[echo_values {iq_rise iq_fall}] "destroy all"]]
+            return [list [lsup_drawn_na $lines iq_rise] [lsup_drawn_na $lines iq_fall]]
+        }
+        spice_do session [list "destroy all"]
+        set tried $window
+        set window [expr {2 * $window}]
+    }
+    error "kilmaj::lsup_quiet: at VDDL = $vddl V, A does not settle [format %g [expr {$hold * 1e9}]] ns before the next edge even in a window of [format %g [expr {$tried * 1e6}]] us"
+}
+
+# VPWR's current in nA at the DC operating points of SESSION's deck with
+# maj3_1's inputs held at VDDL and at 0. Returns {high_na low_na}.
+proc kilmaj::lsup_quiet_dc {sessionVar vddl} {
+    upvar $sessionVar session
+    set currents {}
+    foreach level [list $vddl 0] {
+        set points [list 0 $level 1n $level 2n $level 3n $level 4n $level]
+        set lines [spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
+            "op" {echo "@@value iq_dc $&vvpwr#branch"} "destroy all"]]
+        lappend currents [lsup_drawn_na $lines iq_dc]
+    }
+    return $currents
+}
+
 # The stated VDDL minimum of CORNER, from char/lsup_1.tcl
 proc kilmaj::lsup_stated_v {corner} {
     set description [description lsup_1]
@@ -253,11 +311,13 @@ proc kilmaj::lsup_dc {corner high low {folder ""}} {
 # BENCH
 
 # The lsup_vddl bench of signoff: lsup_1 at the corner's stated VDDL
-# minimum and 10 mV below it, A driven by maj3_1. Runs in SIGNOFF_DIR on
-# SIGNOFF_NETLIST with SIGNOFF_HEADER, and fails when A moved at neither
-# point, so that a driver that never switched is never read as a shifter
-# that failed. An A that moved but did not settle was held off its level
-# by the shifter's input stage, and that point has no full swing.
+# minimum and 10 mV below it, A driven by maj3_1, and VPWR's quiescent
+# current after each edge of A at the corner's own VDDL. Runs in
+# SIGNOFF_DIR on SIGNOFF_NETLIST with SIGNOFF_HEADER, and fails when A
+# moved at neither point, so that a driver that never switched is never
+# read as a shifter that failed. An A that moved but did not settle was
+# held off its level by the shifter's input stage, and that point has no
+# full swing.
 proc kilmaj::lsup_vddl {} {
     variable scratch
     global env
@@ -278,6 +338,7 @@ proc kilmaj::lsup_vddl {} {
         lassign [lsup_point session $vddl $vdd $window] moved settled full
         lappend results $name $moved $settled $full
     }
+    lassign [lsup_quiet session [dict get [corner_conditions $corner] vddl] $window] iq_rise iq_fall
     # The mismatch study (doc/cells/lsup_1.rst) sets KILMAJ_LSUP_MARGIN:
     # each sample is also swept from the slow corners' datapath supply,
     # 0.81 V, down in 1 mV steps, 400 at most, and prints the first VDDL
@@ -309,6 +370,8 @@ proc kilmaj::lsup_vddl {} {
         incr any $moved
     }
     puts "stated_v = $stated"
+    puts "iq_rise_na = $iq_rise"
+    puts "iq_fall_na = $iq_fall"
     if {!$any} {
         error "kilmaj::lsup_vddl $corner: A crossed half VDDL at neither point; maj3_1 did not drive it"
     }

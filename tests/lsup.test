@@ -118,6 +118,59 @@ test lsup-bench-not-signoff {the bench fails outside signoff} -setup {
     kilmaj::lsup_vddl
 } -returnCodes error -result {kilmaj::lsup_vddl: SIGNOFF_CORNER is not set; signoff runs this bench}
 
+# QUIESCENT CURRENT: VPWR's mean current 1 us after A settles high and low
+
+test lsup-drawn-sign {a branch current of -2.5 pA is 0.0025 nA drawn from VPWR} -body {
+    kilmaj::lsup_drawn_na {{@@value iq_rise -2.5e-12}} iq_rise
+} -result 0.0025
+
+test lsup-drawn-missing {a figure that ngspice did not echo fails} -body {
+    kilmaj::lsup_drawn_na {{@@value iq_fall -2.5e-12}} iq_rise
+} -returnCodes error -result {measure iq_rise failed}
+
+test lsup-drawn-garbled {a figure that is not a number fails} -body {
+    kilmaj::lsup_drawn_na {{@@value iq_rise -2.5e-1x2}} iq_rise
+} -returnCodes error -result {measure iq_rise failed}
+
+# The transient's figures on maj3_1 and the lsup_1 of NETLIST at tt, then
+# the DC operating points with A held high and low
+proc tt_quiet {name netlist {vddl 0.9}} {
+    global project
+    set folder [file join $project build test work lsup_quiet_$name]
+    file delete -force $folder
+    set netlists [list [file join $project build extracted maj3_1.spice] $netlist]
+    set session [kilmaj::lsup_session tt $folder "" $netlists]
+    try {
+        set figures [kilmaj::lsup_quiet session $vddl 2e-6]
+        return [list {*}$figures {*}[kilmaj::lsup_quiet_dc session $vddl]]
+    } finally {
+        kilmaj::spice_close session
+    }
+}
+
+test lsup-quiet-driver-still {at 0.15 V A never settles, and the quiet current has no value} -body {
+    tt_quiet still [file join $project build extracted lsup_1.spice] 0.15
+} -returnCodes error -result {kilmaj::lsup_quiet: at VDDL = 0.15 V, A does not settle 1100 ns before the next edge even in a window of 8 us}
+
+test lsup-quiet-cut {the previous lsup_1, whose n1 is left short of VPWR after A rises, draws over 1000 nA then and under 10 nA after A falls} -body {
+    lassign [tt_quiet cut [file join $cases lsup_1_cut.cdl]] rise fall
+    list [expr {$rise > 1000}] [expr {$fall < 10}] $rise $fall
+} -match glob -result {1 1 *}
+
+# THE SECOND SIMULATION OF THE QUIET CURRENT: each figure within a factor
+# of 1.5 of VPWR's DC current with maj3_1's inputs held at the same level,
+# so that a figure off by 2x fails, as does one read in the other state
+# whenever the two states draw more than 1.5x apart
+
+proc within_factor {figure dc {factor 1.5}} {
+    expr {$figure > 0 && $dc > 0 && $figure <= $factor * $dc && $dc <= $factor * $figure}
+}
+
+test lsup-quiet-dc {at tt the extracted lsup_1's quiet currents agree with its DC operating points} -body {
+    lassign [tt_quiet extracted [file join $project build extracted lsup_1.spice]] rise fall high low
+    list [within_factor $rise $high] [within_factor $fall $low] $rise $high $fall $low
+} -match glob -result {1 1 *}
+
 # THE SECOND SIMULATION: a DC sweep of VDDL on the same netlists (the
 # triangle of lsup_dc) must lose full swing within 20 mV of where the
 # transient sweep of char/lsup_1.tcl lost it at tt
