@@ -602,3 +602,39 @@ Finding 36 of the plan's review, and what the shifter's issue found.
      - 17 windows (adder4-windows-kinds); ``make bench-adder4`` times a cold
        run and the fault copy's ``make block``, and the 2-core CI time is in
        doc/budget.rst.
+
+Fifth review
+------------
+
+Found by measurement on the landed library (commit cd2bb5e): the committed
+lsup_1 run through a real rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 42
+     - lsup_1 is left fighting after A rises. At tt, A from 0 V to 0.9 V,
+       VPWR draws 2.34 uA at 5 ns and 1.83 uA at 20 us with n1 at 0.76 V,
+       where the DC point of the same state has n1 at 1.74 V and 5.7 pA,
+       so the Liberty, taken from the DC state, describes a state that
+       operation never reaches.
+     - high
+     - Open. The lsup_vddl bench prints VPWR's current 1 us after A settles
+       high and low (iq_rise_na, iq_fall_na) for the two locked rows. A
+       current-mirror shifter is chosen for the redraw
+       (study/lsup_1_mirror.cdl); its layout, the characteriser's check of
+       each window against its DC current and the planted fault that
+       restores the cut are not landed yet, and each is a row in
+       ``signoff/pending``.
+     - lsup_quiet_after_rise fails at every corner and is listed;
+       lsup_quiet_after_fall passes. lsup-quiet-cut in tests/lsup.test
+       (the previous circuit, 1844 nA after the rise at tt) and
+       lsup-quiet-dc (the second simulation against the DC operating
+       point, a listed miss on the committed cell). ``tclsh
+       study/lsup_mirror.tcl`` runs the chosen schematic on the bench's
+       deck.

@@ -302,3 +302,109 @@ Planted fault
      - caught: 15 nets in the layout against 14 in the schematic, n2
        unmatched (``signoff run signoff/kilmaj.toml`` on the change that
        added the cell)
+
+Redraw
+------
+
+The committed circuit does not settle after A rises. XM1 lifts n1 only to
+about VDDL less its threshold, and X cuts n1's pull-up (XP1c) while A is
+high, so n1 is left there and the four-pfet stack that n1 drives conducts
+against n2's lvt pull-downs. The lsup_vddl bench reads VPWR's current 1 us
+after A has settled high and low at the corner's own VDDL, for the rows
+lsup_quiet_after_rise and lsup_quiet_after_fall (at most 10 nA). On the
+extracted cell (``signoff sim signoff/kilmaj.toml lsup_vddl``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - iq_rise_na
+     - iq_fall_na
+   * - tt
+     - 1988
+     - 0.30
+   * - ss
+     - 1386
+     - 1.86
+   * - ss_n40C_1v60
+     - 309
+     - 0.010
+
+Any pull-up that A's fall must overcome draws its current through A, and
+maj3_1 sinks only about 80 nA with 0.1 V across its output nfet at 0.7 V
+and -40 C. A pull-up gated by a rail is microamperes even as a long stack
+of minimum pfets at L = 0.15 um, so the node that MB pulls down on the fall
+can only be held by a subthreshold current. The redraw therefore takes a
+current-mirror shifter (study/lsup_1_mirror.cdl, 15 devices):
+
+* MA1 and MA2 (lvt, gate A) pull e down when A rises. The current runs
+  through XPS and the diode XPD, and XPM1 to XPM3 mirror it into o through
+  XPC, whose gate is e. Once e is low X rises, XPS opens and d recovers
+  through XPD, and XPM1 to XPM3 finish o with the charge that d's recovery
+  gives them.
+* MB (lvt, gate VDDL, source A) pulls o down when A falls, against the
+  mirror's subthreshold hold alone. XPO then pulls e up through XPA1 and
+  XPA2, whose gates are A, so that the same pull-up is weak while A is
+  high and MA1 and MA2 win it on the rise. XPK lifts d from the same node
+  when X falls, so that the mirror stays off on the fall.
+* XN3 and XP3 drive X from e, with the kit's inv_1 widths.
+
+No device has source or body on VDDL, and the lvt nfets are the input
+stage alone. ``tclsh study/lsup_mirror.tcl`` runs the schematic and the
+committed one on the bench's own deck (A driven by the extracted maj3_1,
+5 fF on X):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDL (V)
+     - full swing
+     - iq_rise_na / iq_fall_na
+     - same states at DC (nA)
+     - o, d at the end of the high window (V)
+   * - tt
+     - 0.90
+     - 1
+     - 0.021 / 0.293
+     - 0.026 / 0.297
+     - 1.801, 1.641
+   * - tt
+     - 0.70
+     - 1
+     - 0.021 / 0.293
+     - 0.027 / 0.297
+     - 1.801, 1.641
+   * - ss
+     - 0.81
+     - 1
+     - 0.151 / 1.83
+     - 0.193 / 1.90
+     - 1.600, 1.563
+   * - ss
+     - 0.70
+     - 1
+     - 0.151 / 1.85
+     - 0.193 / 1.90
+     - 1.600, 1.563
+   * - ss_n40C_1v60
+     - 0.81
+     - 1
+     - 0.110 / 0.007
+     - 0.009 / 0.007
+     - 1.595, 1.240
+   * - ss_n40C_1v60
+     - 0.70
+     - 1
+     - 0.176 / 0.007
+     - 0.009 / 0.007
+     - 1.438, 1.252
+
+The committed circuit gives 1844, 1143 and 316 nA after the rise in the
+same run. Two points are still open for the redraw. d, the mirror's gate,
+rests a subthreshold drop below VPWR while A is high (0.36 V at
+ss_n40C_1v60), because that drop is what sets o's holding current. o itself
+is 5 mV short of VPWR 10 us after the rise at ss_n40C_1v60 and VDDL 0.81 V,
+and 162 mV short at 0.70 V, where XPM1 to XPM3 finish it more slowly than
+d recovers. The layout, the Liberty and the stated minima follow once these
+are settled; until then the cell above is the committed one.
