@@ -331,10 +331,10 @@ extracted cell (``signoff sim signoff/kilmaj.toml lsup_vddl``):
      - 0.010
 
 Any pull-up that A's fall must overcome draws its current through A, and
-maj3_1 sinks only about 80 nA with 0.1 V across its output nfet at 0.7 V
-and -40 C. A pull-up gated by a rail is microamperes even as a long stack
-of minimum pfets at L = 0.15 um, so the node that MB pulls down on the fall
-can only be held by a subthreshold current. The redraw therefore takes a
+maj3_1's output nfet, driven at VDDL, is barely above its threshold at
+0.7 V and -40 C. A pull-up gated by a rail stays in the microamperes even
+as a stack of minimum pfets at L = 0.15 um, so the node that MB pulls down
+on the fall can only be held by a subthreshold current. The redraw therefore takes a
 current-mirror shifter (study/lsup_1_mirror.cdl, 15 devices):
 
 * MA1 and MA2 (lvt, gate A) pull e down when A rises. The current runs
