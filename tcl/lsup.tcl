@@ -89,11 +89,7 @@ proc kilmaj::lsup_point {sessionVar vddl vdd window} {
     upvar $sessionVar session
     set t0 10e-9
     for {set try 0} {$try <= $lsup::window_tries} {incr try} {
-        set t1 [expr {$t0 + $window}]
-        set stop [expr {$t1 + $window}]
-        set points [list 0 0 $t0 0 [expr {$t0 + $lsup::edge}] $vddl $t1 $vddl [expr {$t1 + $lsup::edge}] 0]
-        spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
-            "tran [expr {$window / 2000.0}] $stop 0 [expr {$window / 2000.0}]"]
+        lassign [lsup_edges session $vddl $t0 $window] t1 stop
         set high [expr {(1 - $lsup::settle_fraction) * $vddl}]
         set low [expr {$lsup::settle_fraction * $vddl}]
         set half [expr {$vddl / 2.0}]
@@ -113,6 +109,19 @@ proc kilmaj::lsup_point {sessionVar vddl vdd window} {
         set window [expr {2 * $window}]
     }
     return [list $moved 0 0]
+}
+
+# One transient of SESSION at VDDL: maj3_1's input rises at T0 and falls
+# WINDOW later, and the run ends a window after that. Returns {t1 stop},
+# the time of the fall and the end of the run.
+proc kilmaj::lsup_edges {sessionVar vddl t0 window} {
+    upvar $sessionVar session
+    set t1 [expr {$t0 + $window}]
+    set stop [expr {$t1 + $window}]
+    set points [list 0 0 $t0 0 [expr {$t0 + $lsup::edge}] $vddl $t1 $vddl [expr {$t1 + $lsup::edge}] 0]
+    spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
+        "tran [expr {$window / 2000.0}] $stop 0 [expr {$window / 2000.0}]"]
+    return [list $t1 $stop]
 }
 
 # The time at which VECTOR crosses LEVEL on an EDGE after FROM, or an
@@ -179,11 +188,7 @@ proc kilmaj::lsup_quiet {sessionVar vddl window} {
     set t0 10e-9
     set hold [expr {$lsup::quiet_after + $lsup::quiet_span}]
     for {set try 0} {$try <= $lsup::window_tries} {incr try} {
-        set t1 [expr {$t0 + $window}]
-        set stop [expr {$t1 + $window}]
-        set points [list 0 0 $t0 0 [expr {$t0 + $lsup::edge}] $vddl $t1 $vddl [expr {$t1 + $lsup::edge}] 0]
-        spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
-            "tran [expr {$window / 2000.0}] $stop 0 [expr {$window / 2000.0}]"]
+        lassign [lsup_edges session $vddl $t0 $window] t1 stop
         set a_rise [lsup_when session "v(a)" [expr {(1 - $lsup::settle_fraction) * $vddl}] rise $t0]
         set a_fall [lsup_when session "v(a)" [expr {$lsup::settle_fraction * $vddl}] fall $t1]
         if {$a_rise ne "" && $a_fall ne "" && $a_rise + $hold < $t1 && $a_fall + $hold < $stop} {
