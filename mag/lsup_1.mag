@@ -3,134 +3,160 @@ tech sky130A
 magscale 1 2
 timestamp 1766000000
 << nwell >>
-rect 0 314 960 704
+rect 0 314 1344 704
 << pwell >>
-rect 0 0 960 314
+rect 0 0 1344 314
 << nmos >>
-rect 80 62 110 192
+rect 80 74 110 204
 << nfetlvt >>
-rect 340 74 370 244
-rect 564 74 594 244
-rect 650 74 680 244
-rect 736 74 766 244
-rect 822 74 852 244
+rect 270 74 300 244
+rect 356 74 386 244
+rect 768 74 798 244
 << pmos >>
 rect 80 384 110 584
-rect 306 500 336 584
-rect 378 500 408 584
-rect 450 500 480 584
-rect 536 500 566 584
-rect 608 500 638 584
-rect 680 500 710 584
-rect 752 500 782 584
+rect 270 500 300 584
+rect 342 500 372 584
+rect 428 500 458 584
+rect 514 500 544 584
+rect 600 500 630 584
+rect 854 500 884 584
+rect 963 360 993 584
+rect 1049 360 1079 584
+rect 1135 360 1165 584
+rect 1233 500 1263 584
 << ndiff >>
-rect 27 62 80 192
-rect 110 62 163 192
-rect 253 74 340 244
-rect 370 74 457 244
-rect 511 74 564 244
-rect 594 74 650 244
-rect 680 74 736 244
-rect 766 74 822 244
-rect 852 74 905 244
+rect 27 74 80 204
+rect 110 74 163 204
+rect 217 74 270 244
+rect 300 74 356 244
+rect 386 74 439 244
+rect 711 74 768 244
+rect 798 74 851 244
 << pdiff >>
 rect 27 384 80 584
 rect 110 384 163 584
-rect 253 500 306 584
-rect 336 500 378 584
-rect 408 500 450 584
-rect 480 500 536 584
-rect 566 500 608 584
-rect 638 500 680 584
-rect 710 500 752 584
-rect 782 500 835 584
+rect 217 500 270 584
+rect 300 500 342 584
+rect 372 500 428 584
+rect 458 500 514 584
+rect 544 500 600 584
+rect 630 500 683 584
+rect 801 500 854 584
+rect 884 500 899 584
+rect 899 360 963 584
+rect 993 360 1049 584
+rect 1079 360 1135 584
+rect 1165 360 1218 584
+rect 1218 500 1233 584
+rect 1263 500 1316 584
 << ndiffc >>
-rect 35 74 69 108
-rect 121 110 155 144
-rect 261 98 295 132
-rect 415 98 449 132
-rect 261 166 295 200
-rect 415 166 449 200
-rect 519 98 553 132
-rect 691 98 725 132
-rect 863 98 897 132
-rect 605 98 639 132
-rect 605 166 639 200
-rect 777 98 811 132
-rect 777 166 811 200
+rect 35 98 69 132
+rect 121 98 155 132
+rect 225 98 259 132
+rect 397 98 431 132
+rect 311 98 345 132
+rect 311 166 345 200
+rect 719 98 753 132
+rect 809 98 843 132
+rect 719 166 753 200
+rect 809 166 843 200
 << pdiffc >>
-rect 35 400 69 434
-rect 35 468 69 502
 rect 35 536 69 570
-rect 121 400 155 434
 rect 121 468 155 502
-rect 261 525 295 559
-rect 491 525 525 559
-rect 793 525 827 559
+rect 121 536 155 570
+rect 225 525 259 559
+rect 383 525 417 559
+rect 469 525 503 559
+rect 555 525 589 559
+rect 641 525 675 559
+rect 809 525 843 559
+rect 1274 525 1308 559
+rect 918 514 952 548
+rect 1090 514 1124 548
+rect 1004 378 1038 412
+rect 1004 446 1038 480
+rect 1004 514 1038 548
+rect 1176 378 1210 412
+rect 1176 446 1210 480
+rect 1176 514 1210 548
 << poly >>
-rect 80 36 110 62
-rect 80 192 110 384
-rect 80 584 110 640
-rect 340 48 370 74
-rect 564 48 594 74
-rect 650 48 680 74
-rect 736 48 766 74
-rect 822 48 852 74
-rect 306 474 336 500
-rect 306 584 336 640
-rect 378 474 408 500
-rect 378 584 408 640
-rect 450 474 480 500
-rect 450 584 480 640
-rect 536 474 566 500
-rect 536 584 566 640
-rect 608 474 638 500
-rect 608 584 638 640
-rect 680 474 710 500
-rect 680 584 710 640
-rect 752 474 782 500
-rect 752 584 782 640
-rect 80 610 408 640
-rect 536 610 782 640
-rect 564 244 594 298
-rect 650 244 680 298
-rect 736 244 766 298
-rect 822 244 852 298
-rect 460 268 852 298
-rect 466 266 520 332
-rect 340 244 370 284
-rect 324 284 390 350
-rect 43 266 110 332
-rect 450 440 480 474
-rect 440 374 494 440
-rect 608 440 638 474
-rect 598 374 652 440
+rect 80 48 110 74
+rect 80 204 110 384
+rect 80 584 110 610
+rect 43 266 80 332
+rect 80 266 97 332
+rect 270 584 300 610
+rect 342 584 372 610
+rect 428 584 458 610
+rect 514 584 544 610
+rect 600 584 630 610
+rect 270 48 300 74
+rect 270 244 300 500
+rect 356 48 386 74
+rect 356 244 386 300
+rect 342 330 372 500
+rect 226 300 386 330
+rect 226 276 270 300
+rect 226 330 270 342
+rect 428 296 458 500
+rect 514 296 544 500
+rect 428 266 544 296
+rect 458 296 514 332
+rect 600 332 630 500
+rect 590 266 644 332
+rect 963 334 993 360
+rect 963 584 993 610
+rect 1049 334 1079 360
+rect 1049 584 1079 610
+rect 1135 334 1165 360
+rect 1135 584 1165 610
+rect 1233 584 1263 610
+rect 963 610 1263 640
+rect 1233 374 1263 500
+rect 1263 374 1309 440
+rect 854 584 884 610
+rect 854 328 884 500
+rect 854 262 921 328
+rect 768 48 798 74
+rect 768 244 798 276
+rect 731 276 798 342
 << polycont >>
-rect 476 282 510 316
-rect 340 300 374 334
 rect 53 282 87 316
-rect 450 390 484 424
-rect 608 390 642 424
+rect 236 292 270 326
+rect 469 282 503 316
+rect 600 282 634 316
+rect 1265 390 1299 424
+rect 877 278 911 312
+rect 741 292 775 326
 << locali >>
-rect 0 -48 960 48
-rect 0 618 960 714
-rect 35 48 69 124
-rect 519 48 553 148
-rect 691 48 725 148
-rect 863 48 897 148
-rect 35 384 69 618
-rect 491 509 525 618
-rect 121 82 161 518
-rect 261 82 295 575
-rect 415 82 449 316
-rect 415 282 526 316
-rect 605 82 639 276
-rect 777 82 811 276
-rect 777 242 827 575
-rect 53 168 87 332
-rect 340 284 374 350
-rect 450 374 484 440
-rect 608 374 642 498
+rect 0 -48 1344 48
+rect 0 618 1344 714
+rect 35 520 69 618
+rect 35 48 69 148
+rect 121 98 161 570
+rect 105 98 171 132
+rect 105 468 171 570
+rect 53 266 87 428
+rect 225 509 259 618
+rect 383 509 417 578
+rect 641 509 675 578
+rect 469 458 503 575
+rect 555 384 589 575
+rect 225 48 259 148
+rect 397 48 431 148
+rect 311 82 345 440
+rect 223 200 270 350
+rect 469 266 503 350
+rect 600 124 634 332
+rect 1004 362 1038 618
+rect 1176 362 1210 618
+rect 918 498 952 578
+rect 1090 498 1124 578
+rect 1265 374 1308 575
+rect 877 262 911 440
+rect 719 82 753 240
+rect 809 82 843 575
+rect 741 276 775 360
 << viali >>
 rect 31 -17 65 17
 rect 31 649 65 683
@@ -152,45 +178,66 @@ rect 799 -17 833 17
 rect 799 649 833 683
 rect 895 -17 929 17
 rect 895 649 929 683
-rect 53 168 87 202
-rect 605 168 639 202
-rect 777 168 811 202
-rect 121 390 155 424
-rect 450 390 484 424
-rect 261 464 295 498
-rect 608 464 642 498
-rect 340 316 374 350
+rect 991 -17 1025 17
+rect 991 649 1025 683
+rect 1087 -17 1121 17
+rect 1087 649 1121 683
+rect 1183 -17 1217 17
+rect 1183 649 1217 683
+rect 1279 -17 1313 17
+rect 1279 649 1313 683
+rect 121 304 155 338
+rect 53 390 87 424
+rect 383 538 417 572
+rect 641 538 675 572
+rect 469 464 503 498
+rect 555 390 589 424
+rect 311 390 345 424
+rect 223 206 257 240
+rect 469 304 503 338
+rect 600 124 634 158
+rect 918 538 952 572
+rect 1090 538 1124 572
+rect 1274 464 1308 498
+rect 877 390 911 424
+rect 719 206 753 240
+rect 809 124 843 158
+rect 741 316 775 350
 << metal1 >>
-rect 0 -48 960 48
-rect 0 618 960 714
-rect 41 162 823 208
-rect 109 384 496 430
-rect 249 458 654 504
-rect 322 290 392 356
+rect 0 -48 1344 48
+rect 0 618 1344 714
+rect 723 290 793 356
+rect 588 118 855 164
+rect 211 200 765 246
+rect 109 298 515 344
+rect 41 384 923 430
+rect 457 458 1320 504
+rect 371 532 687 578
+rect 906 532 1136 578
 << metal2 >>
-rect 0 300 960 366
+rect 0 300 1344 366
 << via >>
-rect 331 304 383 356
+rect 732 304 784 356
 << labels >>
-flabel locali s 415 82 449 316 0 FreeSans 200 0 0 0 A
+flabel locali s 223 200 270 350 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel metal2 s 0 300 960 366 0 FreeSans 200 0 0 0 VDDL
+flabel metal2 s 0 300 1344 366 0 FreeSans 200 0 0 0 VDDL
 port 2 nsew power bidirectional
-flabel metal1 s 0 -48 960 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 1344 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
-flabel pwell s 0 0 960 314 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 0 0 1344 314 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel nwell s 0 314 960 704 0 FreeSans 200 0 0 0 VPB
+flabel nwell s 0 314 1344 704 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel metal1 s 0 618 960 714 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 618 1344 714 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali s 121 82 161 518 0 FreeSans 200 0 0 0 X
+flabel locali s 121 98 161 570 0 FreeSans 200 0 0 0 X
 port 7 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 960 666
+string FIXED_BBOX 0 0 1344 666
 string LEFclass CORE
 string LEFsite kilmaj
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 960 314
-string MASKHINTS_PSDM 0 314 960 704
+string MASKHINTS_NSDM 0 -38 1344 314
+string MASKHINTS_PSDM 0 314 1344 704
 << end >>

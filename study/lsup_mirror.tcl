@@ -1,13 +1,13 @@
-# The schematic chosen for lsup_1's redraw (study/lsup_1_mirror.cdl) and
-# the committed one (cdl/lsup_1.cdl) on the lsup_vddl bench's own deck: A
+# lsup_1's current-mirror circuit, extracted, and the cross-coupled one it
+# replaced (tests/cases/lsup_1_cut.cdl) on the lsup_vddl bench's own deck: A
 # driven by the extracted maj3_1 at VDDL, 5 fF on X. At each corner and
 # VDDL it prints full swing (kilmaj::lsup_point), VPWR's current 1 us after
 # A settles high and low (kilmaj::lsup_quiet) and the same states at DC.
 # For the mirror it then holds A high for a window and prints its nodes o
 # and d at the window's end, with VPWR's level: o is held by the mirror's
 # subthreshold current through XPM1-3, set by d.
-# Needs build/extracted/maj3_1.spice (signoff extract signoff/kilmaj.toml
-# maj3_1).
+# Needs build/extracted/maj3_1.spice and lsup_1.spice (signoff extract
+# signoff/kilmaj.toml maj3_1 lsup_1).
 #
 #   tclsh study/lsup_mirror.tcl
 
@@ -27,8 +27,8 @@ proc kilmaj::lsup_mirror_nodes {sessionVar vddl window} {
 
 namespace eval kilmaj {
     set driver [file join $scratch extracted maj3_1.spice]
-    set schematics [list mirror [file join $root study lsup_1_mirror.cdl] \
-        committed [file join $root cdl lsup_1.cdl]]
+    set schematics [list mirror [file join $scratch extracted lsup_1.spice] \
+        previous [file join $root tests cases lsup_1_cut.cdl]]
     puts [format "%-9s %-13s %6s %5s %12s %12s %12s %12s" \
         circuit corner vddl full iq_rise_na iq_fall_na dc_high_na dc_low_na]
     foreach {name path} $schematics {

@@ -10,16 +10,16 @@ test devices-committed {every device of every schematic is L = 0.15 um and W >= 
         lappend counts [file tail $path] [kilmaj::check_devices $path [kilmaj::cell_devices $cell]]
     }
     list [dict get $counts min3_1.cdl] [dict get $counts lsup_1.cdl]
-} -result {10 14}
+} -result {10 15}
 
 test devices-shifter-cells {only lsup_1 may hold lvt nfets} -body {
     list [kilmaj::cell_devices lsup_1] [kilmaj::cell_devices maj3_1]
 } -result {{sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}}
 
-test devices-lvt-input-stage {lsup_1's lvt nfets are its input stage, M1 and M2} -body {
+test devices-lvt-input-stage {lsup_1's lvt nfets are its input stage, MA1, MA2 and MB} -body {
     set text [kilmaj::read_text [file join $project cdl lsup_1.cdl] schematic]
     lmap line [regexp -all -inline -line {^X\S+ .*_lvt .*$} $text] {lindex $line 0}
-} -result {XM1 XM2a XM2b XM2c XM2d}
+} -result {XMA1 XMA2 XMB}
 
 # LIMITS
 
