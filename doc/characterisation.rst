@@ -89,6 +89,20 @@ Method
 - Leakage is the power drawn from every source, supplies and inputs, at
   the DC operating point of each input state, at ngspice's default gmin.
   ``cell_leakage_power`` is their mean.
+- A cell's DC state must be the state that it reaches after real edges,
+  because the leakage and the energy of every edge are taken from it. At
+  every screening point each side state's edges are therefore run once
+  more, both edges and the fall from DC, each held 50 us (or the
+  screening run's own hold where that is longer). The current
+  that the cell draws at the end of every window, counted from every
+  source as the leakage is and referred to VPWR, must lie within 10 nA of
+  the DC current of the same input state, or the corner fails with the
+  pin, the state and both currents named. The characterisation's own
+  windows are too short for this. min3_1's inner nodes charge through a
+  device below threshold, so it still drew 159 nA at the end of its
+  0.61 ns window after A fell at tt, and 17 nA at 4.9 ns. The first
+  lsup_1, whose n1 is left near 0.76 V after A rises, draws 1.1 uA at
+  50 us against 9 pA at DC.
 - Internal energy of an edge is the energy from the supplies over its
   window, less the leakage over the window and the CV2 of every load that
   rises in it. An edge that switches two outputs (A to COUT and SUM of
@@ -120,9 +134,10 @@ is written aside and renamed once the corner has finished. A session that
 dies between corners fails the next corner with its name. The session's
 folder (``build/char/CELL/PROCESS/``) holds the deck and the session log,
 and a report per corner (``CORNER.txt``) with the chosen setting, the step
-check of each output, the swept and split side states, and the count and
+check of each output, the swept and split side states, the window of
+each input that lies furthest over its DC current, and the count and
 seconds of transients by phase (step check, screening, history check,
-sweep, and runs again with a doubled hold).
+quiet check, sweep, and runs again with a doubled hold).
 
 ``make lib`` runs every cell and corner in ``kilmaj::char_pool``, one
 worker process per core (``JOBS``), fa_1's corners first. A worker keeps

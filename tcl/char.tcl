@@ -141,16 +141,7 @@ proc kilmaj::netlist_ports {path cell {config signoff/kilmaj.toml}} {
     return [lindex $found 0]
 }
 
-# CHECKS
-
-proc kilmaj::step_ok {coarse fine {tolerance 0.5e-12}} {
-    return [expr {abs($coarse - $fine) <= $tolerance}]
-}
-
-# Output within FRACTION of the swing from the rail it is heading for.
-proc kilmaj::settled {value rail vdd {fraction 0.01}} {
-    return [expr {abs($value - $rail) <= $fraction * $vdd}]
-}
+# SIDE STATES
 
 # The slowest of several side states: STATES is {name value ...}.
 proc kilmaj::slowest {states} {
@@ -385,8 +376,8 @@ proc kilmaj::edge_measures {k pin in_edge out out_edge vdd from {in_vdd ""}} {
 # the hold. Other inputs sit at STATE and every output carries LOAD (or
 # its own, when LOAD is a dict by output). Each
 # edge is one window, with its input edge, input charge, the settling of
-# every output, and the delay, slew and share of the energy of every
-# output that it switches.
+# every output, the delay, slew and share of the energy of every output
+# that it switches, and the current of every source at its end.
 proc kilmaj::edge_run {sessionVar context pin state start mode slew load hold setting} {
     upvar $sessionVar session
     set vdd [dict get $context vdd]
@@ -493,6 +484,9 @@ proc kilmaj::edge_run {sessionVar context pin state start mode slew load hold se
         }
         lappend commands "meas tran qin$k integ i(v$pin) from=$from to=$to"
         lappend names qin$k
+        lassign [end_measures $context $k $to] end_commands end_names
+        lappend commands {*}$end_commands
+        lappend names {*}$end_names
     }
     lappend commands {*}[echo_values $names] "destroy all"
     set values [echoed [spice_do session $commands] $names]
@@ -533,7 +527,7 @@ proc kilmaj::edge_run {sessionVar context pin state start mode slew load hold se
                 energy $energy capacitance $capacitance]
         }
         lappend result [dict create input $input settled 1 unsettled {} \
-            capacitance $capacitance outputs $outputs]
+            capacitance $capacitance outputs $outputs end_currents [end_currents $context $k $values]]
     }
     return $result
 }
@@ -559,69 +553,10 @@ proc kilmaj::internal_energy {supplied before after from edge to rising switchin
     return [expr {$energy / $switching}]
 }
 
-proc kilmaj::all_settled {windows} {
-    foreach window $windows {
-        if {![dict get $window settled]} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # Input transition in s and load in F at table point I, J
 proc kilmaj::point_values {context i j} {
     return [list [expr {[lindex [dict get $context transitions] $i] * 1e-9}] \
         [expr {[lindex [dict get $context loads] $j] * 1e-12}]]
-}
-
-# The first hold of a run: the cell's own settling, as the step check
-# measured it, or hold_min, and the cell's hold ohms (hold_ohms unless its
-# probe measured more) for every farad of the heaviest load
-proc kilmaj::first_hold {context load} {
-    if {![string is double -strict $load]} {
-        set load [tcl::mathfunc::max {*}[dict values $load]]
-    }
-    set floor $method::hold_min
-    if {[dict exists $context hold_floor]} {
-        set floor [expr {max($floor, [dict get $context hold_floor])}]
-    }
-    set ohms [expr {[dict exists $context hold_ohms] ? [dict get $context hold_ohms] : $method::hold_ohms}]
-    return [expr {$floor + $ohms * $load}]
-}
-
-# Repeats a run with a doubled hold until every output has settled. The
-# hold it took is left in holdVar when one is given.
-proc kilmaj::settled_run {sessionVar context pin state start mode slew load setting {holdVar ""}} {
-    upvar $sessionVar session
-    if {$holdVar ne ""} {
-        upvar $holdVar hold
-    }
-    set hold [first_hold $context $load]
-    set phase [dict get $session phase]
-    for {set try 0} {$try <= $method::settle_tries} {incr try} {
-        set windows [edge_run session $context $pin $state $start $mode $slew $load $hold $setting]
-        if {[all_settled $windows]} {
-            spice_phase session $phase
-            return $windows
-        }
-        set hold [expr {2 * $hold}]
-        spice_phase session hold
-    }
-    spice_phase session $phase
-    error [unsettled_text $windows $pin "a hold of [format %.3g [expr {$hold / 2}]] s"]
-}
-
-# The failure of WINDOWS of PIN that did not all settle after HOLD (words)
-proc kilmaj::unsettled_text {windows pin hold} {
-    set names {}
-    set where {}
-    foreach window $windows {
-        foreach {output level} [dict get $window unsettled] {
-            lappend names $output
-            lappend where [format "%s at %.3g V after %s %ss" $output $level $pin [dict get $window input]]
-        }
-    }
-    return "output [join [lsort -unique $names] { and }] has not settled within $method::settle_fraction of its rail after $hold ([join $where {, }])"
 }
 
 proc kilmaj::point_name {context i j} {
@@ -669,174 +604,6 @@ proc kilmaj::history_differs {combined alone} {
         }
     }
     return 0
-}
-
-# STEP CHECK
-
-# Every setting that the step check may take, loosest first: the method's
-# settings, then the last one's step halved step_tries times.
-proc kilmaj::step_settings {} {
-    set settings $method::settings
-    set last [lindex $settings end]
-    for {set try 1} {$try <= $method::step_tries} {incr try} {
-        dict set last step [expr {[dict get $last step] / 2.0}]
-        lappend settings $last
-    }
-    return $settings
-}
-
-# Every setting of step_settings with its step times SCALE
-proc kilmaj::scaled_settings {scale} {
-    return [lmap setting [step_settings] {
-        dict set setting step [expr {[dict get $setting step] * $scale}]
-    }]
-}
-
-# The finer run that SETTING is judged against: reltol 1e-4, or its own if
-# finer, and a tenth of its step, at most the reference step times SCALE
-proc kilmaj::reference_setting {setting {scale 1}} {
-    set reltol [dict get $setting reltol]
-    if {$reltol > $method::reference_reltol} {
-        set reltol $method::reference_reltol
-    }
-    return [dict create reltol $reltol \
-        step [expr {min([dict get $setting step], 10 * $method::reference_step * $scale) / 10.0}]]
-}
-
-# Largest difference between two runs' figures, {delay slew ...} of the
-# same edges, and whether each edge's delay and slew lie within TOLERANCE
-# or, for a long delay, within step_relative of the finer run's delay:
-# {worst ok}
-proc kilmaj::figures_apart {coarse fine tolerance} {
-    if {[llength $coarse] != [llength $fine] || [llength $fine] == 0 || [llength $fine] % 2} {
-        error "kilmaj: the step check measured [llength $coarse] figures against [llength $fine]"
-    }
-    set worst 0.0
-    set ok 1
-    foreach {delay slew} $coarse {fine_delay fine_slew} $fine {
-        set bound [expr {max($tolerance, $method::step_relative * abs($fine_delay))}]
-        foreach apart [list [expr {abs($delay - $fine_delay)}] [expr {abs($slew - $fine_slew)}]] {
-            set worst [expr {max($worst, $apart)}]
-            if {$apart > $bound} {
-                set ok 0
-            }
-        }
-    }
-    return [list $worst $ok]
-}
-
-# The loosest of SETTINGS whose delays and slews at the fast point agree
-# with its reference run within TOLERANCE, or step_relative of a long
-# delay. SETTINGS are those of step_settings with their steps times
-# SCALE. A setting with a looser reltol than the first at reltol 1e-4 must
-# also agree with that setting at the
-# slow point, where its own step, not the check, sets the error (reltol
-# 2e-4 moved min3_1's slowest-input slew by 2.8 ps there), on the first
-# side state of every input that moves the output. RUN is a
-# command prefix that takes a setting and a point (fast or slow) and
-# returns the figures of one run, always in the same order. Returns
-# {position worst tried}, tried being {setting worst ...} of every setting
-# that was judged.
-proc kilmaj::choose_setting {settings run tolerance {scale 1}} {
-    set runs [dict create]
-    set baseline ""
-    foreach setting $settings {
-        if {[dict get $setting reltol] == $method::reference_reltol} {
-            set baseline $setting
-            break
-        }
-    }
-    if {$baseline eq ""} {
-        error "kilmaj: no setting at reltol $method::reference_reltol to judge a looser one by"
-    }
-    set tried {}
-    set position 0
-    foreach setting $settings {
-        set checks [list fast [reference_setting $setting $scale]]
-        if {[dict get $setting reltol] > [dict get $baseline reltol]} {
-            lappend checks slow $baseline
-        }
-        set worst 0.0
-        set ok 1
-        foreach {point against} $checks {
-            foreach item [list $against $setting] {
-                if {![dict exists $runs $point $item]} {
-                    dict set runs $point $item [uplevel 1 [list {*}$run $item $point]]
-                }
-            }
-            lassign [figures_apart [dict get $runs $point $setting] [dict get $runs $point $against] \
-                $tolerance] apart within
-            set worst [expr {max($worst, $apart)}]
-            if {!$within} {
-                set ok 0
-                break
-            }
-        }
-        lappend tried $setting $worst
-        if {$ok} {
-            return [list $position $worst $tried]
-        }
-        incr position
-    }
-    error "no setting passes the step check; the last, [setting_text [lindex $settings end]], gave [format %.3g $worst] s"
-}
-
-proc kilmaj::setting_text {setting} {
-    return "reltol [dict get $setting reltol], step [dict get $setting step] s"
-}
-
-# The output whose step check asks for the finest setting: CHECKS is
-# {output position ...}, positions counted in step_settings.
-proc kilmaj::finest_setting {checks} {
-    if {[llength $checks] == 0 || [llength $checks] % 2} {
-        error "kilmaj: no step checks to compare"
-    }
-    set finest ""
-    foreach {name position} $checks {
-        if {![string is integer -strict $position] || $position < 0} {
-            error "kilmaj: the step check of $name gave no setting"
-        }
-        if {$finest eq "" || $position > $finest_position} {
-            set finest $name
-            set finest_position $position
-        }
-    }
-    return $finest
-}
-
-# The slowest settling of any output in WINDOWS: its delay and three of
-# its 20% to 80% slews, which reach within 1% of an exponential rail.
-proc kilmaj::settle_time {windows} {
-    return [lindex [settle_times $windows] end]
-}
-
-# The fastest and the slowest settling of any edge in WINDOWS
-proc kilmaj::settle_times {windows} {
-    set times {}
-    foreach window $windows {
-        dict for {output info} [dict get $window outputs] {
-            lappend times [expr {[dict get $info delay] + 3 * [dict get $info slew]}]
-        }
-    }
-    if {[llength $times] == 0} {
-        error "kilmaj: no edge to take the settling of"
-    }
-    set times [lsort -real $times]
-    return [list [lindex $times 0] [lindex $times end]]
-}
-
-# The fastest and the slowest settling of the first arc at the fastest
-# input and load J (default the lightest), from one run with probe_hold
-# after each edge and a largest step of a thousandth of it
-proc kilmaj::settle_probe {sessionVar context pin state {j 0}} {
-    upvar $sessionVar session
-    lassign [point_values $context 0 $j] slew load
-    set setting [dict create reltol $method::reference_reltol step [expr {$method::probe_hold / 1000.0}]]
-    set windows [edge_run session $context $pin $state 0 both $slew $load $method::probe_hold $setting]
-    if {![all_settled $windows]} {
-        error [unsettled_text $windows $pin "the probe's hold of [format %.3g $method::probe_hold] s"]
-    }
-    return [settle_times $windows]
 }
 
 # ARCS
@@ -923,7 +690,10 @@ proc kilmaj::pin_states {context pin} {
 # moves. Every sensitising side state is run at the screen points; each
 # state that is slowest there in a delay or a slew of an output is then
 # swept over the whole grid, and that output's tables take the states
-# chosen for it. Returns {arcs {output arc ...} charges {rise {} fall {}}}.
+# chosen for it. At every screen point the current that the edges leave
+# must stay within quiet_bound of the DC current of its state. Returns {arcs
+# {output arc ...} charges {rise {} fall {}} quiet {name window dc}}, the
+# last being the screening window furthest over its DC current.
 proc kilmaj::char_pin {sessionVar contextVar pin} {
     upvar $sessionVar session
     upvar $contextVar context
@@ -938,6 +708,7 @@ proc kilmaj::char_pin {sessionVar contextVar pin} {
 
     # SCREEN
     spice_phase session screen
+    set quiet {}
     foreach state $states {
         set key [when_text $state]
         set split 0
@@ -945,10 +716,13 @@ proc kilmaj::char_pin {sessionVar contextVar pin} {
         foreach point [screen_points $context] {
             lassign $point i j
             where "$pin, side $key, [point_name $context $i $j]"
-            set byoutput [state_point session $context $pin $state $i $j 0]
             lassign [point_values $context $i $j] slew load
+            set byoutput [by_output [settled_run session $context $pin $state 0 both $slew $load \
+                $setting hold]]
             spice_phase session history
             set alone [settled_run session $context $pin $state 1 single $slew $load $setting]
+            spice_phase session quiet
+            lappend quiet {*}[quiet_check [quiet_run session $context $pin $state $slew $load $hold]]
             spice_phase session screen
             dict for {output info} [dict get [lindex $alone 0] outputs] {
                 set edge [dict get $info output]
@@ -1037,7 +811,7 @@ proc kilmaj::char_pin {sessionVar contextVar pin} {
                 set key
             }]]]
     }
-    return [dict create arcs $tables charges $charges]
+    return [dict create arcs $tables charges $charges quiet [quiet_worst $quiet]]
 }
 
 proc kilmaj::mean {values} {
@@ -1098,107 +872,7 @@ proc kilmaj::lef_area {cell} {
     return [lef_size_area [file join $root lef $cell.lef] $cell]
 }
 
-# STEP CHECK RUNS
-
-# The step check's points: the fastest and the slowest input edge, both at
-# the lightest load
-proc kilmaj::step_point {context name} {
-    if {$name eq "fast"} {
-        return [list 0 0]
-    }
-    return [list [expr {[llength [dict get $context transitions]] - 1}] 0]
-}
-
-# Delay and slew of every edge of the step check's runs at SETTING and the
-# point named. ARCS is {pin state ...}: the fast point runs the first, the
-# slow point every one. Each run's hold is found once, at its first
-# setting, and kept for the others; the fast runs' windows are kept in
-# checkVar by setting.
-proc kilmaj::step_run {sessionVar context arcs checkVar setting name} {
-    upvar $sessionVar session
-    upvar $checkVar check
-    lassign [point_values $context {*}[step_point $context $name]] slew load
-    if {$name eq "fast"} {
-        set arcs [lrange $arcs 0 1]
-    }
-    set figures {}
-    foreach {pin state} $arcs {
-        if {![dict exists $check hold $name $pin]} {
-            set windows [settled_run session $context $pin $state 0 both $slew $load $setting hold]
-            dict set check hold $name $pin $hold
-        } else {
-            set windows [edge_run session $context $pin $state 0 both $slew $load \
-                [dict get $check hold $name $pin] $setting]
-            if {![all_settled $windows]} {
-                error "an output has not settled within the hold of the step check"
-            }
-        }
-        if {$name eq "fast"} {
-            dict set check windows $setting $windows
-        }
-        foreach window $windows {
-            dict for {output info} [dict get $window outputs] {
-                lappend figures [dict get $info delay] [dict get $info slew]
-            }
-        }
-    }
-    return $figures
-}
-
 # CORNER RUN
-
-# The first side state of every input that moves each output:
-# {output {pin state ...} ...}
-proc kilmaj::first_arcs {context} {
-    set inputs [dict get $context inputs]
-    set output_arcs [dict create]
-    dict for {out function} [dict get $context functions] {
-        set arcs {}
-        foreach input $inputs {
-            set states [lindex [sensitising $function $inputs $input] 0]
-            if {[llength $states] > 0} {
-                lappend arcs $input [lindex $states 0]
-            }
-        }
-        if {[llength $arcs] == 0} {
-            error "no input moves $out"
-        }
-        dict set output_arcs $out $arcs
-    }
-    return $output_arcs
-}
-
-# The cell's scale at the corner: a probe on the first arc of each output,
-# with a long hold, gives its slowest settling at the fastest point, over
-# settle_nominal and at least 1. Steps follow it. A second probe at the
-# heaviest load gives the settling that each farad adds, and the first
-# hold takes hold_ohms or 1.25 times that for each farad, whichever is
-# more (63 Mohm for min3_1 at ss_n40C_0v81, where 100 kohm left a
-# quarter of the runs to be run again). Sets the scale, the first hold's
-# floor and its ohms in the context.
-proc kilmaj::cell_scale {sessionVar contextVar} {
-    upvar $sessionVar session
-    upvar $contextVar context
-    set last [expr {[llength [dict get $context loads]] - 1}]
-    set light [lindex [point_values $context 0 0] 1]
-    set heavy [lindex [point_values $context 0 $last] 1]
-    set slowest 0.0
-    set ohms $method::hold_ohms
-    dict for {out arcs} [first_arcs $context] {
-        lassign $arcs pin state
-        where "settling probe, $pin to $out, [point_name $context 0 0]"
-        set at_light [lindex [settle_probe session $context $pin $state] end]
-        where "settling probe, $pin to $out, [point_name $context 0 $last]"
-        set at_heavy [lindex [settle_probe session $context $pin $state $last] end]
-        set slowest [expr {max($slowest, $at_light)}]
-        set ohms [expr {max($ohms, 1.25 * ($at_heavy - $at_light) / ($heavy - $light))}]
-    }
-    set scale [expr {max(1.0, $slowest / $method::settle_nominal)}]
-    dict set context scale $scale
-    dict set context hold_floor [expr {$method::hold_per_settle * $slowest}]
-    dict set context hold_ohms $ohms
-    return $scale
-}
 
 # The run context of JOB's corner in SESSION: the session set to the
 # corner, and the leakage of every input state
@@ -1295,9 +969,15 @@ proc kilmaj::char_corner {sessionVar job} {
     # ARCS
     set pin_arcs [dict create]
     set cell_inputs [dict create]
+    set quiet_lines {}
     foreach pin $inputs {
         set result [char_pin session context $pin]
         dict set pin_arcs $pin [dict get $result arcs]
+        if {[dict exists $result quiet]} {
+            lassign [dict get $result quiet] name window dc
+            lappend quiet_lines [format "%s: worst %s, %.4g nA against %.4g nA at DC" \
+                $pin $name [expr {$window * 1e9}] [expr {$dc * 1e9}]]
+        }
         set charges [dict get $result charges]
         if {[llength [dict get $charges rise]] == 0 || [llength [dict get $charges fall]] == 0} {
             error "input $pin moves no output"
@@ -1366,6 +1046,9 @@ proc kilmaj::char_corner {sessionVar job} {
     }
     foreach line $report {
         puts $f "arc $line"
+    }
+    foreach line $quiet_lines {
+        puts $f "quiet_check $line"
     }
     close $f
 
