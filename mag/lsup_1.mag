@@ -219,6 +219,9 @@ rect 0 300 1344 366
 << via >>
 rect 732 304 784 356
 << labels >>
+rlabel locali 809 300 843 340 0 o
+rlabel locali 1265 400 1308 420 0 d
+rlabel locali 311 300 345 340 0 e
 flabel locali s 223 200 270 350 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel metal2 s 0 300 1344 366 0 FreeSans 200 0 0 0 VDDL
