@@ -194,4 +194,34 @@ test lsup-dc-check {the DC sweep loses full swing within 20 mV of the transient 
     expr {abs($first - $lost) <= 0.020}
 } -result 1
 
+# NODES AFTER A RISES: every node of lsup_1 that drives a gate within 1% of
+# its rail 1 us after A has settled high, at ss_n40C_1v60 and 0.81 V. d is
+# the mirror's gate and rests a subthreshold drop below VPWR by design, so
+# this case is a listed miss.
+
+test lsup-nodes-rail {1 us after A settles high at ss_n40C_1v60, o and d of the extracted lsup_1 are within 1% of VPWR} -body {
+    set folder [file join $project build test work lsup_nodes]
+    file delete -force $folder
+    set netlists [list [file join $project build extracted maj3_1.spice] [file join $project build extracted lsup_1.spice]]
+    set session [kilmaj::lsup_session ss_n40C_1v60 $folder "" $netlists]
+    try {
+        kilmaj::lsup_edges session 0.81 10e-9 10e-6
+        set settled [kilmaj::lsup_when session "v(a)" [expr {0.99 * 0.81}] rise 10e-9]
+        set at [expr {$settled + 1e-6}]
+        set nodes {}
+        foreach node {o d} {
+            lappend nodes $node [kilmaj::lsup_find session "v(xshifter.$node)" $at]
+        }
+    } finally {
+        kilmaj::spice_close session
+    }
+    set short {}
+    foreach {node value} $nodes {
+        if {![kilmaj::lsup_full $value 1.6 1.6]} {
+            lappend short "$node at [format %.3f $value] V"
+        }
+    }
+    join $short {, }
+} -result {}
+
 cleanupTests
