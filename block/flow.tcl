@@ -173,7 +173,7 @@ place_row 3 {vs_1_voter} 2 90
 place_row 5 {vs_2_voter vs_3_voter} 2 86
 # The shifters in row 6, the clamps above them in row 7
 if {$high_rows} {
-    place_row 6 {s_0_shifter s_1_shifter s_2_shifter s_3_shifter co_shifter} 1 30
+    place_row 6 {s_0_shifter s_1_shifter s_2_shifter s_3_shifter co_shifter} 1 12
     place_row 7 {s_0_clamp s_1_clamp s_2_clamp s_3_clamp co_clamp} 2 35
 }
 foreach inst [$block getInsts] {

@@ -229,7 +229,9 @@ Results
 
 From ``taskset -c 0,1 make bench-block`` on commit c34f977 (flow.txt,
 flow.log and drc.txt of each run), and ``signoff run --only routed`` of
-both configurations on the same commit.
+both configurations on the same commit. The whole block's column is from
+``make block`` on the change that redrew lsup_1 at 14 sites, whose
+shifters now start at site 12 of row 6.
 
 .. list-table::
    :header-rows: 1
@@ -244,10 +246,10 @@ both configurations on the same commit.
      - 60.00 x 33.30
      - 60.00 x 26.64
    * - cell area, taps and fills aside (um2)
-     - 804.00
+     - 835.96
      - 684.12
    * - utilisation
-     - 0.566
+     - 0.589
      - 0.643
    * - fa_1, maj3_1, min3_1
      - 12, 13, 2
@@ -256,10 +258,10 @@ both configurations on the same commit.
      - 5, 5
      - none
    * - tap_1, fill_1, fill_2
-     - 33, 20, 166
+     - 33, 20, 156
      - 26, 14, 99
    * - signal wire (um), vias
-     - 1315, 323
+     - 1330, 327
      - 1154, 276
    * - pins without access, route violations
      - 0, 0
@@ -271,7 +273,7 @@ both configurations on the same commit.
      - one VGND, one VDDL, 5 lsup_1 gates on VDDL
      - one VGND, one VDDL
    * - ``routed`` in signoff
-     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 708
+     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 703
        devices match, Magic and KLayout DRC clean
      - PASS (signoff/kilmaj_vddl.toml): LVS 608 devices match, Magic and
        KLayout DRC clean
@@ -283,7 +285,7 @@ Each figure of the table is checked once by other means in
 tests/block.test: the cell area, utilisation and counts against a hand
 calculation from the LEF sizes (block-figures-hand-full and -datapath),
 and the router's wire total against the sum of the DEF's segments
-(block-wire-second-full: 1315.9 um in the DEF).
+(block-wire-second-full: 1330.9 um in the DEF).
 
 The low-domain configuration signs off the datapath alone: its library has
 neither lsup_1 nor isolo_1, and its routed LVS of the whole block stopped

@@ -624,17 +624,17 @@ lsup_1 run through a real rise.
        so the Liberty, taken from the DC state, describes a state that
        operation never reaches.
      - high
-     - Open. The lsup_vddl bench prints VPWR's current 1 us after A settles
-       high and low (iq_rise_na, iq_fall_na) for the two locked rows. A
-       current-mirror shifter is chosen for the redraw
-       (study/lsup_1_mirror.cdl); its layout, the characteriser's check of
-       each window against its DC current and the planted fault that
-       restores the cut are not landed yet, and each is a row in
-       ``signoff/pending``.
-     - lsup_quiet_after_rise fails at every corner and is listed;
-       lsup_quiet_after_fall passes. lsup-quiet-cut in tests/lsup.test
-       (the previous circuit, 1844 nA after the rise at tt) and
-       lsup-quiet-dc (the second simulation against the DC operating
-       point, a listed miss on the committed cell). ``tclsh
-       study/lsup_mirror.tcl`` runs the chosen schematic on the bench's
-       deck.
+     - lsup_1 redrawn as a current-mirror shifter (doc/cells/lsup_1.rst):
+       the node that MB pulls down on A's fall is held only by the
+       mirror's subthreshold current, and the pull-up that MA1 and MA2
+       meet on the rise is weakened by A. The lsup_vddl bench prints
+       VPWR's current 1 us after A settles high and low for the two locked
+       rows, and the characteriser fails a cell whose settled window draws
+       more than 10 nA over its state's DC current. The mirror's gate d
+       still rests a subthreshold drop below VPWR, by design, and o is
+       slow to reach VPWR at ss_n40C_1v60.
+     - lsup_quiet_after_rise and lsup_quiet_after_fall at tt, ss and
+       ss_n40C_1v60 (0.059, 0.182 and 0.276 nA after the rise); fault
+       lsup_1_cut_restored; settle-quiet-lsup-cut and settle-quiet-min3_1
+       in tests/settle.test; lsup-quiet-cut, lsup-quiet-dc-ss, and
+       lsup-quiet-dc and lsup-nodes-rail, both listed misses.

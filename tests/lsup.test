@@ -134,12 +134,12 @@ test lsup-drawn-garbled {a figure that is not a number fails} -body {
 
 # The transient's figures on maj3_1 and the lsup_1 of NETLIST at tt, then
 # the DC operating points with A held high and low
-proc tt_quiet {name netlist {vddl 0.9}} {
+proc tt_quiet {name netlist {vddl 0.9} {corner tt}} {
     global project
     set folder [file join $project build test work lsup_quiet_$name]
     file delete -force $folder
     set netlists [list [file join $project build extracted maj3_1.spice] $netlist]
-    set session [kilmaj::lsup_session tt $folder "" $netlists]
+    set session [kilmaj::lsup_session $corner $folder "" $netlists]
     try {
         set figures [kilmaj::lsup_quiet session $vddl 2e-6]
         return [list {*}$figures {*}[kilmaj::lsup_quiet_dc session $vddl]]
@@ -168,6 +168,15 @@ proc within_factor {figure dc {factor 1.5}} {
 
 test lsup-quiet-dc {at tt the extracted lsup_1's quiet currents agree with its DC operating points} -body {
     lassign [tt_quiet extracted [file join $project build extracted lsup_1.spice]] rise fall high low
+    list [within_factor $rise $high] [within_factor $fall $low] $rise $high $fall $low
+} -match glob -result {1 1 *}
+
+# The same at ss, where the leakage of the held state outweighs the tail of
+# d's recovery that keeps the tt figure after the rise above 1.5 times its
+# DC value
+
+test lsup-quiet-dc-ss {at ss the extracted lsup_1's quiet currents agree with its DC operating points} -body {
+    lassign [tt_quiet extracted_ss [file join $project build extracted lsup_1.spice] 0.81 ss] rise fall high low
     list [within_factor $rise $high] [within_factor $fall $low] $rise $high $fall $low
 } -match glob -result {1 1 *}
 

@@ -15,7 +15,7 @@ number of that template is in `tech/template.tcl`.
 | maj3_1 | X = A&B \| A&C \| B&C | 8 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | fa_1 | COUT = A&B \| A&CIN \| B&CIN, SUM = A^B^CIN | 26 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | isolo_1 | X = A & SLEEP_B, isolation clamp | 5 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
-| lsup_1 | X = A, A referred to VDDL, X to VPWR; low-to-high shifter | 10 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 with VDDL at 0.9 V and 0.81 V, stated VDDL minima |
+| lsup_1 | X = A, A referred to VDDL, X to VPWR; low-to-high current-mirror shifter | 14 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 with VDDL at 0.9 V and 0.81 V, stated VDDL minima |
 | tap_1 | ntap to VPWR, ptap to VGND | 1 | drawn, DRC, LVS, LEF |
 | fill_1, fill_2 | rails, nwell and implants, no devices | 1, 2 | drawn, DRC, LVS, LEF (CORE SPACER) |
 
