@@ -48,7 +48,7 @@ proc kilmaj::lsup_fall_history {netlist folder} {
     spice_close session
     set delays {}
     foreach name {rise fall dc} {
-        if {![regexp "@@value $name (\\S+) (\\S+)" [join $lines \n] -> x a]} {
+        if {![regexp -line "^@@value $name (\\S+) (\\S+)$" [join $lines \n] -> x a]} {
             error "kilmaj::lsup_fall_history: no $name delay"
         }
         lappend delays [format %.1f [expr {($x - $a) * 1e12}]]

@@ -9,7 +9,7 @@ shifter (``is_level_shifter``, ``level_shifter_type : LH``, and on A
 ``level_shifter_data_pin``, ``input_signal_level`` and
 ``related_power_pin`` VDDL and ``input_voltage_range`` from the stated
 minimum of the corner to VPWR), so that a resizer leaves it in place. It
-is 10 sites wide, 4.80 um by 3.33 um (15.98 um2).
+is 14 sites wide, 6.72 um by 3.33 um (22.38 um2).
 
 .. list-table::
    :header-rows: 1
@@ -21,11 +21,11 @@ is 10 sites wide, 4.80 um by 3.33 um (15.98 um2).
    * - A
      - input, referred to VDDL
      - li1
-     - three crossings (``kilmaj::pin_access``)
+     - 1.20 at y = 1.295 and 1.665
    * - X
      - output
      - li1
-     - six crossings
+     - 0.72 at y = 0.925 to 2.035, four crossings
    * - VDDL
      - input supply
      - met2, y = 1.500 to 1.830 across the cell (centre 1.665)
@@ -42,16 +42,11 @@ is 10 sites wide, 4.80 um by 3.33 um (15.98 um2).
 Circuit
 -------
 
-No device of lsup_1 has its source or body on VDDL. The input stage is two
-kinds of nfet_01v8_lvt: XM1 has its gate on VDDL and its source on A, so
-that it pulls n1 down to A when A is low and is off when A is at VDDL; XM2a
-to XM2d are driven by A and pull n2 down. VDDL is therefore only a gate
-bias, on its met2 track, and the cell needs no second nwell (a pfet with
-its source on VDDL would need one 1.27 um from the VPWR well, nwell.2a).
-The two pull-ups are cross-coupled pfets at 1.8 V. n1's pull-up P1 is gated
-by n2 and cut by X, so that when A falls XM1 pulls n1 down without a fight;
-n2's pull-up P2 is a stack of four, so that XM2 wins against it at a low
-VDDL when A rises. The output inverter has the widths of the kit's inv_1.
+lsup_1 is a current-mirror shifter. No device has its source or body on
+VDDL, so VDDL is only a gate bias on its met2 track and the cell needs no
+second nwell. The lvt nfets are the input stage alone: MA1 and MA2 are
+driven by A, and MB has its gate on VDDL and its source on A, so that it
+conducts when A is low.
 
 .. list-table::
    :header-rows: 1
@@ -60,46 +55,149 @@ VDDL when A rises. The output inverter has the widths of the kit's inv_1.
      - gate
      - between
      - W (um)
-   * - XM1 (lvt)
-     - VDDL
-     - n1, A
-     - 0.85
-   * - XM2a to XM2d (lvt)
+   * - MA1, MA2 (lvt)
      - A
-     - n2, VGND
-     - 4 x 0.85
-   * - XP1a, XP1b, XP1c
-     - n2, n2, X
-     - n1 to VPWR in series
+     - e, VGND
+     - 2 x 0.85
+   * - MB (lvt)
+     - VDDL
+     - o, A
+     - 0.85
+   * - XPD
+     - d
+     - d, VPWR (the mirror's diode)
+     - 0.42
+   * - XPM1 to XPM3
+     - d
+     - q, VPWR
+     - 3 x 1.12
+   * - XPC
+     - e
+     - o, q
+     - 0.42
+   * - XPS
+     - X
+     - e, d
+     - 0.42
+   * - XPA1, XPA2
+     - A
+     - VPWR to h in series
      - 0.42 each
-   * - XP2a to XP2d
-     - n1
-     - n2 to VPWR in series
-     - 0.42 each
+   * - XPO
+     - o
+     - e, h
+     - 0.42
+   * - XPK
+     - X
+     - d, h
+     - 0.42
    * - XN3, XP3
-     - n2
+     - e
      - X, VGND or VPWR
      - 0.65, 1.0
+
+When A rises, MA1 and MA2 pull e down. While X is still low, XPS joins e
+to d, so their current runs through the diode XPD, and XPM1 to XPM3 mirror
+it into o through XPC. The pull-up that MA1 and MA2 meet is XPA1 and XPA2
+in series with XPO, whose gates are A, so it is weakest exactly when it
+must lose. Once e is below the inverter's threshold, X rises, XPS opens and
+MA1 and MA2 hold e at VGND with nothing left against them.
+
+When A falls, MB pulls o down into A. The only pull-up on o is the
+mirror's subthreshold current, set by d, so MB wins at once, and its
+current, which maj3_1 must sink, is the charge of o alone. XPO then pulls
+e up through XPA1 and XPA2, now fully on, X falls, XPK lifts d to VPWR
+from the same node and XPS joins d to e, so that the mirror is off before
+o is low. MA1 and MA2 are off and meet nothing.
+
+What pulls each node to its rail after each edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - after A rises
+     - after A falls
+   * - e
+     - VGND through MA1 and MA2; XPO (o high) and XPS (X high) are off
+     - VPWR through XPA1, XPA2 and XPO; MA1 and MA2 are off
+   * - X
+     - VPWR through XP3
+     - VGND through XN3
+   * - o
+     - VPWR through XPM1 to XPM3 and XPC, first by the mirrored current and
+       then by the subthreshold current that d sets; MB is off with its
+       gate and source both at VDDL
+     - VGND through MB into A; XPM1 to XPM3 are off with d at VPWR
+   * - d
+     - one subthreshold drop below VPWR, recovering through XPD once XPS
+       opens; this drop is o's holding current
+     - VPWR through XPK and XPS
+   * - h, h1
+     - VPWR through XPA1 and XPA2 (no path on: XPO and XPK are off)
+     - VPWR through XPA1 and XPA2
+   * - q
+     - VPWR, with o, through XPC
+     - left between the off XPM1 to XPM3 and the off XPC; it drives no gate
+
+Two nodes fall short of that table at the cold corner. d rests a
+subthreshold drop below VPWR by design: a pull-up that MB must overcome
+through A can only carry a subthreshold current, because maj3_1's output
+nfet is barely above its threshold at 0.7 V and -40 C, and every pull-up
+gated by a rail is microamperes even as a stack of minimum pfets. o is
+finished by the charge that d gives back as it recovers, which at
+ss_n40C_1v60 is slow. The case lsup-nodes-rail in tests/lsup.test reads o
+and d 1 us after A has settled high at ss_n40C_1v60 and 0.81 V: o is at
+1.373 V and d at 1.107 V, against 1.584 V for 1% of VPWR. It is a listed
+miss in ``signoff/pending``. No current follows from it (the rows below).
 
 Sizing
 ------
 
-The input stage is weakest at ss_n40C_1v60: the lvt nfets' gate drive at
-0.81 V is smallest cold. The sizes were set on the schematic against that
-corner: four lvt nfets in parallel against P2 at four in series, so that
-the rising edge wins at a low VDDL, and the X cut on P1 so that the falling
-edge does not fight. The lvt width, 0.85 um, is the largest that the
-drawing allows: Magic draws lvtn 0.18 um round each gate, and it must stay
-0.19 um from the VGND edge so that two rows mirrored about VGND keep
-lvtn.2, while A's poly contact must stay 0.19 um from the top of the
-diffusion (licon.14). A first drawing at 0.9 um failed ``signoff``'s
-abutment check on lvtn.2 and lvtn.1a. L is 0.15 um everywhere.
+MA1 and MA2 are two lvt fingers so that they beat XPA1 and XPA2 at tt and
+the lowest VDDL, where the pull-up weakened by A is strongest. XPM1 to
+XPM3 carry 3.36 um against XPD's 0.42 um, so that the mirror finishes o
+before d recovers. The lvt width, 0.85 um, keeps lvtn 0.19 um from the
+VGND edge, as in the first drawing (review row 40). L is 0.15 um
+everywhere.
 
-The price is the falling edge. When A falls, n1 must fall from near VPWR
-through XM1 and the four-pfet stack must then raise n2, so A to X fall is
-about seven times the rise at tt (below). The cell also leaks more than
-the kit's shifter, most of it with A low (0.55 nW against 0.02 nW with A
-high, tt), when the four lvt nfets hold off the full VPWR on n2.
+Quiescent current
+-----------------
+
+The lsup_vddl bench reads VPWR's current over 100 ns starting 1 us after A
+has settled within 1% of VDDL (iq_rise_na) and of 0 (iq_fall_na), at the
+corner's own VDDL, A driven by maj3_1 and 5 fF on X. ``signoff sim
+signoff/kilmaj.toml lsup_vddl --corner CORNER`` on the change that redrew
+the cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - iq_rise_na
+     - iq_fall_na
+     - limit of lsup_quiet_after_rise and _fall
+   * - tt
+     - 0.059
+     - 0.295
+     - 10
+   * - ss
+     - 0.182
+     - 1.825
+     - 10
+   * - ss_n40C_1v60
+     - 0.276
+     - 0.0072
+     - 10
+
+The circuit before the redraw drew 1988, 1386 and 309 nA after the rise
+on the same bench. The characteriser also holds every screening point's
+edges for 50 us and compares the current at each window's end with the
+DC current of the same state (doc/characterisation.rst). For lsup_1 the
+worst window is after A rises at every corner: 0.0254 nA against
+0.0268 nA at DC at tt, 0.198 nA against 0.198 nA at ss and 0.0094 nA
+against 0.0093 nA at ss_n40C_1v60 (the reports of the runs that wrote the
+committed Liberty).
 
 Stated VDDL minimum
 -------------------
@@ -110,9 +208,8 @@ of VGND and of VPWR 50 ns after A has settled within 1% of its new level,
 with A driven by maj3_1 at VDDL (its three inputs tied) and 5 fF on X.
 ``make lsup-sweep`` writes them to char/lsup_1.tcl; the lsup_vddl bench of
 ``signoff`` runs the cell at the stated value and 10 mV below it. The
-figures are those of ``make lsup-sweep`` on the change that added the
-cell; the rows are those of ``signoff run signoff/kilmaj.toml`` on the
-same change.
+figures are those of ``make lsup-sweep`` on the change that redrew the
+cell.
 
 .. list-table::
    :header-rows: 1
@@ -124,46 +221,35 @@ same change.
      - limit of lsup_stated_min_margin (V)
    * - tt
      - 0.90
-     - 0.603
-     - 207
+     - 0.624
+     - 186
      - 0.71
    * - ss
      - 0.81
-     - 0.582
-     - 228
+     - 0.612
+     - 198
      - 0.71
    * - ss_n40C_1v60
      - 0.81
-     - 0.686
-     - 124
+     - 0.631
+     - 179
      - 0.71
 
-A step is full swing only if maj3_1 moved A at all (A crossed half of
-VDDL both ways) and A settled. Where A moved but never settled within
-the windows (2 us at tt and ss, 10 us at ss_n40C_1v60, each doubled twice),
-the input stage held it off its level, and that step has no full swing.
-That is what happens just below the minimum at tt: when A falls, X falls
-and turns P1c on before n2 is high, P1 raises n1 against XM1, the current
-runs through A into maj3_1 and holds A near 0.15 V, and X wanders in a slow
-cycle through n2, X, P1c, n1 and P2. An ngspice run of the sweep's deck at
-0.604 V on the first drawing (lvt nfets 0.9 um wide), with A falling at
-2 us, gave X at 0.09 V, 0.92 V and 0.56 V at 5 us, 20 us and 59 us and A
-at 0.15 V throughout.
-
-A DC sweep of the same netlists does not confirm the minimum (the case
-lsup-dc-check in tests/lsup.test, a listed miss in signoff/pending): the
-loss is dynamic, and the DC points near it need ngspice's gmin stepping,
-which the project's runs count as an error.
+Just below the minimum at tt the rise is what fails. At 0.623 V, MA1 and
+MA2 pull e only to about 1.1 V against the diode XPD through XPS, so e
+stays above the inverter's threshold, X never rises and XPS never opens
+(a run of kilmaj::lsup_point and kilmaj::lsup_edges at 0.623 V). A DC
+sweep of the same netlists keeps full swing down to 0.603 V, so the case
+lsup-dc-check still does not confirm the minimum and stays a listed miss.
 
 Mismatch
 --------
 
 ``KILMAJ_LSUP_MARGIN=1 signoff sim signoff/kilmaj.toml lsup_vddl --corner tt
 --samples 30`` runs the bench on 30 mismatch samples with signoff's fixed
-seeds, at tt, on the change that added the cell (12.5 minutes on 8 cores).
-With KILMAJ_LSUP_MARGIN set, the bench also sweeps each sample from 0.81 V
-down in 1 mV steps and prints the first VDDL without full swing. This is a
-study and gates nothing.
+seeds, at tt. With KILMAJ_LSUP_MARGIN set, the bench also sweeps each
+sample from 0.81 V down in 1 mV steps and prints the first VDDL without
+full swing. This is a study and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -171,29 +257,31 @@ study and gates nothing.
    * - figure, 30 samples at tt
      - value
    * - first VDDL without full swing, least to greatest
-     - 0.577 V to 0.686 V
+     - 0.610 V to 0.646 V
    * - its mean and standard deviation
-     - 0.625 V, 32 mV
-   * - samples with full swing at the stated 0.603 V
-     - 11 of 30
+     - 0.623 V, 8.6 mV
+   * - samples with full swing at the stated 0.624 V
+     - 16 of 30
    * - samples with full swing 10 mV below it
-     - 6 of 30
+     - 4 of 30
    * - greatest sample against the margin row's 0.71 V
-     - full swing from 0.687 V up, 23 mV under it
+     - full swing from 0.647 V up, 63 mV under it
+   * - iq_rise_na and iq_fall_na, least to greatest
+     - 0.051 to 0.070 nA, 0.19 to 0.60 nA
 
-The stated minimum is the nominal cell's, so it holds for only a third of
-the samples; every sample keeps full swing from 0.687 V up, under the
-margin row's bound and 123 mV under the slow corners' 0.81 V. One sample
-lost full swing at 0.618 V and had it again at 0.603 V, as the sweep's
-pass, fail and pass case allows for.
+The run took 14.2 minutes on 8 cores beside other runs, on the change that
+redrew the cell. The stated minimum is the nominal cell's, so it holds for
+about half of the samples; every sample keeps full swing from 0.647 V up,
+163 mV under the slow corners' 0.81 V. The spread is a quarter of the
+previous circuit's (32 mV), because the decision no longer rests on a
+ratioed fight at the input stage.
 
 Timing
 ------
 
 The Liberty figures are read by ``tclsh study/corner_delays.tcl lsup_1``
 from the committed Liberty, at a 53.1 ps input transition and a 3.39 fF
-load, with VDDL at the corner's own level. The A capacitance is charge over
-the VDDL swing, and includes the current that XM1 draws from A.
+load, with VDDL at the corner's own level.
 
 .. list-table::
    :header-rows: 1
@@ -201,50 +289,29 @@ the VDDL swing, and includes the current that XM1 draws from A.
    * - corner
      - VDDL (V)
      - A to X rise / fall (ps)
-     - capacitance A (fF)
-     - max_capacitance (fF)
    * - tt (1.8 V, 25 C)
      - 0.90
-     - 110.9 / 775.1
-     - 12.46
-     - 155.7
+     - 167.9 / 511.1
    * - ss (1.6 V, 100 C)
      - 0.81
-     - 198.1 / 1333
-     - 12.46
-     - 141.4
+     - 348.6 / 871
    * - ss_n40C_1v60 (1.6 V, -40 C)
      - 0.81
-     - 311.1 / 1691
-     - 10.58
-     - 112.7
+     - 537.8 / 1084
 
-At tt, with VDDL set to each value and the same characterisation
-(``tclsh study/lsup_delays.tcl``, at the same point):
-
-.. list-table::
-   :header-rows: 1
-
-   * - VDDL at tt (V)
-     - A to X rise / fall (ps)
-     - X rise / fall transition (ps)
-   * - 0.90
-     - 110.9 / 775.1
-     - 49.3 / 114.7
-   * - 0.81
-     - 146.4 / 858.9
-     - 55.1 / 114.4
-   * - 0.603 (stated minimum)
-     - 20946 / 3818
-     - 390.0 / 169.1
-
-At the stated minimum the rise takes 21 ns, inside the 50 ns that full
-swing allows.
+The fall no longer waits for a four-pfet stack: it is MB discharging o
+and XPO with XPA1 and XPA2 raising e. Every edge of the characteriser
+starts from the DC state, and that is now the state the cell reaches.
+``tclsh study/lsup_mirror.tcl`` drives the extracted cell at tt with an
+ideal 0.1 ns ramp of A to 0.9 V and 5 fF on X: A to X rise 181.7 ps, the
+fall 2 us after that rise 530.0 ps, and the fall from the DC state with A
+high 529.6 ps. Before the redraw the fall after a real rise took about
+652 ps against 815 ps from the DC state.
 
 Against the kit
 ---------------
 
-doc/compare.rst (``make compare`` on the change that added the cell) sets
+doc/compare.rst (``make compare`` on the change that redrew the cell) sets
 lsup_1 beside sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1. The kit's
 Liberty rates its input supply from 1.2 V to 2.1 V and has no figure at
 0.9 V, so both cells are run with the input supply equal to VPWR (our VDDL,
@@ -259,34 +326,34 @@ its VPWRIN, which signoff/kitref.toml biases to vdd). At tt, 53.1 ps and
      - kit Liberty (K)
      - M/K
    * - lowest input supply (V)
-     - 0.603 (stated, at VDDL)
+     - 0.624 (stated, at VDDL)
      - 1.2 (rated)
-     - 0.50
+     - 0.52
    * - area (um2)
-     - 15.98
+     - 22.38
      - 35.03
-     - 0.46
+     - 0.64
    * - A to X rise / fall (ps)
-     - 55.6 / 682.3
+     - 73.4 / 458.8
      - 219.8 / 176.6
-     - 0.25 / 3.86
+     - 0.33 / 2.60
    * - rise plus fall energy (fJ)
-     - 44.4
+     - 47.5
      - 114.6
-     - 0.39
+     - 0.41
    * - leakage, mean of states (pW)
-     - 282.4
+     - 282.0
      - 8.45
      - 33.4
 
-lsup_1 is less than half the kit's area, since it needs no second well,
-rises four times sooner and takes 0.39 of the energy; it falls 3.9 times
+lsup_1 takes two thirds of the kit's area, since it needs no second well,
+rises three times sooner and takes 0.41 of the energy; it falls 2.6 times
 later and leaks 33 times more (lvt input stage against the kit's hvt
-pfets). The area ratio checks by hand: 10 sites of 0.48 um by 3.33 um is
-15.984 um2, and the kit's LEF gives 35.03 um2.
+pfets). The area ratio checks by hand: 14 sites of 0.48 um by 3.33 um is
+22.378 um2, and the kit's LEF gives 35.03 um2.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -296,115 +363,15 @@ Planted fault
      - must fail
      - result
    * - lsup_1_cross_coupled_cut
-     - the poly bar that carries n2 to the gates of P1a and P1b cut short,
-       so that P1b's gate is a stub of its own
+     - the poly bar that carries d, the node that couples the mirror's two
+       branches, from XPD to XPM1 to XPM3 cut short
      - lvs
-     - caught: 15 nets in the layout against 14 in the schematic, n2
-       unmatched (``signoff run signoff/kilmaj.toml`` on the change that
-       added the cell)
-
-Redraw
-------
-
-The committed circuit does not settle after A rises. XM1 lifts n1 only to
-about VDDL less its threshold, and X cuts n1's pull-up (XP1c) while A is
-high, so n1 is left there and the four-pfet stack that n1 drives conducts
-against n2's lvt pull-downs. The lsup_vddl bench reads VPWR's current 1 us
-after A has settled high and low at the corner's own VDDL, for the rows
-lsup_quiet_after_rise and lsup_quiet_after_fall (at most 10 nA). On the
-extracted cell (``signoff sim signoff/kilmaj.toml lsup_vddl``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - iq_rise_na
-     - iq_fall_na
-   * - tt
-     - 1988
-     - 0.30
-   * - ss
-     - 1386
-     - 1.86
-   * - ss_n40C_1v60
-     - 309
-     - 0.010
-
-Any pull-up that A's fall must overcome draws its current through A, and
-maj3_1's output nfet, driven at VDDL, is barely above its threshold at
-0.7 V and -40 C. A pull-up gated by a rail stays in the microamperes even
-as a stack of minimum pfets at L = 0.15 um, so the node that MB pulls down
-on the fall can only be held by a subthreshold current. The redraw therefore takes a
-current-mirror shifter (study/lsup_1_mirror.cdl, 15 devices):
-
-* MA1 and MA2 (lvt, gate A) pull e down when A rises. The current runs
-  through XPS and the diode XPD, and XPM1 to XPM3 mirror it into o through
-  XPC, whose gate is e. Once e is low X rises, XPS opens and d recovers
-  through XPD, and XPM1 to XPM3 finish o with the charge that d's recovery
-  gives them.
-* MB (lvt, gate VDDL, source A) pulls o down when A falls, against the
-  mirror's subthreshold hold alone. XPO then pulls e up through XPA1 and
-  XPA2, whose gates are A, so that the same pull-up is weak while A is
-  high and MA1 and MA2 win it on the rise. XPK lifts d from the same node
-  when X falls, so that the mirror stays off on the fall.
-* XN3 and XP3 drive X from e, with the kit's inv_1 widths.
-
-No device has source or body on VDDL, and the lvt nfets are the input
-stage alone. ``tclsh study/lsup_mirror.tcl`` runs the schematic and the
-committed one on the bench's own deck (A driven by the extracted maj3_1,
-5 fF on X):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - VDDL (V)
-     - full swing
-     - iq_rise_na / iq_fall_na
-     - same states at DC (nA)
-     - o, d at the end of the high window (V)
-   * - tt
-     - 0.90
-     - 1
-     - 0.021 / 0.293
-     - 0.026 / 0.297
-     - 1.801, 1.641
-   * - tt
-     - 0.70
-     - 1
-     - 0.021 / 0.293
-     - 0.027 / 0.297
-     - 1.801, 1.641
-   * - ss
-     - 0.81
-     - 1
-     - 0.151 / 1.83
-     - 0.193 / 1.90
-     - 1.600, 1.563
-   * - ss
-     - 0.70
-     - 1
-     - 0.151 / 1.85
-     - 0.193 / 1.90
-     - 1.600, 1.563
-   * - ss_n40C_1v60
-     - 0.81
-     - 1
-     - 0.110 / 0.007
-     - 0.009 / 0.007
-     - 1.595, 1.240
-   * - ss_n40C_1v60
-     - 0.70
-     - 1
-     - 0.176 / 0.007
-     - 0.009 / 0.007
-     - 1.438, 1.252
-
-The committed circuit gives 1844, 1143 and 316 nA after the rise in the
-same run. Two points are still open for the redraw. d, the mirror's gate,
-rests a subthreshold drop below VPWR while A is high (0.36 V at
-ss_n40C_1v60), because that drop is what sets o's holding current. o itself
-is 5 mV short of VPWR 10 us after the rise at ss_n40C_1v60 and VDDL 0.81 V,
-and 162 mV short at 0.70 V, where XPM1 to XPM3 finish it more slowly than
-d recovers. The layout, the Liberty and the stated minima follow once these
-are settled; until then the cell above is the committed one.
+     - caught: 14 nets in the layout against 13 in the schematic, d
+       unmatched (``signoff run signoff/kilmaj.toml --only faults`` on the
+       change that redrew the cell)
+   * - lsup_1_cut_restored
+     - the layout and schematic of the cell before the redraw, whose n1
+       pull-up is cut by X
+     - spec:lsup_quiet_after_rise
+     - caught: 1988 nA after the rise at tt, and 309 nA to 1988 nA at the
+       three corners (the same run)
