@@ -305,8 +305,9 @@ starts from the DC state, and that is now the state the cell reaches.
 ``tclsh study/lsup_mirror.tcl`` drives the extracted cell at tt with an
 ideal 0.1 ns ramp of A to 0.9 V and 5 fF on X: A to X rise 181.7 ps, the
 fall 2 us after that rise 530.0 ps, and the fall from the DC state with A
-high 529.6 ps. Before the redraw the fall after a real rise took about
-652 ps against 815 ps from the DC state.
+high 529.6 ps. For the cell before the redraw, review row 42
+(doc/design_review.rst) has the fall after a real rise at about 652 ps
+against 815 ps in its tt table.
 
 Against the kit
 ---------------
