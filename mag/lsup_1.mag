@@ -112,8 +112,8 @@ rect 1135 334 1165 360
 rect 1135 584 1165 610
 rect 1233 584 1263 610
 rect 963 610 1263 640
-rect 1233 374 1263 500
-rect 1263 374 1309 440
+rect 1233 254 1263 500
+rect 1226 254 1280 320
 rect 854 584 884 610
 rect 854 328 884 500
 rect 854 262 921 328
@@ -125,7 +125,7 @@ rect 53 282 87 316
 rect 236 292 270 326
 rect 469 282 503 316
 rect 600 282 634 316
-rect 1265 390 1299 424
+rect 1236 270 1270 304
 rect 877 278 911 312
 rect 741 292 775 326
 << locali >>
@@ -152,7 +152,8 @@ rect 1004 362 1038 618
 rect 1176 362 1210 618
 rect 918 498 952 578
 rect 1090 498 1124 578
-rect 1265 374 1308 575
+rect 1236 254 1308 320
+rect 1274 254 1308 575
 rect 877 262 911 440
 rect 719 82 753 240
 rect 809 82 843 575
@@ -220,7 +221,7 @@ rect 0 300 1344 366
 rect 732 304 784 356
 << labels >>
 rlabel locali 809 300 843 340 0 o
-rlabel locali 1265 400 1308 420 0 d
+rlabel locali 1274 400 1308 420 0 d
 rlabel locali 311 300 345 340 0 e
 flabel locali s 223 200 270 350 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
