@@ -634,7 +634,7 @@ lsup_1 run through a real rise.
        still rests a subthreshold drop below VPWR, by design, and o is
        slow to reach VPWR at ss_n40C_1v60.
      - lsup_quiet_after_rise and lsup_quiet_after_fall at tt, ss and
-       ss_n40C_1v60 (0.059, 0.182 and 0.276 nA after the rise); fault
+       ss_n40C_1v60 (0.065, 0.187 and 0.283 nA after the rise); fault
        lsup_1_cut_restored; settle-quiet-lsup-cut and settle-quiet-min3_1
        in tests/settle.test; lsup-quiet-cut, lsup-quiet-dc-ss, and
        lsup-quiet-dc and lsup-nodes-rail, both listed misses.

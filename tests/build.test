@@ -136,10 +136,13 @@ proc row_result {root name cells} {
     return $count
 }
 
+# The row holds a tap_1 after isolo_1's fill, as the block would: with
+# lsup_1 at 14 sites the cells alone span 31.2 um, past the template's tap
+# pitch of 26.4 um, and Magic's LU.2 and LU.3 then fail in the middle.
 test build-row-fill {fill_1 and fill_2 between logic cells in a row are DRC clean} -setup {
     set root [project_copy row_fill]
 } -body {
-    row_result $root fill {min3_1 fill_1 maj3_1 fill_2 isolo_1 fill_1 lsup_1 fill_2 fa_1}
+    row_result $root fill {min3_1 fill_1 maj3_1 fill_2 isolo_1 fill_1 tap_1 lsup_1 fill_2 fa_1}
 } -result 0
 
 test build-row-gap {one empty site instead of fill_1 in the same row fails} -setup {

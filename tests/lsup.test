@@ -65,11 +65,15 @@ test lsup-point-ngspice-error {an ngspice error in a step fails the sweep} -setu
 
 # ONE POINT: whether maj3_1 switched A, whether A settled, and full swing
 
-proc tt_point {vddl} {
+proc tt_point {vddl {netlist ""}} {
     global project
     set folder [file join $project build test work lsup_point_$vddl]
     file delete -force $folder
-    set session [kilmaj::lsup_session tt $folder]
+    set netlists ""
+    if {$netlist ne ""} {
+        set netlists [list [file join $project build extracted maj3_1.spice] $netlist]
+    }
+    set session [kilmaj::lsup_session tt $folder "" $netlists]
     try {
         return [kilmaj::lsup_point session $vddl 1.8 2e-6]
     } finally {
@@ -81,8 +85,17 @@ test lsup-point-full {at the datapath's 0.9 V, A settles and X swings fully} -bo
     tt_point 0.9
 } -result {1 1 1}
 
-test lsup-point-held {10 mV below tt's stated minimum, A moves but the input stage holds it off 0 V} -body {
+# Below its stated minimum the current-mirror lsup_1 fails on the rise:
+# MA1 and MA2 leave e above the inverter's threshold, so A settles and X
+# stays low. The circuit before the redraw failed on the fall instead, its
+# input stage holding A off 0 V, and the bench reads that as A moved but
+# not settled.
+test lsup-point-below {10 mV below tt's stated minimum, A moves and settles but X has no full swing} -body {
     tt_point [format %.3f [expr {[kilmaj::lsup_stated_v tt] - 0.010}]]
+} -result {1 1 0}
+
+test lsup-point-held {10 mV below its own stated minimum at tt (0.603 V), the previous circuit's input stage holds A off 0 V} -body {
+    tt_point 0.593 [file join $cases lsup_1_cut.cdl]
 } -result {1 0 0}
 
 test lsup-point-driver-still {at 0.15 V maj3_1 never switches A, which is no result of the shifter} -body {

@@ -148,7 +148,7 @@ gated by a rail is microamperes even as a stack of minimum pfets. o is
 finished by the charge that d gives back as it recovers, which at
 ss_n40C_1v60 is slow. The case lsup-nodes-rail in tests/lsup.test reads o
 and d 1 us after A has settled high at ss_n40C_1v60 and 0.81 V: o is at
-1.373 V and d at 1.107 V, against 1.584 V for 1% of VPWR. It is a listed
+1.381 V and d at 1.105 V, against 1.584 V for 1% of VPWR. It is a listed
 miss in ``signoff/pending``. No current follows from it (the rows below).
 
 Sizing
@@ -178,15 +178,15 @@ the cell:
      - iq_fall_na
      - limit of lsup_quiet_after_rise and _fall
    * - tt
-     - 0.059
+     - 0.065
      - 0.295
      - 10
    * - ss
-     - 0.182
+     - 0.187
      - 1.825
      - 10
    * - ss_n40C_1v60
-     - 0.276
+     - 0.283
      - 0.0072
      - 10
 
@@ -194,10 +194,10 @@ The circuit before the redraw drew 1988, 1386 and 309 nA after the rise
 on the same bench. The characteriser also holds every screening point's
 edges for 50 us and compares the current at each window's end with the
 DC current of the same state (doc/characterisation.rst). For lsup_1 the
-worst window is after A rises at every corner: 0.0254 nA against
-0.0268 nA at DC at tt, 0.198 nA against 0.198 nA at ss and 0.0094 nA
-against 0.0093 nA at ss_n40C_1v60 (the reports of the runs that wrote the
-committed Liberty).
+worst window reads 0.0254 nA against 0.0268 nA at DC at tt and 0.198 nA
+against 0.198 nA at ss, both after A rises, and 0.0072 nA against
+0.0071 nA at ss_n40C_1v60 after A falls (the reports of the runs that
+wrote the committed Liberty).
 
 Stated VDDL minimum
 -------------------
@@ -291,21 +291,21 @@ load, with VDDL at the corner's own level.
      - A to X rise / fall (ps)
    * - tt (1.8 V, 25 C)
      - 0.90
-     - 167.9 / 511.1
+     - 168.1 / 510.9
    * - ss (1.6 V, 100 C)
      - 0.81
-     - 348.6 / 871
+     - 349.2 / 870.8
    * - ss_n40C_1v60 (1.6 V, -40 C)
      - 0.81
-     - 537.8 / 1084
+     - 538.9 / 1084
 
 The fall no longer waits for a four-pfet stack: it is MB discharging o
 and XPO with XPA1 and XPA2 raising e. Every edge of the characteriser
 starts from the DC state, and that is now the state the cell reaches.
 ``tclsh study/lsup_mirror.tcl`` drives the extracted cell at tt with an
-ideal 0.1 ns ramp of A to 0.9 V and 5 fF on X: A to X rise 181.7 ps, the
+ideal 0.1 ns ramp of A to 0.9 V and 5 fF on X: A to X rise 181.8 ps, the
 fall 2 us after that rise 530.0 ps, and the fall from the DC state with A
-high 529.6 ps. For the cell before the redraw, review row 42
+high 529.5 ps. For the cell before the redraw, review row 42
 (doc/design_review.rst) has the fall after a real rise at about 652 ps
 against 815 ps in its tt table.
 
@@ -335,7 +335,7 @@ its VPWRIN, which signoff/kitref.toml biases to vdd). At tt, 53.1 ps and
      - 35.03
      - 0.64
    * - A to X rise / fall (ps)
-     - 73.4 / 458.8
+     - 73.4 / 458.6
      - 219.8 / 176.6
      - 0.33 / 2.60
    * - rise plus fall energy (fJ)
