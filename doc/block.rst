@@ -231,7 +231,8 @@ From ``taskset -c 0,1 make bench-block`` on commit c34f977 (flow.txt,
 flow.log and drc.txt of each run), and ``signoff run --only routed`` of
 both configurations on the same commit. The whole block's column is from
 ``make block`` on the change that redrew lsup_1 at 14 sites, whose
-shifters now start at site 12 of row 6.
+shifters now start at site 12 of row 6, and its routed LVS from the CI run
+of that change.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +274,7 @@ shifters now start at site 12 of row 6.
      - one VGND, one VDDL, 5 lsup_1 gates on VDDL
      - one VGND, one VDDL
    * - ``routed`` in signoff
-     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 703
+     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 713
        devices match, Magic and KLayout DRC clean
      - PASS (signoff/kilmaj_vddl.toml): LVS 608 devices match, Magic and
        KLayout DRC clean

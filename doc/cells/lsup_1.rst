@@ -267,10 +267,10 @@ full swing. This is a study and gates nothing.
    * - greatest sample against the margin row's 0.71 V
      - full swing from 0.647 V up, 63 mV under it
    * - iq_rise_na and iq_fall_na, least to greatest
-     - 0.051 to 0.070 nA, 0.19 to 0.60 nA
+     - 0.057 to 0.076 nA, 0.19 to 0.60 nA
 
-The run took 14.2 minutes on 8 cores beside other runs, on the change that
-redrew the cell. The stated minimum is the nominal cell's, so it holds for
+The run took 16.2 minutes on six cores, on the change that redrew the
+cell. The stated minimum is the nominal cell's, so it holds for
 about half of the samples; every sample keeps full swing from 0.647 V up,
 163 mV under the slow corners' 0.81 V. The spread is a quarter of the
 previous circuit's (32 mV), because the decision no longer rests on a
