@@ -366,8 +366,15 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
      - 1778 s, of which char 743 s and make block 13 s; signoff's spec
        249 s, logic 332 s and faults 370 s
      - 303 passed, 0 failed, 1 listed miss
+   * - 0c6e8bc, lsup_1 redrawn, with the characteriser's quiet check, alone
+       on two cores
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1
+     -
+     - 2119 s, of which char 825 s and make block 16 s; signoff's spec
+       346 s, logic 454 s and faults 425 s
+     - 322 passed, 0 failed, 3 listed misses
 
-Every run up to 216274e ended SIGNOFF OPEN; from 46b36e7 on, both configurations end SIGNOFF PASS. Up to c7eeb2d, characterising min3_1 and
+Every run up to 216274e ended SIGNOFF OPEN; from 46b36e7 to 6c1e21f both configurations ended SIGNOFF PASS, and 0c6e8bc ends kilmaj SIGNOFF OPEN on the locked row adder4_error_flag, listed until the error flag is built. Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
 jobs of 390 s to 500 s, which on 8 cores ran side by side and set the
 length of the characterisation stage, and on 2 cores added about 11
