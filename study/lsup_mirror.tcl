@@ -19,11 +19,9 @@ source [file join [file dirname [info script]] .. tcl kilmaj.tcl]
 # o and d of the mirror WINDOW after maj3_1's input rises, as o=V d=V
 proc kilmaj::lsup_mirror_nodes {sessionVar vddl window} {
     upvar $sessionVar session
-    set stop [expr {10e-9 + $window}]
-    spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ 0 0 10n 0 11n $vddl \]" \
-        "tran [expr {$window / 2000.0}] $stop 0 [expr {$window / 2000.0}]"]
-    set o [lsup_find session "v(xshifter.o)" $stop]
-    set d [lsup_find session "v(xshifter.d)" $stop]
+    set t1 [lindex [lsup_edges session $vddl 10e-9 $window] 0]
+    set o [lsup_find session "v(xshifter.o)" $t1]
+    set d [lsup_find session "v(xshifter.d)" $t1]
     spice_do session [list "destroy all"]
     return [format "o=%.4f d=%.4f" $o $d]
 }
