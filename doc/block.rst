@@ -142,6 +142,10 @@ VDDL, where the low-domain Liberty allows 155.65 fF on each output; its
 1.8 V Liberty allows HI only 54.8 fF at ss and 44.1 fF at ss_n40C_1v60,
 which do not apply to this use.
 
+After power-up, ERR is valid only once conb_1 has reached its rails, which
+at ss_n40C_1v60 takes far longer than ERR's own settling. Until then ERR
+can read 1 with no fault.
+
 Merged Liberty
 --------------
 

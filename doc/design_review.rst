@@ -857,9 +857,29 @@ plan until its configuration of ratioed cells is built.
        0.7%. The characteriser's quiet check cannot see it, because the
        current stays under 10 nA.
      - low
-     - None in Liberty: the table is pessimistic for the ripple's maximum
-       delay and 3.7% optimistic for a minimum delay. lsup_1's datasheet
-       and the datasheet index say so.
+     - None in Liberty: 2 us after a rise the table fall is 3.7%
+       optimistic at ss_n40C_1v60, and a fall sooner after a rise is faster
+       still, so the table bounds no minimum delay. It is pessimistic for
+       the ripple's maximum delay. lsup_1's datasheet and the datasheet
+       index say so.
      - doc/datasheets/lsup_1.rst and doc/datasheets/index.rst
        (datasheet-current in tests/datasheet.test keeps them as the
        generator writes them).
+
+Found after the release
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 57
+     - Under the block's gate loads, conb_1 powers up with HI and LO near
+       half VDDL, far beyond 1 us at ss_n40C_1v60; ERR reads 1 meanwhile.
+     - low
+     - The documents say so.
+     - doc/cells/conb_1.rst (Power-up), doc/block.rst (The error flag).

@@ -157,9 +157,12 @@ Power-up
 --------
 
 ``tclsh study/conb_power.tcl`` takes the extracted conb_1 at every corner
-of both configurations with 5 fF on HI and on LO, first at its DC
-operating point, then with VPWR (and VPB with it) ramped from 0 in 10 ns
-and in 1 us.
+of both configurations with 5 fF of plain capacitance on HI and on LO,
+first at its DC operating point, then with VPWR (and VPB with it) ramped
+from 0 in 10 ns and in 1 us. The figures below hold for those 5 fF only.
+Under gate loads such as the block's, both outputs start near half the
+supply, and at ss_n40C_1v60 they reach their rails far later than 1 us
+after the ramp.
 
 - At the DC point HI equals VPWR and LO lies within 2e-12 V of VGND at
   every corner, and VPWR delivers under 4e-17 W.
