@@ -3,11 +3,15 @@ tech sky130A
 magscale 1 2
 timestamp 1766000000
 << nwell >>
-rect 0 314 1344 704
+rect 0 314 1632 704
 << pwell >>
-rect 0 0 1344 314
+rect 0 0 1632 314
 << nmos >>
 rect 80 74 110 204
+rect 1135 74 1165 158
+rect 1265 74 1295 158
+rect 1351 74 1381 158
+rect 1423 74 1453 158
 << nfetlvt >>
 rect 270 74 300 244
 rect 356 74 386 244
@@ -24,6 +28,7 @@ rect 963 360 993 584
 rect 1049 360 1079 584
 rect 1135 360 1165 584
 rect 1233 500 1263 584
+rect 1423 500 1453 584
 << ndiff >>
 rect 27 74 80 204
 rect 110 74 163 204
@@ -32,6 +37,11 @@ rect 300 74 356 244
 rect 386 74 439 244
 rect 711 74 768 244
 rect 798 74 851 244
+rect 1082 74 1135 158
+rect 1165 74 1265 158
+rect 1295 74 1351 158
+rect 1381 74 1423 158
+rect 1453 74 1506 158
 << pdiff >>
 rect 27 384 80 584
 rect 110 384 163 584
@@ -49,6 +59,8 @@ rect 1079 360 1135 584
 rect 1165 360 1218 584
 rect 1218 500 1233 584
 rect 1263 500 1316 584
+rect 1370 500 1423 584
+rect 1453 500 1506 584
 << ndiffc >>
 rect 35 98 69 132
 rect 121 98 155 132
@@ -60,6 +72,9 @@ rect 719 98 753 132
 rect 809 98 843 132
 rect 719 166 753 200
 rect 809 166 843 200
+rect 1090 98 1124 132
+rect 1306 98 1340 132
+rect 1464 98 1498 132
 << pdiffc >>
 rect 35 536 69 570
 rect 121 468 155 502
@@ -79,6 +94,8 @@ rect 1004 514 1038 548
 rect 1176 378 1210 412
 rect 1176 446 1210 480
 rect 1176 514 1210 548
+rect 1378 525 1412 559
+rect 1464 525 1498 559
 << poly >>
 rect 80 48 110 74
 rect 80 204 110 384
@@ -112,25 +129,44 @@ rect 1135 334 1165 360
 rect 1135 584 1165 610
 rect 1233 584 1263 610
 rect 963 610 1263 640
-rect 1233 254 1263 500
-rect 1226 254 1280 320
 rect 854 584 884 610
 rect 854 328 884 500
 rect 854 262 921 328
 rect 768 48 798 74
 rect 768 244 798 276
 rect 731 276 798 342
+rect 1233 450 1263 500
+rect 1233 384 1309 450
+rect 1135 48 1165 74
+rect 1135 158 1165 180
+rect 1135 180 1202 246
+rect 1265 48 1295 74
+rect 1265 158 1295 180
+rect 1351 48 1381 74
+rect 1351 158 1381 180
+rect 1265 180 1381 210
+rect 1296 190 1350 256
+rect 1423 48 1453 74
+rect 1423 158 1453 180
+rect 1423 180 1508 246
+rect 1423 584 1453 610
+rect 1423 450 1453 500
+rect 1423 384 1576 450
 << polycont >>
 rect 53 282 87 316
 rect 236 292 270 326
 rect 469 282 503 316
 rect 600 282 634 316
-rect 1236 270 1270 304
 rect 877 278 911 312
 rect 741 292 775 326
+rect 1265 400 1299 434
+rect 1158 196 1192 230
+rect 1306 206 1340 240
+rect 1464 196 1498 230
+rect 1532 400 1566 434
 << locali >>
-rect 0 -48 1344 48
-rect 0 618 1344 714
+rect 0 -48 1632 48
+rect 0 618 1632 714
 rect 35 520 69 618
 rect 35 48 69 148
 rect 121 98 161 570
@@ -152,12 +188,19 @@ rect 1004 362 1038 618
 rect 1176 362 1210 618
 rect 918 498 952 578
 rect 1090 498 1124 578
-rect 1236 254 1308 320
-rect 1274 254 1308 575
 rect 877 262 911 440
 rect 719 82 753 240
 rect 809 82 843 575
 rect 741 276 775 360
+rect 1265 384 1308 450
+rect 1274 384 1308 575
+rect 1090 82 1124 442
+rect 1158 180 1192 322
+rect 1306 48 1340 148
+rect 1306 190 1340 256
+rect 1464 82 1498 575
+rect 1378 509 1412 618
+rect 1532 124 1566 450
 << viali >>
 rect 31 -17 65 17
 rect 31 649 65 683
@@ -204,44 +247,58 @@ rect 877 390 911 424
 rect 719 206 753 240
 rect 809 124 843 158
 rect 741 316 775 350
+rect 1375 -17 1409 17
+rect 1375 649 1409 683
+rect 1471 -17 1505 17
+rect 1471 649 1505 683
+rect 1567 -17 1601 17
+rect 1567 649 1601 683
+rect 1090 400 1124 434
+rect 1158 282 1192 316
+rect 1464 282 1498 316
+rect 1306 206 1340 240
+rect 1532 124 1566 158
 << metal1 >>
-rect 0 -48 1344 48
-rect 0 618 1344 714
+rect 0 -48 1632 48
+rect 0 618 1632 714
 rect 723 290 793 356
-rect 588 118 855 164
-rect 211 200 765 246
 rect 109 298 515 344
 rect 41 384 923 430
 rect 457 458 1320 504
 rect 371 532 687 578
 rect 906 532 1136 578
+rect 588 118 1578 164
+rect 211 200 1352 246
+rect 1078 392 1136 504
+rect 1146 276 1510 322
 << metal2 >>
-rect 0 300 1344 366
+rect 0 300 1632 366
 << via >>
 rect 732 304 784 356
 << labels >>
 rlabel locali 809 300 843 340 0 o
+rlabel locali 1464 400 1498 420 0 r
 rlabel locali 1274 400 1308 420 0 d
 rlabel locali 311 300 345 340 0 e
 flabel locali s 223 200 270 350 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel metal2 s 0 300 1344 366 0 FreeSans 200 0 0 0 VDDL
+flabel metal2 s 0 300 1632 366 0 FreeSans 200 0 0 0 VDDL
 port 2 nsew power bidirectional
-flabel metal1 s 0 -48 1344 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 1632 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
-flabel pwell s 0 0 1344 314 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 0 0 1632 314 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel nwell s 0 314 1344 704 0 FreeSans 200 0 0 0 VPB
+flabel nwell s 0 314 1632 704 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel metal1 s 0 618 1344 714 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 618 1632 714 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
 flabel locali s 121 98 161 570 0 FreeSans 200 0 0 0 X
 port 7 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1344 666
+string FIXED_BBOX 0 0 1632 666
 string LEFclass CORE
 string LEFsite kilmaj
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 1344 314
-string MASKHINTS_PSDM 0 314 1344 704
+string MASKHINTS_NSDM 0 -38 1632 314
+string MASKHINTS_PSDM 0 314 1632 704
 << end >>

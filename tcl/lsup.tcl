@@ -12,6 +12,16 @@ namespace eval kilmaj::lsup {
     variable window_tries 2
     variable quiet_after 1e-6     ;# VPWR's current is averaged this long after A settles
     variable quiet_span 100e-9
+    # A glitch: maj3_1's inputs fall and rise again with these edges while
+    # A is settled high. Widths are doubled from glitch_first until X
+    # falls, glitch_doublings times at most, and then halved between the
+    # widest without a fall and the narrowest with one glitch_halvings
+    # times. A must be back within glitch_settle of the inputs' return.
+    variable glitch_edge 0.2e-9
+    variable glitch_first 0.1e-9
+    variable glitch_doublings 14
+    variable glitch_halvings 8
+    variable glitch_settle {tt 1e-6 ss 1e-6 ss_n40C_1v60 4e-6}
 }
 
 # X within the settle fraction of RAIL (VPWR or 0) for a swing VDD
@@ -206,6 +216,132 @@ proc kilmaj::lsup_quiet {sessionVar vddl window} {
     error "kilmaj::lsup_quiet: at VDDL = $vddl V, A does not settle [format %g [expr {$hold * 1e9}]] ns before the next edge even in a window of [format %g [expr {$tried * 1e6}]] us"
 }
 
+# GLITCHES
+
+# One glitch in SESSION at VDDL: maj3_1's inputs, settled at VDDL, fall at
+# 10 ns, stay at 0 for WIDTH and rise again, each edge glitch_edge long.
+# The run lasts SETTLE past the inputs' return plus the quiet window.
+# Returns a dict: width, x_min (the lowest X after the glitch began), fell
+# (x_min under half VPWR), a_min, back (when A, after its lowest point,
+# came back within 1% of VDDL, or the inputs' return when A never left
+# it) and iq_na, VPWR's
+# current averaged over quiet_span from quiet_after past back. An A that
+# left 1% of VDDL and is not back in time fails.
+proc kilmaj::lsup_glitch_point {sessionVar vddl vdd settle width} {
+    upvar $sessionVar session
+    set t0 10e-9
+    set edge $lsup::glitch_edge
+    set returned [expr {$t0 + 2 * $edge + $width}]
+    set hold [expr {$lsup::quiet_after + $lsup::quiet_span}]
+    set stop [expr {$returned + $settle + $hold}]
+    set points [list 0 $vddl $t0 $vddl [expr {$t0 + $edge}] 0 \
+        [expr {$t0 + $edge + $width}] 0 $returned $vddl]
+    set step [expr {$stop / 2000.0}]
+    set lines [spice_do session [list "alter vvddl = $vddl" "alter @vin\[pwl\] = \[ [join $points] \]" \
+        "tran $step $stop 0 $step" \
+        "meas tran x_min min v(x) from=$t0 to=$stop" \
+        "meas tran a_min min v(a) from=$t0 to=$stop" \
+        "meas tran a_min_at min_at v(a) from=$t0 to=$stop" \
+        {*}[echo_values {x_min a_min a_min_at}]]]
+    set values [echoed $lines {x_min a_min a_min_at}]
+    set high [expr {(1 - $lsup::settle_fraction) * $vddl}]
+    set back $returned
+    if {[dict get $values a_min] < $high} {
+        set back [lsup_when session "v(a)" $high rise [dict get $values a_min_at]]
+        if {$back eq "" || $back + $hold > $stop} {
+            spice_do session [list "destroy all"]
+            error "kilmaj::lsup_glitch: at VDDL = $vddl V, A is not back within 1% of VDDL [format %g [expr {$settle * 1e6}]] us after a glitch of [format %g [expr {$width * 1e9}]] ns"
+        }
+    }
+    set lines [spice_do session [list \
+        "meas tran iq avg i(vvpwr) from=[expr {$back + $lsup::quiet_after}] to=[expr {$back + $hold}]" \
+        {*}[echo_values iq] "destroy all"]]
+    set x_min [dict get $values x_min]
+    return [dict create width $width x_min $x_min fell [expr {$x_min < $vdd / 2.0}] \
+        a_min [dict get $values a_min] back $back iq_na [lsup_drawn_na $lines iq]]
+}
+
+# The glitch widths of one sweep, each run by the command prefix RUN with
+# the width appended, in the caller's frame, which returns a dict with at
+# least fell and iq_na.
+# Widths are doubled from glitch_first until X falls, then halved between
+# the widest without a fall and the narrowest with one. Returns the list
+# of every run's dict, in the order run. A sweep in which X never falls,
+# or a run without fell or iq_na, fails.
+proc kilmaj::lsup_glitch_sweep {run} {
+    set runs {}
+    set lo 0.0
+    set hi ""
+    set width $lsup::glitch_first
+    for {set i 0} {$i <= $lsup::glitch_doublings} {incr i} {
+        set result [lsup_glitch_checked [uplevel 1 [list {*}$run $width]] $width]
+        lappend runs $result
+        if {[dict get $result fell]} {
+            set hi $width
+            break
+        }
+        set lo $width
+        set width [expr {2 * $width}]
+    }
+    if {$hi eq ""} {
+        error "kilmaj::lsup_glitch: X did not fall for any glitch up to [format %g [expr {$lo * 1e9}]] ns"
+    }
+    for {set i 0} {$i < $lsup::glitch_halvings} {incr i} {
+        set width [expr {($lo + $hi) / 2.0}]
+        set result [lsup_glitch_checked [uplevel 1 [list {*}$run $width]] $width]
+        lappend runs $result
+        if {[dict get $result fell]} {
+            set hi $width
+        } else {
+            set lo $width
+        }
+    }
+    return $runs
+}
+
+proc kilmaj::lsup_glitch_checked {result width} {
+    foreach {key test} {fell {$v in {0 1}} iq_na {[string is double -strict $v]}} {
+        if {![dict exists $result $key]} {
+            error "kilmaj::lsup_glitch: the run of [format %g [expr {$width * 1e9}]] ns gives no $key"
+        }
+        set v [dict get $result $key]
+        if {![expr $test]} {
+            error "kilmaj::lsup_glitch: the run of [format %g [expr {$width * 1e9}]] ns gives $key '$v'"
+        }
+    }
+    return $result
+}
+
+# The run of RUNS (dicts from lsup_glitch_sweep) with the greatest iq_na;
+# of equal currents, the first. No runs fail.
+proc kilmaj::lsup_glitch_worst {runs} {
+    if {[llength $runs] == 0} {
+        error "kilmaj::lsup_glitch: no glitch was run"
+    }
+    set worst ""
+    foreach result $runs {
+        set iq [dict get $result iq_na]
+        if {![string is double -strict $iq]} {
+            error "kilmaj::lsup_glitch: a current of '$iq' nA"
+        }
+        if {$worst eq "" || $iq > [dict get $worst iq_na]} {
+            set worst $result
+        }
+    }
+    return $worst
+}
+
+# The greater of two currents in nA, the full rise's and the worst
+# glitch's; either one not a number fails
+proc kilmaj::lsup_greater {a b} {
+    foreach v [list $a $b] {
+        if {![string is double -strict $v]} {
+            error "kilmaj::lsup: a current of '$v' nA"
+        }
+    }
+    return [expr {$a >= $b ? $a : $b}]
+}
+
 # VPWR's current in nA at the DC operating points of SESSION's deck with
 # maj3_1's inputs held at VDDL and at 0. Returns {high_na low_na}.
 proc kilmaj::lsup_quiet_dc {sessionVar vddl} {
@@ -343,7 +479,20 @@ proc kilmaj::lsup_vddl {} {
         lassign [lsup_point session $vddl $vdd $window] moved settled full
         lappend results $name $moved $settled $full
     }
-    lassign [lsup_quiet session [dict get [corner_conditions $corner] vddl] $window] iq_rise iq_fall
+    set own [dict get [corner_conditions $corner] vddl]
+    lassign [lsup_quiet session $own $window] iq_full iq_fall
+    # A's return to VDDL from glitches of maj3_1's inputs, the widest of
+    # them just too short for X to fall
+    set glitches [lsup_glitch_sweep [list kilmaj::lsup_glitch_point session $own $vdd \
+        [dict get $lsup::glitch_settle $corner]]]
+    set worst [lsup_glitch_worst $glitches]
+    set iq_rise [lsup_greater $iq_full [dict get $worst iq_na]]
+    set narrowest ""
+    foreach result $glitches {
+        if {[dict get $result fell] && ($narrowest eq "" || [dict get $result width] < $narrowest)} {
+            set narrowest [dict get $result width]
+        }
+    }
     # The mismatch study (doc/cells/lsup_1.rst) sets KILMAJ_LSUP_MARGIN:
     # each sample is also swept from the slow corners' datapath supply,
     # 0.81 V, down in 1 mV steps, 400 at most, and prints the first VDDL
@@ -375,6 +524,11 @@ proc kilmaj::lsup_vddl {} {
         incr any $moved
     }
     puts "stated_v = $stated"
+    puts "iq_full_rise_na = $iq_full"
+    puts "glitch_runs = [llength $glitches]"
+    puts "glitch_fall_ns = [format %.4g [expr {$narrowest * 1e9}]]"
+    puts "glitch_worst_ns = [format %.4g [expr {[dict get $worst width] * 1e9}]]"
+    puts "glitch_worst_na = [dict get $worst iq_na]"
     puts "iq_rise_na = $iq_rise"
     puts "iq_fall_na = $iq_fall"
     if {!$any} {
