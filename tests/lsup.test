@@ -246,4 +246,211 @@ test lsup-nodes-rail {1 us after A settles high at ss_n40C_1v60, o and d of the 
     join $short {, }
 } -result {}
 
+# GLITCHES
+
+# A runner in place of lsup_glitch_point: X falls for widths at or past
+# THRESHOLD, and the current follows the width
+proc glitch_fake {threshold width} {
+    dict create width $width fell [expr {$width >= $threshold}] iq_na [expr {1e9 * $width}]
+}
+
+proc glitch_set {key value width} {
+    dict replace [glitch_fake 1e-9 $width] $key $value
+}
+
+proc glitch_without {key width} {
+    dict remove [glitch_fake 1e-9 $width] $key
+}
+
+# Records each width in the caller's variable widths
+proc glitch_counted {width} {
+    upvar 1 widths widths
+    lappend widths $width
+    glitch_fake 1e-9 $width
+}
+
+# The widest run without a fall (0 when none) and the narrowest with one
+proc glitch_bracket {runs} {
+    set widest 0.0
+    set narrowest Inf
+    foreach result $runs {
+        set width [dict get $result width]
+        if {[dict get $result fell]} {
+            set narrowest [expr {min($narrowest, $width)}]
+        } else {
+            set widest [expr {max($widest, $width)}]
+        }
+    }
+    list $widest $narrowest
+}
+
+# The sweep on glitch_fake against a model of its doublings. Returns
+# {widest-below narrowest-at-or-past bracket-halved count-right}.
+proc glitch_sweep_check {threshold} {
+    set first $kilmaj::lsup::glitch_first
+    set halvings $kilmaj::lsup::glitch_halvings
+    set runs [kilmaj::lsup_glitch_sweep [list glitch_fake $threshold]]
+
+    set top $first
+    set widened 1
+    while {$top < $threshold} {
+        set top [expr {2 * $top}]
+        incr widened
+    }
+    set bracket [expr {$widened == 1 ? $top : $top / 2}]
+
+    lassign [glitch_bracket $runs] widest narrowest
+    list [expr {$widest < $threshold}] [expr {$narrowest >= $threshold}] \
+        [expr {$narrowest - $widest <= $bracket / 2**$halvings * (1 + 1e-9)}] \
+        [expr {[llength $runs] == $widened + $halvings}]
+}
+
+test lsup-glitch-sweep-threshold {X falling from 1 ns: doubled past it, then halved to a bracket of 1/2**glitch_halvings} -body {
+    glitch_sweep_check 1.0e-9
+} -result {1 1 1 1}
+
+test lsup-glitch-sweep-first {X falling already at glitch_first: halved between 0 and glitch_first} -body {
+    glitch_sweep_check [expr {$kilmaj::lsup::glitch_first / 3}]
+} -result {1 1 1 1}
+
+test lsup-glitch-sweep-last-doubling {X falling only at the last doubling still gives a sweep} -body {
+    glitch_sweep_check [expr {$kilmaj::lsup::glitch_first * 2**$kilmaj::lsup::glitch_doublings}]
+} -result {1 1 1 1}
+
+test lsup-glitch-sweep-never {X falling past the last doubling fails} -body {
+    kilmaj::lsup_glitch_sweep [list glitch_fake [expr {$kilmaj::lsup::glitch_first * 2**($kilmaj::lsup::glitch_doublings + 1)}]]
+} -returnCodes error -result {kilmaj::lsup_glitch: X did not fall for any glitch up to 1638.4 ns}
+
+test lsup-glitch-sweep-fell-garbled {a run whose fell is not 0 or 1 fails} -body {
+    kilmaj::lsup_glitch_sweep [list glitch_set fell maybe]
+} -returnCodes error -result {kilmaj::lsup_glitch: the run of 0.1 ns gives fell 'maybe'}
+
+test lsup-glitch-sweep-no-current {a run without iq_na fails} -body {
+    kilmaj::lsup_glitch_sweep [list glitch_without iq_na]
+} -returnCodes error -result {kilmaj::lsup_glitch: the run of 0.1 ns gives no iq_na}
+
+test lsup-glitch-sweep-current-garbled {a run whose iq_na is not a number fails} -body {
+    kilmaj::lsup_glitch_sweep [list glitch_set iq_na n/a]
+} -returnCodes error -result {kilmaj::lsup_glitch: the run of 0.1 ns gives iq_na 'n/a'}
+
+# A proc's frame, so that a runner evaluated at global level fails too
+test lsup-glitch-sweep-caller-frame {the runner sees the variables of the sweep's caller} -body {
+    apply {{} {
+        set widths {}
+        set runs [kilmaj::lsup_glitch_sweep glitch_counted]
+        list [llength $widths] [expr {$widths eq [lmap result $runs {dict get $result width}]}]
+    }}
+} -result [list [expr {5 + $kilmaj::lsup::glitch_halvings}] 1]
+
+# THE WORST GLITCH
+
+test lsup-glitch-worst-rising {the greater current second} -body {
+    dict get [kilmaj::lsup_glitch_worst {{width 1 iq_na 5} {width 2 iq_na 7}}] width
+} -result 2
+
+test lsup-glitch-worst-falling {the greater current first} -body {
+    dict get [kilmaj::lsup_glitch_worst {{width 1 iq_na 7} {width 2 iq_na 5}}] width
+} -result 1
+
+test lsup-glitch-worst-equal {of equal currents, the first} -body {
+    dict get [kilmaj::lsup_glitch_worst {{width 1 iq_na 5} {width 2 iq_na 5}}] width
+} -result 1
+
+test lsup-glitch-worst-empty {no runs fail} -body {
+    kilmaj::lsup_glitch_worst {}
+} -returnCodes error -result {kilmaj::lsup_glitch: no glitch was run}
+
+test lsup-glitch-worst-garbled {a current that is not a number fails} -body {
+    kilmaj::lsup_glitch_worst {{width 1 iq_na 5} {width 2 iq_na 7nA}}
+} -returnCodes error -result {kilmaj::lsup_glitch: a current of '7nA' nA}
+
+test lsup-greater-second {the greater current second} -body {
+    kilmaj::lsup_greater 3.5 480
+} -result 480
+
+test lsup-greater-first {the greater current first} -body {
+    kilmaj::lsup_greater 480 3.5
+} -result 480
+
+test lsup-greater-garbled {a current that is not a number fails} -body {
+    kilmaj::lsup_greater 3.5 n/a
+} -returnCodes error -result {kilmaj::lsup: a current of 'n/a' nA}
+
+# THE PRE-REPAIR LSUP_1 AT TT
+
+proc glitch_session {name} {
+    global project cases
+    set folder [file join $project build test work lsup_glitch_$name]
+    file delete -force $folder
+    set netlists [list [file join $project build extracted maj3_1.spice] [file join $cases lsup_1_glitch.cdl]]
+    kilmaj::lsup_session tt $folder "" $netlists
+}
+
+test lsup-glitch-pre-repair {before the repair, the worst glitch leaves lsup_1 drawing over 10 nA} -body {
+    set session [glitch_session sweep]
+    try {
+        set runs [kilmaj::lsup_glitch_sweep [list kilmaj::lsup_glitch_point session 0.9 1.8 \
+            [dict get $kilmaj::lsup::glitch_settle tt]]]
+    } finally {
+        kilmaj::spice_close session
+    }
+    set worst [kilmaj::lsup_glitch_worst $runs]
+    list [expr {[dict get $worst iq_na] > 10}] [dict get $worst width] [dict get $worst iq_na]
+} -match glob -result {1 *}
+
+# THE SECOND SIMULATION OF ONE GLITCH: a quarter of lsup_glitch_point's
+# time step, A's last rise through 99% of VDDL and ngspice's own mean of
+# the drawn current. After a 0.85 ns glitch the pre-repair lsup_1 draws
+# about 490 nA, and the agreement is within 15%. The current decays over
+# about 1 us, so a window shifted by the 2.3 ns from the glitch start to
+# A's return changes it by under 1%; the return time is compared instead.
+
+test lsup-glitch-second-simulation {after a 0.85 ns glitch, lsup_glitch_point's current and return agree with a run of our own} -body {
+    set width 0.85e-9
+    set settle [dict get $kilmaj::lsup::glitch_settle tt]
+    set session [glitch_session point]
+    try {
+        set point [kilmaj::lsup_glitch_point session 0.9 1.8 $settle $width]
+    } finally {
+        kilmaj::spice_close session
+    }
+
+    set edge $kilmaj::lsup::glitch_edge
+    set returned [expr {10e-9 + 2 * $edge + $width}]
+    set stop [expr {$returned + $settle + 1.1e-6}]
+    set step [expr {$stop / 8000}]
+    set points [list 0 0.9 10e-9 0.9 [expr {10e-9 + $edge}] 0 [expr {10e-9 + $edge + $width}] 0 $returned 0.9]
+    set check [glitch_session check]
+    try {
+        set lines [kilmaj::spice_do check [list "alter vvddl = 0.9" "alter @vin\[pwl\] = \[ [join $points] \]" \
+            "tran $step $stop 0 $step" "let drawn = -i(vvpwr)" \
+            "meas tran lowest min_at v(a) from=10n to=$stop" "meas tran back when v(a)=0.891 rise=LAST" \
+            {*}[kilmaj::echo_values {lowest back}]]]
+        set values [kilmaj::echoed $lines {lowest back}]
+        set back [dict get $values back]
+        if {$back <= [dict get $values lowest]} {
+            error "A's last rise at $back s is before its lowest point"
+        }
+        set lines [kilmaj::spice_do check [list \
+            "meas tran drawn_avg avg drawn from=[expr {$back + 1e-6}] to=[expr {$back + 1.1e-6}]" \
+            {*}[kilmaj::echo_values drawn_avg]]]
+        set own [expr {1e9 * [dict get [kilmaj::echoed $lines drawn_avg] drawn_avg]}]
+    } finally {
+        kilmaj::spice_close check
+    }
+
+    set figure [dict get $point iq_na]
+    list [expr {abs($figure - $own) <= 0.15 * $own}] [expr {abs([dict get $point back] - $back) <= 0.1e-9}] \
+        $figure [format %.6g $own]
+} -match glob -result {1 1 *}
+
+test lsup-glitch-not-back {A not back within 0.1 ns of the inputs' return fails} -body {
+    set session [glitch_session not_back]
+    try {
+        kilmaj::lsup_glitch_point session 0.9 1.8 0.1e-9 0.85e-9
+    } finally {
+        kilmaj::spice_close session
+    }
+} -returnCodes error -result {kilmaj::lsup_glitch: at VDDL = 0.9 V, A is not back within 1% of VDDL 0.0001 us after a glitch of 0.85 ns}
+
 cleanupTests
