@@ -176,7 +176,7 @@ place_row 5 {vs_2_voter vs_3_voter} 2 86
 # The shifters in the first high row, the clamps above them after the
 # buffer that drives their SLEEP_B
 if {$high_rows} {
-    place_row $low_rows {s_0_shifter s_1_shifter s_2_shifter s_3_shifter co_shifter err_shifter} 1 5
+    place_row $low_rows {s_0_shifter s_1_shifter s_2_shifter s_3_shifter co_shifter err_shifter} 0 5
     place_row [expr {$low_rows + 1}] {sleep_buffer s_0_clamp s_1_clamp s_2_clamp s_3_clamp co_clamp err_clamp} 2 28
 }
 
@@ -292,7 +292,7 @@ proc strap {name s y1 y2} {
 }
 set sites [dict get $plan sites]
 set vgnd_strap [strap VGND 3 $cy $cy2]
-strap VGND [expr {$sites - 5}] $cy $cy2
+strap VGND [expr {$sites - 2}] $cy $cy2
 # Two across the datapath's VDDL rails, near its ends
 set low_top [expr {$cy + ($low_rows - 1) * $rowh}]
 set vddl_strap [strap VDDL 5 [expr {$cy + $rowh}] $low_top]

@@ -9,7 +9,7 @@ shifter (``is_level_shifter``, ``level_shifter_type : LH``, and on A
 ``level_shifter_data_pin``, ``input_signal_level`` and
 ``related_power_pin`` VDDL and ``input_voltage_range`` from the stated
 minimum of the corner to VPWR), so that a resizer leaves it in place. It
-is 14 sites wide, 6.72 um by 3.33 um (22.38 um2).
+is 17 sites wide, 8.16 um by 3.33 um (27.17 um2).
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,8 @@ lsup_1 is a current-mirror shifter. No device has its source or body on
 VDDL, so VDDL is only a gate bias on its met2 track and the cell needs no
 second nwell. The lvt nfets are the input stage alone: MA1 and MA2 are
 driven by A, and MB has its gate on VDDL and its source on A, so that it
-conducts when A is low.
+conducts when A is low. XNA1 and XNA2, also driven by A, are standard
+nfets.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +92,22 @@ conducts when A is low.
      - X
      - d, h
      - 0.42
+   * - XPR
+     - o
+     - r, VPWR
+     - 0.42
+   * - XNM1
+     - r
+     - r, s1 (a diode)
+     - 0.42
+   * - XNM2
+     - r
+     - d, s2
+     - 0.42
+   * - XNA1, XNA2
+     - A
+     - s1 or s2, VGND
+     - 0.42 each
    * - XN3, XP3
      - e
      - X, VGND or VPWR
@@ -102,6 +119,15 @@ it into o through XPC. The pull-up that MA1 and MA2 meet is XPA1 and XPA2
 in series with XPO, whose gates are A, so it is weakest exactly when it
 must lose. Once e is below the inverter's threshold, X rises, XPS opens and
 MA1 and MA2 hold e at VGND with nothing left against them.
+
+Whenever A is high and o is short of VPWR, o must be refilled, whether or
+not X switched. A low glitch of A can pull o down through MB and end
+before X falls, so that XPS stays off and the mirror gets no current
+from e, while XPO, XPA1 and XPA2 feed e against MA1 and MA2. XPR senses o
+as XPO does, with its source on VPWR, and its current runs through the
+diode XNM1. XNM2 copies that current out of d, so the mirror refills o
+with it until XPR, and with it XPO, is off. XNA1 and XNA2 cut both
+branches while A is low.
 
 When A falls, MB pulls o down into A. The only pull-up on o is the
 mirror's subthreshold current, set by d, so MB wins at once, and its
@@ -125,14 +151,23 @@ What pulls each node to its rail after each edge:
      - VPWR through XP3
      - VGND through XN3
    * - o
-     - VPWR through XPM1 to XPM3 and XPC, first by the mirrored current and
-       then by the subthreshold current that d sets; MB is off with its
-       gate and source both at VDDL
+     - VPWR through XPM1 to XPM3 and XPC, first by the current that XPS
+       (X low) or XNM2 (XPR on) draws from d, then by the subthreshold
+       current that d sets; MB is off with its gate and source both at
+       VDDL
      - VGND through MB into A; XPM1 to XPM3 are off with d at VPWR
    * - d
-     - one subthreshold drop below VPWR, recovering through XPD once XPS
-       opens; this drop is o's holding current
+     - a subthreshold drop below VPWR, recovering through XPD as XPS opens
+       and r falls; this drop is o's holding current
      - VPWR through XPK and XPS
+   * - r
+     - VGND through XNM1 and XNA1, down to a subthreshold level once XPR
+       is off; it drives only XNM1 and XNM2
+     - VPWR through XPR; XNA1 and XNA2 are off
+   * - s1, s2
+     - VGND through XNA1 and XNA2
+     - left below r and d between the off XNA1 and XNA2 and XNM1 and XNM2;
+       they drive no gate
    * - h, h1
      - VPWR through XPA1 and XPA2 (no path on: XPO and XPK are off)
      - VPWR through XPA1 and XPA2
@@ -140,16 +175,42 @@ What pulls each node to its rail after each edge:
      - VPWR, with o, through XPC
      - left between the off XPM1 to XPM3 and the off XPC; it drives no gate
 
-Two nodes fall short of that table at the cold corner. d rests a
-subthreshold drop below VPWR by design: a pull-up that MB must overcome
-through A can only carry a subthreshold current, because maj3_1's output
-nfet is barely above its threshold at 0.7 V and -40 C, and every pull-up
-gated by a rail is microamperes even as a stack of minimum pfets. o is
-finished by the charge that d gives back as it recovers, which at
-ss_n40C_1v60 is slow. The case lsup-nodes-rail in tests/lsup.test reads o
-and d 1 us after A has settled high at ss_n40C_1v60 and 0.81 V: o is at
-1.381 V and d at 1.105 V, against 1.584 V for 1% of VPWR. It is a listed
-miss in ``signoff/pending``. No current follows from it (the rows below).
+Two nodes rest short of their rails by design after A rises. r is the
+gate of a mirror that carries only XPR's leakage once o is at VPWR, so it
+settles a subthreshold level above VGND, and d sits the drop at which XPD
+carries what XNM2 copies. A pull-up on o that MB must overcome through A
+can only carry a subthreshold current, because maj3_1's output nfet is
+barely above its threshold at 0.7 V and -40 C, and every pull-up gated by
+a rail is microamperes even as a stack of minimum pfets. ``tclsh
+study/lsup_nodes.tcl`` reads every node 1 ns, 10 ns and 1 us after A has
+settled from each edge and after A returns from the widest glitch that
+leaves X high, on the lsup_vddl bench's deck. 1 us after the rise, o is
+within 1 mV of VPWR at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - d, 1 us after the rise (V)
+     - r, 1 us after the rise (V)
+     - VPWR's current then (nA)
+   * - tt
+     - 1.522
+     - 0.354
+     - 0.479
+   * - ss
+     - 1.444
+     - 0.350
+     - 0.806
+   * - ss_n40C_1v60
+     - 1.049
+     - 0.526
+     - 0.223
+
+The case lsup-nodes-rail in tests/lsup.test asks o and d to be within 1%
+of VPWR 1 us after A has settled high at ss_n40C_1v60 and 0.81 V. d is
+not, and the case is a listed miss in ``signoff/pending``. The currents
+that follow are the rows below.
 
 Sizing
 ------
@@ -158,46 +219,63 @@ MA1 and MA2 are two lvt fingers so that they beat XPA1 and XPA2 at tt and
 the lowest VDDL, where the pull-up weakened by A is strongest. XPM1 to
 XPM3 carry 3.36 um against XPD's 0.42 um, so that the mirror finishes o
 before d recovers. The lvt width, 0.85 um, keeps lvtn 0.19 um from the
-VGND edge, as in the first drawing (review row 40). L is 0.15 um
-everywhere.
+VGND edge, as in the first drawing (review row 40). XPR, XNM1, XNM2, XNA1
+and XNA2 are minimum devices at 0.42 um. XPR's source is on VPWR rather
+than on h, so that its current does not pass XPA1 and XPA2, which A
+weakens. XNM1 and XNM2 copy 1 to 1 and the mirror multiplies by 8, so o
+is refilled with far more than XPO's current. L is 0.15 um everywhere.
 
 Quiescent current
 -----------------
 
 The lsup_vddl bench reads VPWR's current over 100 ns starting 1 us after A
-has settled within 1% of VDDL (iq_rise_na) and of 0 (iq_fall_na), at the
-corner's own VDDL, A driven by maj3_1 and 5 fF on X. ``signoff sim
-signoff/kilmaj.toml lsup_vddl --corner CORNER`` on the change that redrew
-the cell:
+has settled within 1% of VDDL and of 0, at the corner's own VDDL, A driven
+by maj3_1 and 5 fF on X. It also glitches A from its settled high level:
+maj3_1's three inputs fall and rise again with 0.2 ns edges, and the same
+window is read from A's return to within 1% of VDDL. The widths are
+doubled from 0.1 ns until X falls below half VPWR and then halved eight
+times between the widest without a fall and the narrowest with one, so
+the sweep closes on the glitch that just leaves X high, which drew the
+most before the repair. iq_rise_na is the greater of the full rise and
+the worst glitch, and iq_fall_na follows the fall. ``signoff sim
+signoff/kilmaj.toml lsup_vddl --corner CORNER`` on the change that added
+XPR, XNM1, XNM2, XNA1 and XNA2:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - iq_rise_na
+     - after the full rise (nA)
+     - worst glitch, width (ns) and current (nA)
+     - narrowest glitch that lets X fall (ns)
      - iq_fall_na
-     - limit of lsup_quiet_after_rise and _fall
+     - limit of lsup_quiet_after_rise and _fall (nA)
    * - tt
-     - 0.065
-     - 0.295
+     - 0.460
+     - 1.2, 0.460
+     - 1.425
+     - 0.322
      - 10
    * - ss
-     - 0.187
-     - 1.825
+     - 0.789
+     - 1.6, 0.791
+     - 2.531
+     - 1.858
      - 10
    * - ss_n40C_1v60
-     - 0.283
-     - 0.0072
+     - 0.214
+     - 48, 1.561
+     - 50.1
+     - 0.0302
      - 10
 
-The circuit before the redraw drew 1988, 1386 and 309 nA after the rise
-on the same bench. The characteriser also holds every screening point's
+The characteriser also holds every screening point's
 edges for 50 us and compares the current at each window's end with the
 DC current of the same state (doc/characterisation.rst). For lsup_1 the
-worst window reads 0.0254 nA against 0.0268 nA at DC at tt and 0.198 nA
-against 0.198 nA at ss, both after A rises, and 0.0072 nA against
-0.0071 nA at ss_n40C_1v60 after A falls (the reports of the runs that
-wrote the committed Liberty).
+worst window reads 0.0845 nA against 0.0843 nA at DC at tt and 0.0160 nA
+against 0.0126 nA at ss_n40C_1v60, both after A rises, and 1.918 nA
+against 1.918 nA at ss after A falls (the reports of the runs that wrote
+the committed Liberty).
 
 Stated VDDL minimum
 -------------------
@@ -208,8 +286,8 @@ of VGND and of VPWR 50 ns after A has settled within 1% of its new level,
 with A driven by maj3_1 at VDDL (its three inputs tied) and 5 fF on X.
 ``make lsup-sweep`` writes them to char/lsup_1.tcl; the lsup_vddl bench of
 ``signoff`` runs the cell at the stated value and 10 mV below it. The
-figures are those of ``make lsup-sweep`` on the change that redrew the
-cell.
+figures are those of ``make lsup-sweep`` on the change that added XPR,
+XNM1, XNM2, XNA1 and XNA2.
 
 .. list-table::
    :header-rows: 1
@@ -221,26 +299,26 @@ cell.
      - limit of lsup_stated_min_margin (V)
    * - tt
      - 0.90
-     - 0.624
-     - 186
+     - 0.620
+     - 190
      - 0.71
    * - ss
      - 0.81
-     - 0.612
-     - 198
+     - 0.608
+     - 202
      - 0.71
    * - ss_n40C_1v60
      - 0.81
-     - 0.631
-     - 179
+     - 0.630
+     - 180
      - 0.71
 
-Just below the minimum at tt the rise is what fails. At 0.623 V, MA1 and
-MA2 pull e only to about 1.1 V against the diode XPD through XPS, so e
-stays above the inverter's threshold, X never rises and XPS never opens
-(a run of kilmaj::lsup_point and kilmaj::lsup_edges at 0.623 V). A DC
-sweep of the same netlists keeps full swing down to 0.603 V, so the case
-lsup-dc-check still does not confirm the minimum and stays a listed miss.
+Just below the minimum at tt the rise is what fails. At 0.619 V, MA1 and
+MA2 pull e only to 1.17 V against the diode XPD through XPS, so e stays
+above the inverter's threshold, X never rises and XPS never opens (a run
+of kilmaj::lsup_edges at 0.619 V, read 1 ns before the fall). The DC
+sweep of the same netlists keeps full swing further down, so the case
+lsup-dc-check does not confirm the minimum and stays a listed miss.
 
 Mismatch
 --------
