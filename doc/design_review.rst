@@ -883,3 +883,9 @@ Found after the release
      - low
      - The documents say so.
      - doc/cells/conb_1.rst (Power-up), doc/block.rst (The error flag).
+   * - 58
+     - lsup_1 drew 909 nA for microseconds after a 1.1 ns low glitch of A
+       that left X high (tt).
+     - high
+     - XPR senses o low, and XNM1 and XNM2 pull d, so the mirror refills o.
+     - lsup_vddl's glitch sweep; fault lsup_1_glitch_restored.

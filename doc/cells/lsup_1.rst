@@ -235,39 +235,54 @@ maj3_1's three inputs fall and rise again with 0.2 ns edges, and the same
 window is read from A's return to within 1% of VDDL. The widths are
 doubled from 0.1 ns until X falls below half VPWR and then halved eight
 times between the widest without a fall and the narrowest with one, so
-the sweep closes on the glitch that just leaves X high, which drew the
-most before the repair. iq_rise_na is the greater of the full rise and
-the worst glitch, and iq_fall_na follows the fall. ``signoff sim
-signoff/kilmaj.toml lsup_vddl --corner CORNER`` on the change that added
-XPR, XNM1, XNM2, XNA1 and XNA2:
+the sweep closes on the glitch that just leaves X high. iq_rise_na is the
+greater of the full rise and the worst glitch, and iq_fall_na follows the
+fall. ``signoff sim signoff/kilmaj.toml lsup_vddl --corner CORNER`` on the
+change that added XPR, XNM1, XNM2, XNA1 and XNA2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - iq_rise_na
+     - iq_fall_na
+     - limit of lsup_quiet_after_rise and _fall
+   * - tt
+     - 0.460
+     - 0.322
+     - 10
+   * - ss
+     - 0.791
+     - 1.858
+     - 10
+   * - ss_n40C_1v60
+     - 1.561
+     - 0.0302
+     - 10
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - after the full rise (nA)
-     - worst glitch, width (ns) and current (nA)
+     - worst glitch (ns)
+     - after it (nA)
      - narrowest glitch that lets X fall (ns)
-     - iq_fall_na
-     - limit of lsup_quiet_after_rise and _fall (nA)
    * - tt
      - 0.460
-     - 1.2, 0.460
+     - 1.2
+     - 0.460
      - 1.425
-     - 0.322
-     - 10
    * - ss
      - 0.789
-     - 1.6, 0.791
+     - 1.6
+     - 0.791
      - 2.531
-     - 1.858
-     - 10
    * - ss_n40C_1v60
      - 0.214
-     - 48, 1.561
+     - 48
+     - 1.561
      - 50.1
-     - 0.0302
-     - 10
 
 The characteriser also holds every screening point's
 edges for 50 us and compares the current at each window's end with the
@@ -369,23 +384,63 @@ load, with VDDL at the corner's own level.
      - A to X rise / fall (ps)
    * - tt (1.8 V, 25 C)
      - 0.90
-     - 168.1 / 510.9
+     - 168.5 / 546.0
    * - ss (1.6 V, 100 C)
      - 0.81
-     - 349.2 / 870.8
+     - 353.7 / 962.2
    * - ss_n40C_1v60 (1.6 V, -40 C)
      - 0.81
-     - 538.9 / 1084
+     - 550.4 / 1363
 
-The fall no longer waits for a four-pfet stack: it is MB discharging o
-and XPO with XPA1 and XPA2 raising e. Every edge of the characteriser
-starts from the DC state, and that is now the state the cell reaches.
-``tclsh study/lsup_mirror.tcl`` drives the extracted cell at tt with an
-ideal 0.1 ns ramp of A to 0.9 V and 5 fF on X: A to X rise 181.8 ps, the
-fall 2 us after that rise 530.0 ps, and the fall from the DC state with A
-high 529.5 ps. For the cell before the redraw, review row 42
-(doc/design_review.rst) has the fall after a real rise at about 652 ps
-against 815 ps in its tt table.
+The fall is MB discharging o and XPO with XPA1 and XPA2 raising e. At
+rest with A high, XNM2 carries the subthreshold current that XNM1 sets on
+r, so d sits below VPWR and the mirror holds o at VPWR against MB when
+the fall begins. That hold is what the fall costs at the cold corner.
+
+Every edge of the characteriser starts from the DC state. ``tclsh
+study/lsup_fall_gap.tcl`` times the extracted cell's fall at each
+corner's index point (53.1 ps, 3.39 fF, A an ideal ramp at VDDL) from the
+DC state and at gaps after a real rise. The DC state reproduces the
+table within 0.1%. The figures are the change from the table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table fall (ps)
+     - 5 ns after a rise
+     - 20 ns
+     - 100 ns
+     - 300 ns
+     - 2 us
+   * - tt
+     - 546.0
+     - +0.3%
+     - -0.2%
+     - -0.2%
+     - -0.2%
+     - +0.7%
+   * - ss
+     - 962.2
+     - +6.7%
+     - +1.0%
+     - +0.1%
+     - 0.0%
+     - +0.8%
+   * - ss_n40C_1v60
+     - 1362.8
+     - -28.5%
+     - +2.7%
+     - +0.2%
+     - +0.1%
+     - +0.5%
+
+A fall soon after a rise meets o, d and r still on their way. At ss it is
+slower than the table, by 6.7% 5 ns after the rise, and a maximum delay
+taken from the table must allow for that. At ss_n40C_1v60 a fall 5 ns
+after the rise is 28.5% faster, because o is not yet back at VPWR, so the
+table bounds no minimum delay. From 100 ns after a rise the table holds
+within 0.8% at every corner.
 
 Against the kit
 ---------------
