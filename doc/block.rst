@@ -135,9 +135,10 @@ forms of it mapped alike); devices are counted from cdl/.
      - 47, 0, 10, 47
      - 584
 
-ERR's 50 cells and its inv_2 driver take the extracted block from 711 to
-1228 devices. The one conb_1 ties 25 C inputs to HI (17 min3_1, 8 maj3_1),
-about 58 fF of pins, and 22 to LO, about 57 fF. In the block it runs on
+ERR's 50 cells and its inv_2 driver took the extracted block from 711 to
+1228 devices, and lsup_1's growth to 21 devices brought it to 1258. The
+one conb_1 ties 25 C inputs to HI (17 min3_1, 8 maj3_1), about 58 fF of
+pins, and 22 to LO, about 57 fF. In the block it runs on
 VDDL, where the low-domain Liberty allows 155.65 fF on each output; its
 1.8 V Liberty allows HI only 54.8 fF at ss and 44.1 fF at ss_n40C_1v60,
 which do not apply to this use.
@@ -276,11 +277,21 @@ the domains in the database rather than leave a gap of two empty rows:
 gap, so the domains could not share a VGND edge and 6.66 um of height would
 be lost. Rows 0 to 9 (five pairs) hold the datapath on VDDL, rows 10 and
 11 (one pair) lsup_1, isolo_1 and buf_2 on VPWR. The domains meet at a
-VGND rail, with their nwells 3.14 um apart (nwell.2a asks 1.27 um). The
-rows are 120 sites wide, the fewest (118, by calculation) that fit six
-lsup_1 between the taps and clear of the VGND straps, rounded up; ERR
+VGND rail, with their nwells 3.14 um apart (nwell.2a asks 1.27 um). ERR
 brought the two extra pairs of datapath rows, which the 6 rows of 111
 sites could not hold at a routable density.
+
+The rows are 120 sites wide, the fewest that fit six lsup_1 between the
+taps and clear of the VGND straps with the right strap two sites from the
+row end (by calculation from the taps in the DEF). The shifters are
+abutted from site 5, two sites clear of the left VGND strap at site 3.
+tapcell puts row 10's taps at sites 27 and 82 and its end caps at sites 0
+and 119, so the second and the fifth shifter start just past a tap and the
+sixth ends at site 116. lsup_1's met2 VDDL pin spans the cell's whole
+width, so a VGND strap across it would short VDDL to VGND, and one at
+site 117 would lie 0.09 um from it, where met2.2 asks 0.14 um. The right
+VGND strap is therefore at site 118, 0.57 um clear of the last shifter,
+with the end cap beyond it at site 119.
 
 .. list-table::
    :header-rows: 1
@@ -296,10 +307,11 @@ sites could not hold at a routable density.
      - VDDL
      - ERR's 50 cells and err_driver wherever the placer puts them: 24 of
        the 51 in the gaps of rows 0 to 5, 27 in rows 6 to 9 (the DEF of
-       commit 5dff0c9)
+       the change that grew lsup_1 to 17 sites)
    * - 10
      - VPWR
-     - the six lsup_1, one site apart
+     - the six lsup_1, abutted from site 5 except where a tap
+       intervenes (at sites 5, 28, 45, 62, 83 and 100)
    * - 11
      - VPWR
      - buf_2, then the six isolo_1 that it drives
@@ -316,11 +328,11 @@ supply nets, so the flow draws the grid itself:
    * - net
      - metal
    * - VGND
-     - met1 rails on the even row edges; two met2 straps (sites 3 and 106)
+     - met1 rails on the even row edges; two met2 straps (sites 3 and 118)
        across every VGND rail of both domains, with the VGND pin
    * - VDDL
      - met1 rails on the odd edges of the datapath; two met2 straps
-       (sites 5 and 104) across them, with the VDDL pin; one met2 strap
+       (sites 5 and 113) across them, with the VDDL pin; one met2 strap
        through each lsup_1 from the lowest VDDL rail to the top of its met2
        VDDL pin
    * - VPWR
@@ -347,9 +359,9 @@ commit c34f977.
 Results
 ~~~~~~~
 
-From ``make block`` on commit 5dff0c9, with ERR (flow.txt, flow.log and
-drc.txt of each run), and the routed figures of the 2-core CI run of the
-same commit.
+From ``taskset -c 3 make block`` on the change that grew lsup_1 to 17
+sites (flow.txt, flow.log and drc.txt of each run), and the routed figures
+of ``signoff run CONFIG --only routed`` on that build.
 
 .. list-table::
    :header-rows: 1
@@ -364,10 +376,10 @@ same commit.
      - 64.32 x 46.62
      - 64.32 x 39.96
    * - cell area, taps and fills aside (um2)
-     - 1357.04
+     - 1385.81
      - 1168.43
    * - utilisation
-     - 0.590
+     - 0.602
      - 0.609
    * - fa_1, maj3_1, min3_1, inv_1
      - 12, 21, 40, 3
@@ -379,16 +391,16 @@ same commit.
      - 6, 6, 1
      - none
    * - tap_1, fill_1, fill_2
-     - 52, 53, 243
+     - 52, 49, 236
      - 44, 51, 187
    * - signal wire (um), vias
-     - 2667, 733
-     - 2297, 677
+     - 2572, 738
+     - 2300, 675
    * - pins without access, route violations
      - 0, 0
      - 0, 0
    * - antenna violations (``check_antennas``), highest ratio
-     - 0, met1 side area 85.9 of 400 (herr at err_clamp/A)
+     - 0, met1 side area 91.2 of 400 (herr at err_clamp/A)
      - 0, met3 side area 39.9 of 400 (CI[1] at fa_b_0/CIN)
    * - Magic DRC count, flat
      - 0
@@ -397,12 +409,12 @@ same commit.
      - one VGND, one VDDL, 6 lsup_1 gates on VDDL
      - one VGND, one VDDL
    * - ``routed`` in signoff
-     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 1228
+     - PASS (signoff/kilmaj.toml): every row cell used as drawn, LVS 1258
        devices match, Magic and KLayout DRC clean
      - PASS (signoff/kilmaj_vddl.toml): every row cell used as drawn, LVS
        1096 devices match, Magic and KLayout DRC clean
-   * - make block, both variants, in the 2-core CI run
-     - 18 s together
+   * - make block, both variants, pinned to one core
+     - 32 s together
      -
 
 Each figure of the table is checked once by other means in
@@ -410,9 +422,9 @@ tests/block.test: the cell area, utilisation and counts against a hand
 calculation from the LEF sizes (block-figures-hand-full and -datapath),
 and the router's wire total against the sum of the DEF's segments
 (block-wire-second-full). The highest antenna ratios are from
-``check_antennas -verbose`` run by hand on the routed databases of commit
-5dff0c9; ``make block`` runs the check without ``-verbose`` and reads only
-the counts.
+``check_antennas -verbose`` run by hand on the routed databases of the
+same build; ``make block`` runs the check without ``-verbose`` and reads
+only the counts.
 
 The low-domain configuration signs off the datapath alone: its library has
 neither lsup_1, isolo_1 nor buf_2, and its routed LVS of the whole block
@@ -437,7 +449,7 @@ that OpenLane's sky130A configuration chooses. Both runs read the one SPEF
 the routed wires between the cells, as the cells' own wiring is already in
 their Liberty pin capacitances, so a carry net reads less than in Magic's
 extraction of the block, which the bench simulates and which includes the
-cells' wiring (vc_a_2: 2.9 fF against 7.4 fF). The inputs switch in
+cells' wiring (vc_a_2: 2.7 fF against 7.1 fF). The inputs switch in
 0.12 ns, the bench's 0.2 ns linear edge between 20% and 80%, and every
 output carries 5 fF, as in the bench.
 
@@ -482,22 +494,21 @@ is not the last row's time and on a report without a path.
      - ngspice, rising / falling
      - OpenSTA against ngspice
    * - CI to vc_a_2, the carry into bit 3
-     - 15.85 / 17.71 ns
-     - 16.11 / 14.31 ns
-     - -1.6% / +23.8%
+     - 15.81 / 17.69 ns
+     - 15.77 / 14.17 ns
+     - +0.2% / +24.9%
    * - CI to CO
-     - 21.58 / 24.81 ns
-     - 22.15 / 20.15 ns
-     - -2.6% / +23.1%
+     - 21.77 / 25.13 ns
+     - 22.13 / 20.31 ns
+     - -1.6% / +23.7%
 
-OpenSTA's figures are from ``make sta`` on commit 278f922 and ngspice's
-from ``make extract-block`` and kilmaj::adder4_ripple at tt (the tt step
-of ``make adder4-ripple``), both on the block that ``make block`` routed
-at commit f045170, with ERR. The ripple table of the bench below predates
-ERR, whose gates load every chain output. A second ngspice run with a
-20 ps time step moved CO by 0.1 ns.
+OpenSTA's figures are from ``make sta`` and ngspice's from ``make
+extract-block`` and kilmaj::adder4_ripple at tt (the tt step of ``make
+adder4-ripple``), both on the block that ``make block`` routed on the
+change that grew lsup_1 to 17 sites. A second ngspice run with a 20 ps
+time step moved CO by 0.06 ns rising and 0.12 ns falling.
 
-OpenSTA reads the rise within 3% and the fall 4.66 ns (23%) slow. The
+OpenSTA reads the rise within 2% and the fall 4.81 ns (24%) slow. The
 stages of the carry path show where. The ngspice stages are chain a's
 nets crossing half VDDL in a copy of the ripple deck with a probe on each
 (run by hand, not committed). OpenSTA's are the rows of its CO path, which
@@ -513,39 +524,39 @@ passes from chain to chain.
      - bit 3
      - sum
    * - fa_1 CIN to COUT, ngspice
-     - 2.63
-     - 2.77
-     - 2.94
+     - 2.61
+     - 2.76
+     - 2.95
      - 2.68
-     - 11.02 ns
+     - 11.00 ns
    * - fa_1 CIN to COUT, OpenSTA
-     - 2.83
+     - 2.81
+     - 3.09
      - 3.11
-     - 3.10
-     - 2.87
-     - 11.92 ns
+     - 2.93
+     - 11.95 ns
    * - maj3_1 voter, ngspice
-     - 1.99
-     - 2.14
+     - 1.88
+     - 2.12
      - 1.85
-     - 1.90
-     - 7.88 ns
+     - 1.99
+     - 7.84 ns
    * - maj3_1 voter, OpenSTA
-     - 2.84
+     - 2.80
      - 2.96
-     - 2.89
-     - 3.05
-     - 11.73 ns
+     - 2.87
+     - 3.24
+     - 11.87 ns
 
-lsup_1 and isolo_1 add 1.26 ns in ngspice and 1.17 ns in OpenSTA. Of the
-4.66 ns, 3.85 ns are in the four voters. The three chains carry the same
+lsup_1 and isolo_1 add 1.48 ns in ngspice and 1.31 ns in OpenSTA. Of the
+4.81 ns, 4.03 ns are in the four voters. The three chains carry the same
 bits, so each voter sees its three inputs fall together, and all three of
 its pull-up paths conduct. Its Liberty arc is the single-input arc, one
 input switching while the other two hold opposite values, so one series
-pair pulls up. The fa_1 stages add 0.90 ns, partly because the slower
+pair pulls up. The fa_1 stages add 0.95 ns, partly because the slower
 single-input voters hand them slower edges. On the rise the datapath stages
-differ by no more than 9% either way, and the voters by 0.16 ns in all,
-while lsup_1 and isolo_1 take 0.83 ns in OpenSTA and 1.03 ns in ngspice.
+differ by no more than 9% either way, and the voters by 0.01 ns in all,
+while lsup_1 and isolo_1 take 0.91 ns in OpenSTA and 1.13 ns in ngspice.
 
 The same cause shows directly in the block at bit 0. With A held at 0xF
 and B at 0, CI[1] at 1 and CI[2] at 0 leave only chain a's carry switching
@@ -559,16 +570,17 @@ not committed).
      - rising
      - falling
    * - three carry-ins switching, three voter inputs together
-     - 2.81 ns
-     - 1.99 ns
+     - 2.58 ns
+     - 1.88 ns
    * - CI[0] alone switching, one voter input
      - 3.10 ns
-     - 3.00 ns
+     - 2.98 ns
 
-A falling voter is a third faster with its inputs together, which over
-four voters accounts for most of the 4.66 ns. A rising one gains a tenth.
-OpenSTA cannot see inputs that switch together, and its fall of the carry
-path is pessimistic for the voted datapath by that much (review row 45).
+A falling voter is over a third faster with its inputs together, which
+over four voters accounts for most of the 4.81 ns. A rising one gains a
+sixth. OpenSTA cannot see inputs that switch together, and its fall of the
+carry path is pessimistic for the voted datapath by that much (review row
+45).
 
 .. list-table::
    :header-rows: 1
@@ -577,35 +589,35 @@ path is pessimistic for the voted datapath by that much (review row 45).
      - rising
      - falling
    * - S[0]
-     - 9.69 ns
-     - 10.33 ns
+     - 9.93 ns
+     - 10.65 ns
    * - S[1]
-     - 12.53 ns
-     - 13.35 ns
+     - 12.43 ns
+     - 13.49 ns
    * - S[2]
-     - 18.69 ns
-     - 19.50 ns
+     - 18.92 ns
+     - 19.83 ns
    * - S[3]
-     - 24.25 ns
-     - 25.19 ns
+     - 24.40 ns
+     - 25.46 ns
    * - CO
-     - 21.69 ns
-     - 24.92 ns
+     - 21.88 ns
+     - 25.23 ns
    * - ERR
-     - 34.10 ns
-     - 34.41 ns
+     - 34.07 ns
+     - 34.67 ns
 
-These are the rest of ``make sta`` on commit 278f922. ERR arrives last,
+These are the rest of the same ``make sta`` run. ERR arrives last,
 after a ripple through one chain's four carries and six levels of its
-logic, well inside the bench's 100 ns window at tt.
+logic, well inside the bench's 120 ns window at tt.
 
 tests/sta.test checks the runs. sta-low-library-by-hand interpolates the
 low-domain tables of vc_a_3_voter's A to X arc by hand at the transition
 and effective load that the datapath run used and finds OpenSTA's delays
-(2.4597 ns rising, 3.0432 ns falling), 6.4 times the 1.8 V tables at the
-same point. sta-stitch-one-run reads the low-domain library with
-lsup_1's and isolo_1's 1.8 V groups alone in a single run and finds CO
-within 0.5 ps of the two runs, so the start at lsup_1's input carries the
+(2.5660 ns rising, 3.2176 ns falling), 6.5 and 6.4 times the 1.8 V
+tables at the same point. sta-stitch-one-run reads the low-domain library
+with lsup_1's and isolo_1's 1.8 V groups alone in a single run and finds
+CO within 0.5 ps of the two runs, so the start at lsup_1's input carries the
 arrival and the transition over exactly. sta-one-run-last-library keeps
 row 46's failing case.
 
@@ -699,25 +711,26 @@ after the last paper window.
      - settle time a window
    * - tt
      - 0.9 V
-     - 22.15 / 20.15 ns
-     - 16.11 / 14.31 ns
+     - 22.13 / 20.31 ns
+     - 15.77 / 14.17 ns
      - 120 ns
    * - ss
      - 0.81 V
-     - 40.53 / 33.56 ns
-     - 29.64 / 23.38 ns
+     - 40.45 / 33.95 ns
+     - 29.23 / 23.02 ns
      - 220 ns
    * - ss_n40C_1v60
      - 0.81 V
-     - 1311 / 718 ns
-     - 960 / 531 ns
+     - 1313 / 718 ns
+     - 938 / 528 ns
      - 7 us
 
 The ripple delays are from ``make adder4-ripple`` (kilmaj::adder4_ripple)
-on the block with ERR, extracted from the layout of commit f045170, which
-is the block of 5dff0c9 (86.9 s pinned to two cores): A = 0xF, B = 0 and all
-three carry-ins rise from all 0, and the carry-ins fall a window later;
-each delay runs from the input edge's midpoint to CO at half VPWR (through
+on the block with ERR, extracted from the layout that ``make block``
+routed on the change that grew lsup_1 to 17 sites (268 s with the
+extraction, pinned to one core): A = 0xF, B = 0 and all three carry-ins
+rise from all 0, and the carry-ins fall a window later; each delay runs
+from the input edge's midpoint to CO at half VPWR (through
 lsup_1 and isolo_1) and to vc_a_2 at half VDDL. Each settle time is five
 times the corner's slowest ripple or more. Before ERR the ripple took
 17.5 / 17.8 ns at tt and 995 / 685 ns at ss_n40C_1v60 (commit 216274e),
@@ -775,5 +788,6 @@ samples of brief_a agrees within a tenth of its rail.
 
    adder4_tmr as routed, from build/block/adder4_tmr.gds, rendered by
    KLayout in the kit's layer colours (``klayout -b -r
-   doc/img/block_png.py``, commit 5dff0c9). The VPWR rows are at the top,
-   with buf_2 at the left end of the clamps' row.
+   doc/img/block_png.py``, on the change that grew lsup_1 to 17 sites).
+   The VPWR rows are at the top, with buf_2 at the left end of the clamps'
+   row.

@@ -857,11 +857,9 @@ plan until its configuration of ratioed cells is built.
        0.7%. The characteriser's quiet check cannot see it, because the
        current stays under 10 nA.
      - low
-     - None in Liberty: 2 us after a rise the table fall is 3.7%
-       optimistic at ss_n40C_1v60, and a fall sooner after a rise is faster
-       still, so the table bounds no minimum delay. It is pessimistic for
-       the ripple's maximum delay. lsup_1's datasheet and the datasheet
-       index say so.
+     - None in Liberty: the table bounds no minimum delay, and a fall soon
+       after a rise can be slower than the table. lsup_1's datasheet and
+       the datasheet index give the figures.
      - doc/datasheets/lsup_1.rst and doc/datasheets/index.rst
        (datasheet-current in tests/datasheet.test keeps them as the
        generator writes them).

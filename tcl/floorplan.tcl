@@ -7,7 +7,7 @@ namespace eval kilmaj::floorplan {
     # lower rows, lsup_1, isolo_1 and buf_2 on VPWR above them, each domain
     # in whole pairs of rows. The first high row must hold six lsup_1
     # between its taps and clear of the VGND straps, which takes at least
-    # 118 sites.
+    # 120 sites.
     variable low_rows 10
     variable high_rows 2
     variable sites 120

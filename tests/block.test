@@ -148,20 +148,20 @@ foreach variant {full datapath} {
 }
 
 # By hand from the LEF sizes (all 3.33 um high): fa_1 12.48, maj3_1 3.84,
-# min3_1 2.88, inv_1 0.96, inv_2 1.44, conb_1 0.96, lsup_1 6.72, isolo_1
+# min3_1 2.88, inv_1 0.96, inv_2 1.44, conb_1 0.96, lsup_1 8.16, isolo_1
 # 2.40, buf_2 1.92 um wide. ERR's mapped logic is 39 min3_1, 8 maj3_1, 2
 # inv_1 and 1 conb_1 beside the 13 maj3_1 voters, the min3_1 and inv_1 of
 # S[0] and the inv_2 driver. The datapath: 3.33 * (12 * 12.48 + 21 * 3.84 +
 # 40 * 2.88 + 3 * 0.96 + 1.44 + 0.96) = 3.33 * 350.88 = 1168.4304 um2 in a
 # core of 57.60 * 33.30 = 1918.08 um2, 0.6092. The whole block adds
-# 6 * 6.72 + 6 * 2.40 + 1.92 = 56.64 um of high cells: 3.33 * 407.52 =
-# 1357.0416 um2 in 57.60 * 39.96 = 2301.696 um2, 0.5896.
+# 6 * 8.16 + 6 * 2.40 + 1.92 = 65.28 um of high cells: 3.33 * 416.16 =
+# 1385.8128 um2 in 57.60 * 39.96 = 2301.696 um2, 0.6021.
 test block-figures-hand-full {the whole block's area, utilisation and counts by hand} -body {
     set figures [kilmaj::flow_figures [built full flow.txt]]
     set cells [dict get $figures cells]
     list [dict get $figures core_um] [dict get $figures cell_area_um2] [dict get $figures utilisation] \
         [lmap cell {fa_1 maj3_1 min3_1 inv_1 inv_2 conb_1 lsup_1 isolo_1 buf_2} {dict get $cells $cell}]
-} -result {{57.60 39.96} 1357.04 0.590 {12 21 40 3 1 1 6 6 1}}
+} -result {{57.60 39.96} 1385.81 0.602 {12 21 40 3 1 1 6 6 1}}
 
 test block-figures-hand-datapath {the datapath's area, utilisation and counts by hand} -body {
     set figures [kilmaj::flow_figures [built datapath flow.txt]]

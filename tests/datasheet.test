@@ -91,9 +91,9 @@ test datasheet-lockstep {maj3_1's lockstep fall at tt beside B's single-input ar
 test datasheet-caveats {the index and the sheets state review rows 45 and 56} -body {
     set index [sheet index]
     list [string match "*single-input arcs are pessimistic for a voted datapath*(review row 45)*" $index] \
-        [string match "*2 us after a rise, lsup_1's table fall is 3.7% optimistic at ss_n40C_1v60*(review row 56)*does not bound a minimum delay*" $index] \
+        [string match "*lsup_1's table fall holds within 0.8% from 100 ns after a rise*6.7% slower than the table at ss*(review row 56)*bounds no minimum delay*" $index] \
         [string match "*23% slower than ngspice*review row 45*" [sheet maj3_1]] [string match "*23% slower than ngspice*review row 45*" [sheet min3_1]] \
-        [string match "*2 us after a rise*3.7% optimistic at ss_n40C_1v60*(review row 56)*1079.6 ps against 1120.6 ps*does not bound a minimum delay*" [sheet lsup_1]]
+        [string match "*within 0.8% at every corner*review row 56*6.7% slower than the table at ss*bounds no minimum delay*" [sheet lsup_1]]
 } -result {1 1 1 1 1}
 
 # TABLE READING

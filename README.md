@@ -15,7 +15,7 @@ number of that template is in `tech/template.tcl`.
 | maj3_1 | X = A&B \| A&C \| B&C | 8 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | fa_1 | COUT = A&B \| A&CIN \| B&CIN, SUM = A^B^CIN | 26 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | isolo_1 | X = A & SLEEP_B, isolation clamp | 5 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
-| lsup_1 | X = A, A referred to VDDL, X to VPWR; low-to-high current-mirror shifter | 14 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 with VDDL at 0.9 V and 0.81 V, stated VDDL minima |
+| lsup_1 | X = A, A referred to VDDL, X to VPWR; low-to-high current-mirror shifter | 17 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 with VDDL at 0.9 V and 0.81 V, stated VDDL minima |
 | inv_1 | Y = !A | 2 | drawn, DRC, LVS, LEF, Liberty at all five corners |
 | buf_2 | X = A, twice inv_1's drive | 4 | drawn, DRC, LVS, LEF, Liberty at tt, ss and ss_n40C_1v60 |
 | inv_2 | Y = !A, twice inv_1's drive | 3 | drawn, DRC, LVS, LEF, Liberty at all five corners |
