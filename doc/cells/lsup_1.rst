@@ -350,24 +350,31 @@ full swing. This is a study and gates nothing.
    * - figure, 30 samples at tt
      - value
    * - first VDDL without full swing, least to greatest
-     - 0.610 V to 0.646 V
+     - 0.598 V to 0.632 V
    * - its mean and standard deviation
-     - 0.623 V, 8.6 mV
-   * - samples with full swing at the stated 0.624 V
-     - 16 of 30
+     - 0.616 V, 8.8 mV
+   * - samples with full swing at the stated 0.620 V
+     - 21 of 30
    * - samples with full swing 10 mV below it
-     - 4 of 30
+     - 6 of 30
    * - greatest sample against the margin row's 0.71 V
-     - full swing from 0.647 V up, 63 mV under it
-   * - iq_rise_na and iq_fall_na, least to greatest
-     - 0.057 to 0.076 nA, 0.19 to 0.60 nA
+     - full swing from 0.633 V up, 77 mV under it
+   * - iq_rise_na, least, median and greatest
+     - 0.14, 0.46 and 9.17 nA
+   * - iq_fall_na, least to greatest
+     - 0.22 to 0.63 nA
 
-The run took 16.2 minutes on six cores, on the change that redrew the
-cell. The stated minimum is the nominal cell's, so it holds for
-about half of the samples; every sample keeps full swing from 0.647 V up,
-163 mV under the slow corners' 0.81 V. The spread is a quarter of the
-previous circuit's (32 mV), because the decision no longer rests on a
-ratioed fight at the input stage.
+The run took 44.8 minutes on three cores, on the change that added XPR,
+XNM1, XNM2, XNA1 and XNA2. The stated minimum is the nominal cell's, so it
+holds for about two thirds of the samples; every sample keeps full swing
+from 0.633 V up, 177 mV under the slow corners' 0.81 V.
+
+iq_rise_na spreads far wider than the nominal cell suggests. 1 us after
+the rise, VPWR still feeds d's recovery through XPD while XNM2 copies what
+XNM1 passes at r's subthreshold level, and a small difference between the
+two thresholds scales that copy exponentially. The greatest sample, 9.17
+nA, is within the 10 nA of lsup_quiet_after_rise, and 5 of the 30 exceed
+2.7 nA.
 
 Timing
 ------
