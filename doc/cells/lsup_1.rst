@@ -452,7 +452,8 @@ within 0.8% at every corner.
 Against the kit
 ---------------
 
-doc/compare.rst (``make compare`` on the change that redrew the cell) sets
+doc/compare.rst (``make compare`` on the change that added XPR, XNM1, XNM2,
+XNA1 and XNA2) sets
 lsup_1 beside sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1. The kit's
 Liberty rates its input supply from 1.2 V to 2.1 V and has no figure at
 0.9 V, so both cells are run with the input supply equal to VPWR (our VDDL,
@@ -467,31 +468,31 @@ its VPWRIN, which signoff/kitref.toml biases to vdd). At tt, 53.1 ps and
      - kit Liberty (K)
      - M/K
    * - lowest input supply (V)
-     - 0.624 (stated, at VDDL)
+     - 0.620 (stated, at VDDL)
      - 1.2 (rated)
      - 0.52
    * - area (um2)
-     - 22.38
+     - 27.17
      - 35.03
-     - 0.64
+     - 0.78
    * - A to X rise / fall (ps)
-     - 73.4 / 458.6
+     - 73.7 / 463.6
      - 219.8 / 176.6
-     - 0.33 / 2.60
+     - 0.34 / 2.62
    * - rise plus fall energy (fJ)
-     - 47.5
+     - 63.8
      - 114.6
-     - 0.41
+     - 0.56
    * - leakage, mean of states (pW)
-     - 282.0
+     - 343.3
      - 8.45
-     - 33.4
+     - 40.6
 
-lsup_1 takes two thirds of the kit's area, since it needs no second well,
-rises three times sooner and takes 0.41 of the energy; it falls 2.6 times
-later and leaks 33 times more (lvt input stage against the kit's hvt
-pfets). The area ratio checks by hand: 14 sites of 0.48 um by 3.33 um is
-22.378 um2, and the kit's LEF gives 35.03 um2.
+lsup_1 takes 0.78 of the kit's area, since it needs no second well, rises
+three times sooner and takes 0.56 of the energy; it falls 2.6 times later
+and leaks 41 times more (lvt input stage against the kit's hvt pfets). The
+area ratio checks by hand: 17 sites of 0.48 um by 3.33 um is 27.173 um2,
+and the kit's LEF gives 35.03 um2.
 
 Planted faults
 --------------
