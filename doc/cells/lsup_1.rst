@@ -230,13 +230,8 @@ Quiescent current
 
 The lsup_vddl bench reads VPWR's current over 100 ns starting 1 us after A
 has settled within 1% of VDDL and of 0, at the corner's own VDDL, A driven
-by maj3_1 and 5 fF on X. It also glitches A from its settled high level:
-maj3_1's three inputs fall and rise again with 0.2 ns edges, and the same
-window is read from A's return to within 1% of VDDL. The widths are
-doubled from 0.1 ns until X falls below half VPWR and then halved eight
-times between the widest without a fall and the narrowest with one, so
-the sweep closes on the glitch that just leaves X high. iq_rise_na is the
-greater of the full rise and the worst glitch, and iq_fall_na follows the
+by maj3_1 and 5 fF on X. iq_rise_na is the greater of that after a full
+rise and that after the worst glitch (below), and iq_fall_na follows the
 fall. ``signoff sim signoff/kilmaj.toml lsup_vddl --corner CORNER`` on the
 change that added XPR, XNM1, XNM2, XNA1 and XNA2:
 
@@ -259,6 +254,24 @@ change that added XPR, XNM1, XNM2, XNA1 and XNA2:
      - 1.561
      - 0.0302
      - 10
+
+The characteriser also holds every screening point's edges for 50 us and
+compares the current at each window's end with the DC current of the same
+state (doc/characterisation.rst). For lsup_1 the worst window reads 0.0845 nA against 0.0843 nA at DC at tt and 0.0160 nA
+against 0.0126 nA at ss_n40C_1v60, both after A rises, and 1.918 nA
+against 1.918 nA at ss after A falls (the reports of the runs that wrote
+the committed Liberty).
+
+Glitches
+--------
+
+The bench also glitches A from its settled high level. maj3_1's three
+inputs fall and rise again with 0.2 ns edges, and VPWR's current is read
+over the same window from A's return to within 1% of VDDL. The widths are
+doubled from 0.1 ns until X falls below half VPWR and then halved eight
+times between the widest without a fall and the narrowest with one, so the
+sweep closes on the glitch that just leaves X high. The same run as
+above:
 
 .. list-table::
    :header-rows: 1
@@ -283,14 +296,6 @@ change that added XPR, XNM1, XNM2, XNA1 and XNA2:
      - 48
      - 1.561
      - 50.1
-
-The characteriser also holds every screening point's
-edges for 50 us and compares the current at each window's end with the
-DC current of the same state (doc/characterisation.rst). For lsup_1 the
-worst window reads 0.0845 nA against 0.0843 nA at DC at tt and 0.0160 nA
-against 0.0126 nA at ss_n40C_1v60, both after A rises, and 1.918 nA
-against 1.918 nA at ss after A falls (the reports of the runs that wrote
-the committed Liberty).
 
 Stated VDDL minimum
 -------------------
