@@ -281,7 +281,7 @@ test datasheet-copy-quiescent-garbled {a quiescent current that is not a number 
     set root [sheet_copy sheet_quiescent]
     set path [file join $root doc cells lsup_1.rst]
     set text [kilmaj::read_text $path notes]
-    kilmaj::write_atomic $path [string map {"     - 0.187\n" "     - n/a\n"} $text]
+    kilmaj::write_atomic $path [string map {"     - 1.858\n" "     - n/a\n"} $text]
     copy_commit $root
     sheet_run $root
 } -result {1 {kilmaj: the table of doc/cells/lsup_1.rst, Quiescent current, has 'n/a' for a number at ss}}
