@@ -88,8 +88,8 @@ Method
   needs serves the whole cell. A largest step over 50 ps is not tried at
   scale 1: at 200 ps the delays passed, but min3_1's energy at 60 fF came
   out 1.8% low. At tt, ss and ss_n40C_1v60 every drawn cell keeps 50 ps
-  and 1e-4, except buf_2 at tt (2e-4) and lsup_1 at ss and ss_n40C_1v60
-  (1e-5); at the low corners the cells take 1e-5 or 1e-6 with a long step,
+  and 1e-4, except buf_2 at tt (2e-4) and lsup_1 at all three (1e-5); at
+  the low corners the cells take 1e-5 or 1e-6 with a long step,
   which the check chooses because a fine reltol resolves each edge and
   lets the flat hold take long steps.
 - Leakage is the power drawn from every source, supplies and inputs, at

@@ -16,11 +16,16 @@ namespace eval kilmaj::lsup {
     # A is settled high. Widths are doubled from glitch_first until X
     # falls, glitch_doublings times at most, and then halved between the
     # widest without a fall and the narrowest with one glitch_halvings
-    # times. A must be back within glitch_settle of the inputs' return.
+    # times. A grid of glitch_grid steps up to that narrowest fall follows,
+    # then glitch_refine halvings of the step about the worst width so far,
+    # because a partial dip of o can draw most in a peak some 20 ps wide.
+    # A must be back within glitch_settle of the inputs' return.
     variable glitch_edge 0.2e-9
     variable glitch_first 0.1e-9
     variable glitch_doublings 14
     variable glitch_halvings 8
+    variable glitch_grid 48
+    variable glitch_refine 6
     variable glitch_settle {tt 1e-6 ss 1e-6 ss_n40C_1v60 4e-6}
 }
 
@@ -222,9 +227,8 @@ proc kilmaj::lsup_quiet {sessionVar vddl window} {
 # 10 ns, stay at 0 for WIDTH and rise again, each edge glitch_edge long.
 # The run lasts SETTLE past the inputs' return plus the quiet window.
 # Returns a dict: width, x_min (the lowest X after the glitch began), fell
-# (x_min under half VPWR), a_min, back (when A, after its lowest point,
-# came back within 1% of VDDL, or the inputs' return when A never left
-# it) and iq_na, VPWR's
+# (x_min under half VPWR), a_min, back (when A last came back within 1%
+# of VDDL, or the inputs' return when A never left it) and iq_na, VPWR's
 # current averaged over quiet_span from quiet_after past back. An A that
 # left 1% of VDDL and is not back in time fails.
 proc kilmaj::lsup_glitch_point {sessionVar vddl vdd settle width} {
@@ -241,13 +245,19 @@ proc kilmaj::lsup_glitch_point {sessionVar vddl vdd settle width} {
         "tran $step $stop 0 $step" \
         "meas tran x_min min v(x) from=$t0 to=$stop" \
         "meas tran a_min min v(a) from=$t0 to=$stop" \
-        "meas tran a_min_at min_at v(a) from=$t0 to=$stop" \
-        {*}[echo_values {x_min a_min a_min_at}]]]
-    set values [echoed $lines {x_min a_min a_min_at}]
+        "meas tran a_end find v(a) at=[expr {$stop - $step}]" \
+        {*}[echo_values {x_min a_min a_end}]]]
+    set values [echoed $lines {x_min a_min a_end}]
     set high [expr {(1 - $lsup::settle_fraction) * $vddl}]
     set back $returned
     if {[dict get $values a_min] < $high} {
-        set back [lsup_when session "v(a)" $high rise [dict get $values a_min_at]]
+        # A can overshoot and dip more than once; its return is the last
+        # rising crossing, and it must still be there at the end
+        set back ""
+        if {[dict get $values a_end] >= $high && ![catch {spice_do session [list \
+                "meas tran a_back when v(a)=$high rise=last" {*}[echo_values a_back]]} lines]} {
+            set back [dict get [echoed $lines a_back] a_back]
+        }
         if {$back eq "" || $back + $hold > $stop} {
             spice_do session [list "destroy all"]
             error "kilmaj::lsup_glitch: at VDDL = $vddl V, A is not back within 1% of VDDL [format %g [expr {$settle * 1e6}]] us after a glitch of [format %g [expr {$width * 1e9}]] ns"
@@ -265,9 +275,12 @@ proc kilmaj::lsup_glitch_point {sessionVar vddl vdd settle width} {
 # the width appended, in the caller's frame, which returns a dict with at
 # least fell and iq_na.
 # Widths are doubled from glitch_first until X falls, then halved between
-# the widest without a fall and the narrowest with one. Returns the list
-# of every run's dict, in the order run. A sweep in which X never falls,
-# or a run without fell or iq_na, fails.
+# the widest without a fall and the narrowest with one. A grid up to the
+# narrowest fall follows, then a search about the worst run: at each of
+# glitch_refine steps the widths half a step either side are run and the
+# worst of all runs so far is kept, and the step is halved. Returns the
+# list of every run's dict, in the order run. A sweep in which X never
+# falls, or a run without fell or iq_na, fails.
 proc kilmaj::lsup_glitch_sweep {run} {
     set runs {}
     set lo 0.0
@@ -296,11 +309,35 @@ proc kilmaj::lsup_glitch_sweep {run} {
             set lo $width
         }
     }
+
+    # GRID AND SEARCH ABOUT THE WORST
+    set step [expr {$hi / double($lsup::glitch_grid)}]
+    for {set k 1} {$k < $lsup::glitch_grid} {incr k} {
+        set width [expr {$k * $step}]
+        lappend runs [lsup_glitch_checked [uplevel 1 [list {*}$run $width]] $width]
+    }
+    for {set i 0} {$i < $lsup::glitch_refine} {incr i} {
+        set centre [dict get [lsup_glitch_worst $runs] width]
+        foreach width [list [expr {$centre - $step / 2.0}] [expr {$centre + $step / 2.0}]] {
+            if {$width > 0} {
+                lappend runs [lsup_glitch_checked [uplevel 1 [list {*}$run $width]] $width]
+            }
+        }
+        set step [expr {$step / 2.0}]
+    }
     return $runs
 }
 
+# Whether V is a finite number
+proc kilmaj::lsup_finite {v} {
+    return [expr {[string is double -strict $v] && ![catch {expr {abs($v) < 1e300}} finite] && $finite}]
+}
+
 proc kilmaj::lsup_glitch_checked {result width} {
-    foreach {key test} {fell {$v in {0 1}} iq_na {[string is double -strict $v]}} {
+    if {![dict exists $result width]} {
+        dict set result width $width
+    }
+    foreach {key test} {fell {$v in {0 1}} iq_na {[lsup_finite $v]}} {
         if {![dict exists $result $key]} {
             error "kilmaj::lsup_glitch: the run of [format %g [expr {$width * 1e9}]] ns gives no $key"
         }
@@ -321,7 +358,7 @@ proc kilmaj::lsup_glitch_worst {runs} {
     set worst ""
     foreach result $runs {
         set iq [dict get $result iq_na]
-        if {![string is double -strict $iq]} {
+        if {![lsup_finite $iq]} {
             error "kilmaj::lsup_glitch: a current of '$iq' nA"
         }
         if {$worst eq "" || $iq > [dict get $worst iq_na]} {
@@ -335,7 +372,7 @@ proc kilmaj::lsup_glitch_worst {runs} {
 # glitch's; either one not a number fails
 proc kilmaj::lsup_greater {a b} {
     foreach v [list $a $b] {
-        if {![string is double -strict $v]} {
+        if {![lsup_finite $v]} {
             error "kilmaj::lsup: a current of '$v' nA"
         }
     }

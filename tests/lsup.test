@@ -284,6 +284,13 @@ proc glitch_bracket {runs} {
     list $widest $narrowest
 }
 
+# Runs after the bisection: the grid's and two a step of the search, all
+# widths above 0 as the rising current of glitch_fake puts the worst at
+# the widest run
+proc glitch_after_bisection {} {
+    expr {$kilmaj::lsup::glitch_grid - 1 + 2 * $kilmaj::lsup::glitch_refine}
+}
+
 # The sweep on glitch_fake against a model of its doublings. Returns
 # {widest-below narrowest-at-or-past bracket-halved count-right}.
 proc glitch_sweep_check {threshold} {
@@ -302,7 +309,7 @@ proc glitch_sweep_check {threshold} {
     lassign [glitch_bracket $runs] widest narrowest
     list [expr {$widest < $threshold}] [expr {$narrowest >= $threshold}] \
         [expr {$narrowest - $widest <= $bracket / 2**$halvings * (1 + 1e-9)}] \
-        [expr {[llength $runs] == $widened + $halvings}]
+        [expr {[llength $runs] == $widened + $halvings + [glitch_after_bisection]}]
 }
 
 test lsup-glitch-sweep-threshold {X falling from 1 ns: doubled past it, then halved to a bracket of 1/2**glitch_halvings} -body {
@@ -333,6 +340,14 @@ test lsup-glitch-sweep-current-garbled {a run whose iq_na is not a number fails}
     kilmaj::lsup_glitch_sweep [list glitch_set iq_na n/a]
 } -returnCodes error -result {kilmaj::lsup_glitch: the run of 0.1 ns gives iq_na 'n/a'}
 
+test lsup-glitch-sweep-current-infinite {a run whose iq_na is infinite fails} -body {
+    kilmaj::lsup_glitch_sweep [list glitch_set iq_na Inf]
+} -returnCodes error -result {kilmaj::lsup_glitch: the run of 0.1 ns gives iq_na 'Inf'}
+
+test lsup-greater-infinite {an infinite current fails} -body {
+    kilmaj::lsup_greater 3.5 -Inf
+} -returnCodes error -result {kilmaj::lsup: a current of '-Inf' nA}
+
 # A proc's frame, so that a runner evaluated at global level fails too
 test lsup-glitch-sweep-caller-frame {the runner sees the variables of the sweep's caller} -body {
     apply {{} {
@@ -340,7 +355,34 @@ test lsup-glitch-sweep-caller-frame {the runner sees the variables of the sweep'
         set runs [kilmaj::lsup_glitch_sweep glitch_counted]
         list [llength $widths] [expr {$widths eq [lmap result $runs {dict get $result width}]}]
     }}
-} -result [list [expr {5 + $kilmaj::lsup::glitch_halvings}] 1]
+} -result [list [expr {5 + $kilmaj::lsup::glitch_halvings + [glitch_after_bisection]}] 1]
+
+# A peak 10 ps wide at 0.7 ns under a fall from 1.4 ns, as a partial dip
+# of o gives at tt; the bisection's widths, 0.8 ns and up, miss it
+proc glitch_peak {width} {
+    dict create width $width fell [expr {$width >= 1.4e-9}] \
+        iq_na [expr {1.0 + 100.0 * exp(-pow(($width - 0.7e-9) / 10e-12, 2))}]
+}
+
+test lsup-glitch-sweep-peak {the grid and the search find a peak 10 ps wide that the bisection misses} -body {
+    set runs [kilmaj::lsup_glitch_sweep glitch_peak]
+    set bisection [lrange $runs 0 [expr {[llength $runs] - [glitch_after_bisection] - 1}]]
+    set worst [kilmaj::lsup_glitch_worst $runs]
+    list [expr {[dict get [kilmaj::lsup_glitch_worst $bisection] iq_na] < 2}] \
+        [expr {abs([dict get $worst width] - 0.7e-9) < 2e-12}] [expr {[dict get $worst iq_na] > 99}]
+} -result {1 1 1}
+
+# The current falls with the width, so the worst lies below the grid's
+# first step, and the search must not try a width of 0 or less
+proc glitch_narrowest_worst {width} {
+    dict create width $width fell [expr {$width >= 10e-9}] iq_na [expr {1e-9 / $width}]
+}
+
+test lsup-glitch-sweep-positive {a search about a worst width below half the grid's step runs no width of 0 or less} -body {
+    set runs [kilmaj::lsup_glitch_sweep glitch_narrowest_worst]
+    list [expr {[dict get [kilmaj::lsup_glitch_worst $runs] width] < $kilmaj::lsup::glitch_first}] \
+        [llength [lmap result $runs {expr {[dict get $result width] > 0 ? [continue] : 1}}]]
+} -result {1 0}
 
 # THE WORST GLITCH
 

@@ -178,10 +178,11 @@ What pulls each node to its rail after each edge:
 Two nodes rest short of their rails by design after A rises. r is the
 gate of a mirror that carries only XPR's leakage once o is at VPWR, so it
 settles a subthreshold level above VGND, and d sits the drop at which XPD
-carries what XNM2 copies. A pull-up on o that MB must overcome through A
-can only carry a subthreshold current, because maj3_1's output nfet is
-barely above its threshold at 0.7 V and -40 C, and every pull-up gated by
-a rail is microamperes even as a stack of minimum pfets. ``tclsh
+carries what XNM2 copies. Holding o at VPWR takes some current through
+the mirror, and any pull-up on o must be one that MB can overcome through
+A: maj3_1's output nfet is barely above its threshold at 0.7 V and
+-40 C, and every pull-up gated by a rail is microamperes even as a stack
+of minimum pfets. ``tclsh
 study/lsup_nodes.tcl`` reads every node 1 ns, 10 ns and 1 us after A has
 settled from each edge and after A returns from the widest glitch that
 leaves X high, on the lsup_vddl bench's deck. 1 us after the rise, o is
