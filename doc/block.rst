@@ -347,14 +347,15 @@ supply nets, so the flow draws the grid itself:
      - result of make block
    * - adder4_vgnd_unstrapped
      - no VGND strap, a stub under the pin only
-     - refused: "VGND is 5 nets"
+     - refused: "VGND is 7 nets"
    * - adder4_shifters_unstrapped
      - no VDDL strap to the shifters
-     - refused: "VDDL is 6 nets", "0 of 5 lsup_1 input stages have their
-       gate on VDDL"
+     - refused: "VDDL is 4 nets", "0 of 6 lsup_1 input stages have their
+       gate on VDDL"; abutted shifters share their VDDL pins, so s_1 to
+       s_3 make one net and co and err another
 
-Both were caught in ``signoff run signoff/kilmaj.toml --only faults`` on
-commit c34f977.
+Both were caught by ``make block`` on patched copies of the change that
+grew lsup_1 to 17 sites.
 
 Results
 ~~~~~~~

@@ -22,15 +22,15 @@ test bench-arc-states {side states summed over the arcs of the planned cells} -b
 # 0.1 s a run over 10 devices (0.01 s a device), with 8 s of model load,
 # one corner costs in seconds: min3_1 8 + 6 * 83.33 * 0.10 = 58, maj3_1
 # 8 + 6 * 83.33 * 0.12 = 68, fa_1 8 + 18 * 83.33 * 0.36 = 548, isolo_1
-# 8 + 2 * 83.33 * 0.06 = 18, lsup_1 (15 devices in cdl/lsup_1.cdl)
-# 8 + 83.33 * 0.15 = 20.50, inv_1 9.67, inv_2 11.33, buf_2 13 and conb_1 8,
-# together 754.50 s. Three corners on two cores take 3 * 754.50 / 2 / 60
-# = 18.86 minutes.
+# 8 + 2 * 83.33 * 0.06 = 18, lsup_1 (20 devices in cdl/lsup_1.cdl)
+# 8 + 83.33 * 0.20 = 24.67, inv_1 9.67, inv_2 11.33, buf_2 13 and conb_1 8,
+# together 758.67 s. Three corners on two cores take 3 * 758.67 / 2 / 60
+# = 18.97 minutes.
 test bench-projection-by-hand {the projection agrees with the hand calculation} -body {
     set report {runs 500 seconds 50 load_seconds 8 seconds_per_run 0.1}
     set projection [kilmaj::projection [list [list min3_1 tt $report]] {tt ss ss_n40C_1v60}]
     format %.2f [dict get $projection minutes]
-} -result 18.86
+} -result 18.97
 
 test bench-drawn-cells {min3_1, maj3_1 and fa_1 are counted from their own descriptions and schematics} -body {
     lmap cell {min3_1 maj3_1 fa_1} {dict get [kilmaj::planned_cell $cell] devices}

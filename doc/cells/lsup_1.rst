@@ -244,15 +244,15 @@ change that added XPR, XNM1, XNM2, XNA1 and XNA2:
      - iq_fall_na
      - limit of lsup_quiet_after_rise and _fall
    * - tt
-     - 0.460
+     - 1.780
      - 0.322
      - 10
    * - ss
-     - 0.791
+     - 0.806
      - 1.858
      - 10
    * - ss_n40C_1v60
-     - 1.561
+     - 2.182
      - 0.0302
      - 10
 
@@ -268,11 +268,18 @@ Glitches
 
 The bench also glitches A from its settled high level. maj3_1's three
 inputs fall and rise again with 0.2 ns edges, and VPWR's current is read
-over the same window from A's return to within 1% of VDDL. The widths are
-doubled from 0.1 ns until X falls below half VPWR and then halved eight
-times between the widest without a fall and the narrowest with one, so the
-sweep closes on the glitch that just leaves X high. The same run as
-above:
+over the same window from A's last return to within 1% of VDDL. The
+widths are doubled from 0.1 ns until X falls below half VPWR and then
+halved eight times between the widest without a fall and the narrowest
+with one. A grid of 48 steps up to that narrowest fall follows, and then
+six halvings of the step about the worst width so far, each trying half a
+step either side. The search is there because a glitch that takes o only
+partly down draws most in a peak some 20 ps wide, at tt about 0.85 ns,
+where XPR's current is already small and XPO's not yet nothing. The
+bisection's widths crowd at the narrowest fall and pass that peak. Even
+grids of 40 to 124 widths at each corner (``kilmaj::lsup_glitch_point``
+in a loop, run for this note) found no width above the sweep's worst.
+The same run as above:
 
 .. list-table::
    :header-rows: 1
@@ -284,18 +291,18 @@ above:
      - narrowest glitch that lets X fall (ns)
    * - tt
      - 0.460
-     - 1.2
-     - 0.460
+     - 0.854
+     - 1.780
      - 1.425
    * - ss
      - 0.789
-     - 1.6
-     - 0.791
+     - 1.18
+     - 0.806
      - 2.531
    * - ss_n40C_1v60
      - 0.214
-     - 48
-     - 1.561
+     - 47.72
+     - 2.182
      - 50.1
 
 Stated VDDL minimum
