@@ -372,22 +372,27 @@ full swing. This is a study and gates nothing.
      - 6 of 30
    * - greatest sample against the margin row's 0.71 V
      - full swing from 0.633 V up, 77 mV under it
-   * - iq_rise_na, least, median and greatest
-     - 0.14, 0.46 and 9.17 nA
+   * - after the full rise, least, median and greatest
+     - 0.13, 0.44 and 9.16 nA
+   * - iq_rise_na (the worst glitch in every sample), least, median and
+       greatest
+     - 1.25, 2.33 and 12.17 nA
    * - iq_fall_na, least to greatest
      - 0.22 to 0.63 nA
 
-The run took 44.8 minutes on three cores, on the change that added XPR,
-XNM1, XNM2, XNA1 and XNA2. The stated minimum is the nominal cell's, so it
-holds for about two thirds of the samples; every sample keeps full swing
-from 0.633 V up, 177 mV under the slow corners' 0.81 V.
+The run took 40.4 minutes on four cores, on the change that added the
+grid and search to the glitch sweep. The stated minimum is the nominal
+cell's, so it holds for about two thirds of the samples; every sample
+keeps full swing from 0.633 V up, 177 mV under the slow corners' 0.81 V.
 
-iq_rise_na spreads far wider than the nominal cell suggests. 1 us after
-the rise, VPWR still feeds d's recovery through XPD while XNM2 copies what
-XNM1 passes at r's subthreshold level, and a small difference between the
-two thresholds scales that copy exponentially. The greatest sample, 9.17
-nA, is within the 10 nA of lsup_quiet_after_rise, and 5 of the 30 exceed
-2.7 nA.
+The quiet current spreads far wider than the nominal cell suggests. 1 us
+after the rise, VPWR still feeds d's recovery through XPD while XNM2
+copies what XNM1 passes at r's subthreshold level, and a small difference
+between the two thresholds scales that copy exponentially. After the
+worst glitch, one sample of 30 draws 12.17 nA, over the 10 nA of
+lsup_quiet_after_rise, and the next two 9.29 and 7.20 nA. The row holds
+for the nominal cell at every corner, and this miss is listed in
+``signoff/pending`` (lsup-mismatch-glitch).
 
 Timing
 ------
@@ -521,12 +526,20 @@ Planted faults
      - the poly bar that carries d, the node that couples the mirror's two
        branches, from XPD to XPM1 to XPM3 cut short
      - lvs
-     - caught: 14 nets in the layout against 13 in the schematic, d
-       unmatched (``signoff run signoff/kilmaj.toml --only faults`` on the
-       change that redrew the cell)
+     - caught: 17 nets in the layout against 16 in the schematic, d
+       unmatched (``signoff run signoff/kilmaj.toml`` in CI, on the change
+       that added XPR, XNM1, XNM2, XNA1 and XNA2)
    * - lsup_1_cut_restored
-     - the layout and schematic of the cell before the redraw, whose n1
-       pull-up is cut by X
+     - the layout and schematic of the cross-coupled cell that the mirror
+       replaced, whose n1 pull-up is cut by X
      - spec:lsup_quiet_after_rise
-     - caught: 1988 nA after the rise at tt, and 309 nA to 1988 nA at the
-       three corners (the same run)
+     - caught: 3953 nA at tt, 1971 nA at ss and 405 nA at ss_n40C_1v60
+       (``signoff sim signoff/kilmaj.toml lsup_vddl`` on a patched copy of
+       the change that added the grid and search to the glitch sweep)
+   * - lsup_1_glitch_restored
+     - the layout and schematic of the cell without XPR, XNM1, XNM2, XNA1
+       and XNA2
+     - spec:lsup_quiet_after_rise
+     - caught: 911.5 nA after a 1.127 ns glitch at tt, 14.9 nA after
+       1.853 ns at ss and 11.4 nA after 46.58 ns at ss_n40C_1v60 (the same
+       run)
