@@ -10,7 +10,7 @@ test devices-committed {every device of every schematic is L = 0.15 um and W >= 
         lappend counts [file tail $path] [kilmaj::check_devices $path [kilmaj::cell_devices $cell]]
     }
     list [dict get $counts min3_1.cdl] [dict get $counts lsup_1.cdl]
-} -result {10 15}
+} -result {10 20}
 
 test devices-shifter-cells {only lsup_1 may hold lvt nfets} -body {
     list [kilmaj::cell_devices lsup_1] [kilmaj::cell_devices maj3_1]
