@@ -857,9 +857,9 @@ plan until its configuration of ratioed cells is built.
        0.7%. The characteriser's quiet check cannot see it, because the
        current stays under 10 nA.
      - low
-     - None in Liberty: the table bounds no minimum delay, and a fall soon
-       after a rise can be slower than the table. lsup_1's datasheet and
-       the datasheet index give the figures.
+     - None in Liberty: a fall soon after a rise can be far slower or
+       faster than the table, which bounds neither delay. lsup_1's
+       datasheet and the datasheet index say so.
      - doc/datasheets/lsup_1.rst and doc/datasheets/index.rst
        (datasheet-current in tests/datasheet.test keeps them as the
        generator writes them).

@@ -998,7 +998,7 @@ proc kilmaj::shifter_section {data} {
     }
     append text "The quiescent current is VPWR's over 100 ns from 1 us after A has settled, at the corner's own VDDL, A driven by maj3_1 and 5 fF on X. After a rise (iq_rise_na) it is the greater of that after a full edge and that after A returns from the worst low glitch of maj3_1's inputs, swept up to the narrowest that lets X fall. The figures are those of the cell notes (section Quiescent current, commit [dict get $data notes_commit]), measured by \`\`signoff sim signoff/kilmaj.toml lsup_vddl --corner CORNER\`\` on the change that added XPR, XNM1, XNM2, XNA1 and XNA2, and not run again for this sheet.\n\n"
     append text [rst_table {corner "after a rise (nA)" "after a fall (nA)" "limit (nA)"} $rows] \n
-    append text "From 100 ns after a rise the table fall holds within 0.8% at every corner (\`\`tclsh study/lsup_fall_gap.tcl\`\`, 53.1 ps and 3.39 fF, review row 56). A fall sooner after a rise meets o, d and r still moving. 5 ns after a rise it is 6.7% slower than the table at ss, so a maximum delay taken from the table must allow for that, and 28.5% faster at ss_n40C_1v60, so the table bounds no minimum delay.\n\n"
+    append text "From 100 ns after a rise the table fall holds within 0.8% at every corner (\`\`tclsh study/lsup_fall_gap.tcl\`\`, 53.1 ps and 3.39 fF, review row 56). A fall sooner after a rise meets o, d and r still moving. It can be far slower or far faster than the table (6.7% slower at ss and 28.5% faster at ss_n40C_1v60 5 ns after a rise, and far slower 2 ns after a rise at ss and 10 ns after one at ss_n40C_1v60), so the table bounds neither the maximum nor the minimum delay of a fall within 100 ns of a rise.\n\n"
     return $text
 }
 
@@ -1040,7 +1040,7 @@ proc kilmaj::index_text {sheets} {
             [format %.2f [dict get $data lef area]] $delay $point_text]
     }
     append text [rst_table {cell function sites "area (um2)" "delay at tt" "at"} $rows] \n
-    append text "Two caveats hold for a user's timing. First, the voters' single-input arcs are pessimistic for a voted datapath, whose three chains switch in lockstep (review row 45). The sheets of maj3_1 and min3_1 give the delay with all three inputs switching together beside them. Second, lsup_1's table fall holds within 0.8% from 100 ns after a rise, but 5 ns after a rise the fall is 6.7% slower than the table at ss and 28.5% faster at ss_n40C_1v60 (review row 56). A maximum delay taken from the table must allow for the 6.7%, and the table bounds no minimum delay.\n\n"
+    append text "Two caveats hold for a user's timing. First, the voters' single-input arcs are pessimistic for a voted datapath, whose three chains switch in lockstep (review row 45). The sheets of maj3_1 and min3_1 give the delay with all three inputs switching together beside them. Second, lsup_1's table fall holds within 0.8% from 100 ns after a rise, but a fall sooner after a rise can be far slower or far faster than the table (review row 56), so the table bounds neither delay of such a fall.\n\n"
     append text [heading "Pictures" -] \n
     append text "Each sheet shows its cell's layout, rendered by KLayout from the GDS that \`\`signoff extract\`\` writes from mag/ (\`\`make cell-images\`\`, doc/img/cells_png.py), in the kit's layer colours.\n\n"
     set rows {}

@@ -91,9 +91,9 @@ test datasheet-lockstep {maj3_1's lockstep fall at tt beside B's single-input ar
 test datasheet-caveats {the index and the sheets state review rows 45 and 56} -body {
     set index [sheet index]
     list [string match "*single-input arcs are pessimistic for a voted datapath*(review row 45)*" $index] \
-        [string match "*lsup_1's table fall holds within 0.8% from 100 ns after a rise*6.7% slower than the table at ss*(review row 56)*bounds no minimum delay*" $index] \
+        [string match "*lsup_1's table fall holds within 0.8% from 100 ns after a rise*far slower or far faster than the table (review row 56)*bounds neither delay of such a fall*" $index] \
         [string match "*23% slower than ngspice*review row 45*" [sheet maj3_1]] [string match "*23% slower than ngspice*review row 45*" [sheet min3_1]] \
-        [string match "*within 0.8% at every corner*review row 56*6.7% slower than the table at ss*bounds no minimum delay*" [sheet lsup_1]]
+        [string match "*within 0.8% at every corner*review row 56*far slower or far faster than the table*far slower 2 ns after a rise at ss and 10 ns after one at ss_n40C_1v60*bounds neither the maximum nor the minimum delay of a fall within 100 ns of a rise*" [sheet lsup_1]]
 } -result {1 1 1 1 1}
 
 # TABLE READING

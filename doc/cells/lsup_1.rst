@@ -461,11 +461,12 @@ table within 0.1%. The figures are the change from the table:
      - +0.5%
 
 A fall soon after a rise meets o, d and r still on their way. At ss it is
-slower than the table, by 6.7% 5 ns after the rise, and a maximum delay
-taken from the table must allow for that. At ss_n40C_1v60 a fall 5 ns
-after the rise is 28.5% faster, because o is not yet back at VPWR, so the
-table bounds no minimum delay. From 100 ns after a rise the table holds
-within 0.8% at every corner.
+slower than the table, by 6.7% 5 ns after the rise and by far more 2 ns
+after it, and at ss_n40C_1v60 a fall 10 ns after the rise is also far
+slower than the table. At ss_n40C_1v60 a fall 5 ns after the rise is 28.5%
+faster, because o is not yet back at VPWR, so the table bounds neither the
+maximum nor the minimum delay of a fall within 100 ns of a rise. From
+100 ns after a rise the table holds within 0.8% at every corner.
 
 Against the kit
 ---------------
