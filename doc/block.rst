@@ -661,6 +661,14 @@ value), not from a table written by hand. A net that it samples or forces and ca
 netlist fails the run before ngspice starts (ngspice would make a new,
 floating node of it).
 
+The transient runs with gear at reltol 1e-3, ngspice's default and the
+logic check's own. The decks that signoff wrote for the bench in the 2-core
+CI run of commit a7a882e (at reltol 1e-4) were run again at 1e-3 by
+``ngspice -b``, each pinned to one core: every one of the 270 samples
+agreed within 20 nV at tt, 9.3 nV at ss and 1.3 nV at ss_n40C_1v60,
+against the 10% of a rail that decides a sample, and the runs took 91, 93
+and 145 s against 153, 157 and 275 s at 1e-4.
+
 .. list-table::
    :header-rows: 1
 

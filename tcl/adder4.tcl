@@ -20,6 +20,10 @@ namespace eval kilmaj::adder4 {
     # Switches that force a chain output: on 10 ohm, off 1 Tohm
     variable ron 10
     variable roff 1e12
+    # The transient's reltol: ngspice's default, as in signoff's logic
+    # check. Every sample agreed with reltol 1e-4 within 20 nV at each
+    # corner, against the 10% of a rail that decides it (doc/block.rst)
+    variable reltol 1e-3
 }
 
 # WINDOWS
@@ -386,9 +390,10 @@ proc kilmaj::adder4::deck {header netlist ports windows window vdd vddl} {
     variable load
     variable ron
     variable roff
+    variable reltol
     set edge [expr {$edge_share * $window}]
     set lines [list "* kilmaj::adder4 adder4_fault on the extracted adder4_tmr" $header \
-        ".include \"$netlist\"" ".option method=gear reltol=1e-4 klu" \
+        ".include \"$netlist\"" ".option method=gear reltol=$reltol klu" \
         "Vvpwr vpwr 0 $vdd" "Vvddl vddl 0 $vddl" \
         ".model force_switch sw vt=0.5 vh=0.1 ron=$ron roff=$roff"]
     foreach {name count level} [list A 4 $vddl B 4 $vddl CI 3 $vddl] {
