@@ -487,6 +487,14 @@ Measured on clean clones with an empty HOME, ``CI=true bash .ci/run``; the
        484 s, logic 599 s and faults 432 s, side by side), of kilmaj_vddl
        23 s, and the tcltest files 413 s
      - 580 passed, 0 failed, 3 listed misses
+   * - bcf9a28, these budget rows on ceeb352 (documents only), alone on two
+       cores
+     - min3_1, maj3_1, fa_1, isolo_1, lsup_1, inv_1, buf_2, inv_2, conb_1
+     -
+     - 2231 s, of which char 558 s (the pool 545 s); signoff run of kilmaj
+       1143 s (spec 324 s, arcs 540 s, logic 639 s and faults 503 s, side
+       by side), of kilmaj_vddl 27 s, and the tcltest files 484 s
+     - 580 passed, 0 failed, 3 listed misses
 
 Every run up to 216274e ended SIGNOFF OPEN; from 46b36e7 to 6c1e21f both configurations ended SIGNOFF PASS, and 0c6e8bc and 2f35973 end kilmaj SIGNOFF OPEN on the locked row adder4_error_flag, listed until the error flag is built, with kilmaj_vddl SIGNOFF PASS; from 5dff0c9 on, with ERR built, both configurations end SIGNOFF PASS. The run of 2c82c43 was taken the same way, alone on the machine, and came out shorter than that of 5dff0c9 in every stage although it does more (char 360 s against 510 s, the spec rows 172 s against 263 s with longer windows); we have not found why the same work runs faster on this machine from one run to the next, so the longest of the runs up to 2c82c43 (1571 s) was the figure to budget by. The runs of 3349cb3, a7a882e and ceeb352 were taken the same way. a7a882e took 3830 s, over the 60 minutes of CI; its longest items were the block's bench (941 s in the spec rows) and the own-carry fault, which runs that bench again on a patched copy, one corner after the other (870 s). ceeb352 runs the bench at reltol 1e-3 (doc/block.rst gives the comparison with 1e-4: the same samples within 20 nV, and each corner's run 40% to 47% shorter on one core) and took 2061 s, but the machine was faster during it as well: its characterisation, the same work as a7a882e's, took 562 s against 824 s, so the two runs do not measure the saving alone. ceeb352's 2061 s is 57% of the 60 minutes; were every stage as much slower as a7a882e's characterisation (824 s against 562 s), it would be about 3020 s, 84%. No run of ceeb352 was made while the machine was as slow as during a7a882e's, and the 5182 s of 3349cb3 (char 1366 s) shows that the machine can be slower still, so the 60 minutes hold on the runs measured and are not shown to hold on every day. The run of 5dff0c9 was taken like that of 2f35973, on a clean clone of the branch that holds the error flag, alone on the machine; its characterisation came out shorter than 2f35973's although it has two more cells, which we have not traced, and its signoff run of kilmaj took about 230 s more, mostly the block's bench, logic check and fault copy with ERR. The run of 2f35973 was taken on a clean clone with an empty HOME, ``CI=true taskset -c 0,1 bash .ci/run``, with nothing else running on the machine; its sleep window adds an eighteenth window to adder4_fault, and its step check runs about three times as many step-check transients as before (fa_1 at tt 85 against 25). Up to c7eeb2d, characterising min3_1 and
 maj3_1 at three corners was six jobs of about 70 s, and fa_1 added three
